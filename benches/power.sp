@@ -2,6 +2,7 @@ IF channel supply current, active and after power-down
 
 * The channel wakes, runs idle past READY, then sleeps for 10 ms so that every
 * node the power-down switches leave alone has drifted on leakage.
+.include cells/ifc_core.spice
 .include cells/ifc_top.spice
 .include build/seq/ifc_seq.spice
 

@@ -1,412 +1,8 @@
-* IF channel core: Gm-C bandpass biquad with its master tuning loop
-
-.subckt ifc_gm inp inn outp outn vc ncas pfix pcm nbias vdd vss
-* input pair, gm/ID 15 at 12.5 uA keeps the sources near 0.2 V at slow_cold
-xin1 x1 inp s1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xin2 x2 inn s2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* cascodes lift the output resistance so Gm/gout stays above 200
-xcas1 outn ncas x1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xcas2 outp ncas x2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* triode degeneration, sized so VC stays below VDD - 0.1 V at ss/85 C/code 15
-xdeg s1 vc s2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=1.2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* tails, 5 x 2.5 uA per source
-xtail1a s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1b s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1c s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1d s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1e s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2a s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2b s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2c s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2d s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2e s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fixed load, 4 fingers of the pfix diode (10 uA), gm/ID 10 at L = 4
-* leaves room for the replica below pfix at 1.62 V
-xfix1a outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix1b outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix1c outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix1d outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix2a outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix2b outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix2c outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix2d outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* CMFB share 2.5 uA nominal, 0 to 5 uA range, gm/ID 12 so pcm stays
-* above the sense-pair sources at slow_cold
-xtrim1 outn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtrim2 outp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-Cw_s1 s1 vss 2f
-Cw_s2 s2 vss 2f
-Cw_x1 x1 vss 1f
-Cw_x2 x2 vss 1f
-.ends ifc_gm
-
-.subckt ifc_cmfb outp outn vcm pcm nbias pdb vdd vss
-* gate sensing only, any conductance on the node would lower Q
-xsense1 bal outp ta vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref1 pcm vcm ta vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense2 bal outn tb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref2 pcm vcm tb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtaila ta nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailb tb nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* diode sets the trim gates
-xdiode pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-* matching diode on the sense side keeps both halves at the same VDS
-xbal bal bal vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xoff pcm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbaloff bal pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_pcm pcm vss 10f
-.ends ifc_cmfb
-
-.subckt ifc_tgate a b sel selb vdd vss
-* short L because the taps sit mid-rail at 1.62 V
-xn a sel b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp a selb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends ifc_tgate
-
-.subckt ifc_inv in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends ifc_inv
-
-.subckt ifc_rstring rt rc rb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vss
-* every segment is two wide devices in parallel, lengths include the head
-* resistance, centre to tap k is 1579.0 * 1.0344^(15-k) ohm at tt
-* upper half
-xruend0 rt u0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xruend1 rt u0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xru0a u0 u1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xru0b u0 u1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xru1a u1 u2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xru1b u1 u2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xru2a u2 u3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xru2b u2 u3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xru3a u3 u4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xru3b u3 u4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xru4a u4 u5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xru4b u4 u5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xru5a u5 u6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xru5b u5 u6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xru6a u6 u7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xru6b u6 u7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xru7a u7 u8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xru7b u7 u8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xru8a u8 u9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xru8b u8 u9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xru9a u9 u10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xru9b u9 u10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xru10a u10 u11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xru10b u10 u11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xru11a u11 u12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xru11b u11 u12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xru12a u12 u13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xru12b u12 u13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xru13a u13 u14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xru13b u13 u14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xru14a u14 u15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xru14b u14 u15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xruca u15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
-xrucb u15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
-* lower half
-xrlend0 rb l0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xrlend1 rb l0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xrl0a l0 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xrl0b l0 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xrl1a l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xrl1b l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xrl2a l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xrl2b l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xrl3a l3 l4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrl3b l3 l4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrl4a l4 l5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xrl4b l4 l5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xrl5a l5 l6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xrl5b l5 l6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xrl6a l6 l7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xrl6b l6 l7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xrl7a l7 l8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xrl7b l7 l8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xrl8a l8 l9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xrl8b l8 l9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xrl9a l9 l10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xrl9b l9 l10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xrl10a l10 l11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xrl10b l10 l11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xrl11a l11 l12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrl11b l11 l12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrl12a l12 l13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xrl12b l12 l13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xrl13a l13 l14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xrl13b l13 l14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xrl14a l14 l15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xrl14b l14 l15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xrlca l15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
-xrlcb l15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
-Cw_u0 u0 vss 2f
-Cw_l0 l0 vss 2f
-Cw_u1 u1 vss 2f
-Cw_l1 l1 vss 2f
-Cw_u2 u2 vss 2f
-Cw_l2 l2 vss 2f
-Cw_u3 u3 vss 2f
-Cw_l3 l3 vss 2f
-Cw_u4 u4 vss 2f
-Cw_l4 l4 vss 2f
-Cw_u5 u5 vss 2f
-Cw_l5 l5 vss 2f
-Cw_u6 u6 vss 2f
-Cw_l6 l6 vss 2f
-Cw_u7 u7 vss 2f
-Cw_l7 l7 vss 2f
-Cw_u8 u8 vss 2f
-Cw_l8 l8 vss 2f
-Cw_u9 u9 vss 2f
-Cw_l9 l9 vss 2f
-Cw_u10 u10 vss 2f
-Cw_l10 l10 vss 2f
-Cw_u11 u11 vss 2f
-Cw_l11 l11 vss 2f
-Cw_u12 u12 vss 2f
-Cw_l12 l12 vss 2f
-Cw_u13 u13 vss 2f
-Cw_l13 l13 vss 2f
-Cw_u14 u14 vss 2f
-Cw_l14 l14 vss 2f
-Cw_u15 u15 vss 2f
-Cw_l15 l15 vss 2f
-.ends ifc_rstring
-
-.subckt ifc_erramp inp inn out nbias pd pdb vdd vss
-* first stage
-xin1 o1 inp t vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin2 d2 inn t vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail t nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* second stage, wide so the output reaches VDD - 0.1 V at 5 uA
-xout out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload1 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Miller compensation with nulling resistor
-xrz o1 z vss sky130_fd_pr__res_high_po w=0.69 l=27
-xcc z out sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-* power-down
-xoff1 o1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff2 d2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends ifc_erramp
-
-.subckt ifc_servo sense ref out nbias pdb vdd vss
-xin1 d1 sense t vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin2 out ref t vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail t nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoff d1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends ifc_servo
-
-.subckt ifc_core vinp vinn bpp bpn vc sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 iref iptat vcm nbias pbias pd vdd vss
-
-* power-down logic
-xpdinv pd pdb vdd vss ifc_inv
-
-* fixed load line, fed by a 4/5-scale replica of one unit side so the
-* fixed share tracks the tails at every corner. No cascode here because
-* pfix sits near 0.35 V at slow_cold. The 10 uA replica current is what
-* slews the 25 pF of load gates after power-down, so keep it.
-xpfix0 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpfix1 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpfix2 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpfix3 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfixin pfix vcm srep2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xfixtail0 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfixtail1 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfixtail2 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfixtail3 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfixoff pfix pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* cascode bias, replica of a unit source node plus a strong-inversion diode
-xcasrep vdd vcm srep vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcastail1 srep nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcastail2 srep nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcassrc ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasdiode ncas ncas srep vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcasoff ncas pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_ncas ncas vss 20f
-
-* biquad, Gm5 input to B
-xgm5 vinp vinn bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-* Gm2, A to B
-xgm2a ap an bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-xgm2b ap an bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-xgm2c ap an bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-xgm2d ap an bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-xgm2e ap an bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-* Gm3, B loaded by its own output
-xgm3 bpn bpp bpp bpn vc ncas pfix pcmb nbias vdd vss ifc_gm
-* Gm1, B back to A inverted
-xgm1a bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
-xgm1b bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
-xgm1c bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
-xgm1d bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
-xgm1e bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
-
-* integrating capacitors, 2 pF a side with the node parasitics
-xca1 ap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xca2 an vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Cw_ap ap vss 20f
-Cw_an an vss 20f
-Cw_bpp bpp vss 25f
-Cw_bpn bpn vss 25f
-
-* common-mode loops
-xcmfba ap an vcm pcma nbias pdb vdd vss ifc_cmfb
-xcmfbb bpp bpn vcm pcmb nbias pdb vdd vss ifc_cmfb
-
-* reference diode and string source, 12 fingers each (2.5 uA a finger)
-* W = 10 L = 4 at gm/ID 11 for about 0.3 % matching per group
-xiref0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref2 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref3 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref4 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref5 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref6 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref7 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref8 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref9 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref10 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xiref11 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop0 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop1 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop2 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop3 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop4 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop5 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop6 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop7 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop8 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop9 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop10 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtop11 rt iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xirefoff iref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* resistor string and its common-mode servo
-xstring rt rc rb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vss ifc_rstring
-xservo rc vcm gsink nbias pdb vdd vss ifc_servo
-* sink, 12 fingers of W = 2.25 L = 4
-xsink0 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink1 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink2 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink3 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink4 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink5 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink6 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink7 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink8 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink9 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink10 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsink11 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xccs gsink rb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xsinkoff gsink pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_rc rc vss 5f
-
-* tap select, lower taps to the master inp, upper taps to inn
-xselinv0 sel0 selb0 vdd vss ifc_inv
-xselinv1 sel1 selb1 vdd vss ifc_inv
-xselinv2 sel2 selb2 vdd vss ifc_inv
-xselinv3 sel3 selb3 vdd vss ifc_inv
-xselinv4 sel4 selb4 vdd vss ifc_inv
-xselinv5 sel5 selb5 vdd vss ifc_inv
-xselinv6 sel6 selb6 vdd vss ifc_inv
-xselinv7 sel7 selb7 vdd vss ifc_inv
-xselinv8 sel8 selb8 vdd vss ifc_inv
-xselinv9 sel9 selb9 vdd vss ifc_inv
-xselinv10 sel10 selb10 vdd vss ifc_inv
-xselinv11 sel11 selb11 vdd vss ifc_inv
-xselinv12 sel12 selb12 vdd vss ifc_inv
-xselinv13 sel13 selb13 vdd vss ifc_inv
-xselinv14 sel14 selb14 vdd vss ifc_inv
-xselinv15 sel15 selb15 vdd vss ifc_inv
-xtgl0 l0 tp sel0 selb0 vdd vss ifc_tgate
-xtgl1 l1 tp sel1 selb1 vdd vss ifc_tgate
-xtgl2 l2 tp sel2 selb2 vdd vss ifc_tgate
-xtgl3 l3 tp sel3 selb3 vdd vss ifc_tgate
-xtgl4 l4 tp sel4 selb4 vdd vss ifc_tgate
-xtgl5 l5 tp sel5 selb5 vdd vss ifc_tgate
-xtgl6 l6 tp sel6 selb6 vdd vss ifc_tgate
-xtgl7 l7 tp sel7 selb7 vdd vss ifc_tgate
-xtgl8 l8 tp sel8 selb8 vdd vss ifc_tgate
-xtgl9 l9 tp sel9 selb9 vdd vss ifc_tgate
-xtgl10 l10 tp sel10 selb10 vdd vss ifc_tgate
-xtgl11 l11 tp sel11 selb11 vdd vss ifc_tgate
-xtgl12 l12 tp sel12 selb12 vdd vss ifc_tgate
-xtgl13 l13 tp sel13 selb13 vdd vss ifc_tgate
-xtgl14 l14 tp sel14 selb14 vdd vss ifc_tgate
-xtgl15 l15 tp sel15 selb15 vdd vss ifc_tgate
-xtgu0 u0 tn sel0 selb0 vdd vss ifc_tgate
-xtgu1 u1 tn sel1 selb1 vdd vss ifc_tgate
-xtgu2 u2 tn sel2 selb2 vdd vss ifc_tgate
-xtgu3 u3 tn sel3 selb3 vdd vss ifc_tgate
-xtgu4 u4 tn sel4 selb4 vdd vss ifc_tgate
-xtgu5 u5 tn sel5 selb5 vdd vss ifc_tgate
-xtgu6 u6 tn sel6 selb6 vdd vss ifc_tgate
-xtgu7 u7 tn sel7 selb7 vdd vss ifc_tgate
-xtgu8 u8 tn sel8 selb8 vdd vss ifc_tgate
-xtgu9 u9 tn sel9 selb9 vdd vss ifc_tgate
-xtgu10 u10 tn sel10 selb10 vdd vss ifc_tgate
-xtgu11 u11 tn sel11 selb11 vdd vss ifc_tgate
-xtgu12 u12 tn sel12 selb12 vdd vss ifc_tgate
-xtgu13 u13 tn sel13 selb13 vdd vss ifc_tgate
-xtgu14 u14 tn sel14 selb14 vdd vss ifc_tgate
-xtgu15 u15 tn sel15 selb15 vdd vss ifc_tgate
-Cw_tp tp vss 10f
-Cw_tn tn vss 10f
-
-* master, 5 units
-xgmma tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xgmmb tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xgmmc tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xgmmd tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xgmme tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xcmfbm mp mn vcm pcmm nbias pdb vdd vss ifc_cmfb
-* differential load and grounded caps, output pole near 13 MHz
-* the caps also set the dominant pole of the master CMFB
-xcm1 mp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcm2 mn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrload mp mn vss sky130_fd_pr__res_high_po w=0.35 l=21
-Cw_mp mp vss 10f
-Cw_mn mn vss 10f
-
-* injection, 5/12 of I_REF plus one PTAT unit (share 1/6) per side
-xinjp0 mp iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinjp1 mp iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinjp2 mp iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinjp3 mp iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinjp4 mp iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinjn0 mn gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xinjn1 mn gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xinjn2 mn gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xinjn3 mn gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xinjn4 mn gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xptatsink pptat iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptatdiode pptat pptat vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xptatoff pptat pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinjptatp mp pptat vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinjptatn mn iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* tuning amplifier
-xerr mp mn vc nbias pd pdb vdd vss ifc_erramp
-Cw_vc vc vss 100f
-
-* power-down clamps on nodes that drive gates
-xclamp_ap ap pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_an an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_bpp bpp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_bpn bpn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_mp mp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_mn mn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_tp tp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp_tn tn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* IF channel core: the drawn transconductor array and its tuning, one level above both
+.subckt ifc_core vinp vinn bpp bpn vc sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
++ sel11 sel12 sel13 sel14 sel15 iref iptat vcm nbias pbias pd vdd vss
+Xgmc vinp vinn bpp bpn ap an tp tn mp mn vc ncas pfix pcma pcmb pcmm nbias vdd vss ifc_gmc
+Xtune ap an bpp bpn tp tn mp mn vc ncas pfix pcma pcmb pcmm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ iref iptat vcm nbias pbias pd vdd vss ifc_tune
 .ends ifc_core

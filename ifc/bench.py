@@ -19,6 +19,7 @@ from ifc import loopgain, measure, trim, wakefit
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells/ifc_top.spice"
+CORE = ROOT / "cells/ifc_core.spice"
 SEQUENCER = ROOT / "build/seq/ifc_seq.spice"
 TARGET_HZ = 20e6
 CODES = range(16)
@@ -53,7 +54,7 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run under signoff: " + ", ".join(missing) + " unset")
-    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP, SEQUENCER):
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP, CORE, SEQUENCER):
         if not Path(path).is_file():
             raise BenchError(f"missing file {path}")
     return {
@@ -86,6 +87,7 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0):
         f".include {env['netlist']}",
         f".include {std_cells()}",
         f".include {SEQUENCER}",
+        f".include {CORE}",
         f".include {TOP}",
         "",
         "* supplies, IBIAS from a PMOS mirror on the bias generator's own rail",
@@ -219,7 +221,7 @@ def set_code(code):
 SOURCE_WIRING = 10e-15
 
 
-def unit_instances(netlist_text, cell="ifc_core", unit="ifc_gm"):
+def unit_instances(netlist_text, cell="ifc_gmc", unit="ifc_gm"):
     """Names of the unit transconductors placed in `cell`."""
     names, inside = [], False
     for line in netlist_text.splitlines():
@@ -241,7 +243,7 @@ def source_wiring_lines(env):
     lines = []
     for name in unit_instances(env["netlist"].read_text()):
         for side in ("cw_s1", "cw_s2"):
-            path = f"@c.xdut.xcore.{name}.{side}[capacitance]"
+            path = f"@c.xdut.xcore.xgmc.{name}.{side}[capacitance]"
             lines.append(f"let base = {path}")
             lines.append(f"alter {path} = base + {value}")
     return lines
@@ -381,7 +383,7 @@ def command_noise(env):
     return 0
 
 
-# loop breaks inside ifc_core: (loop, net, instance that drives the net)
+# loop breaks inside ifc_tune: (loop, net, instance that drives the net)
 LOOPS = [
     ("tuning", "vc", "xerr"),
     ("cmfb_a", "pcma", "xcmfba"),
@@ -421,9 +423,9 @@ def probe_netlist(text, cell, loops):
 
 def command_stab(env):
     probed = env["dir"] / "cells_probed.spice"
-    probed.write_text(probe_netlist(env["netlist"].read_text(), "ifc_core", LOOPS))
+    probed.write_text(probe_netlist(env["netlist"].read_text(), "ifc_tune", LOOPS))
     session = open_session(env, "stab", fixture(dict(env, netlist=probed), "", "", "", ac_input()))
-    path = "xdut.xcore"
+    path = "xdut.xcore.xtune"
     margins = {}
     try:
         trim_search(session, env)
