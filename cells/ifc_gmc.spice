@@ -1,44 +1,48 @@
 * IF channel transconductor array: the master and biquad units with their capacitors
 
-.subckt ifc_gm inp inn outp outn vc ncas pfix pcm nbias vdd vss
-* input pair, gm/ID 15 at 12.5 uA keeps the sources near 0.2 V at slow_cold
-xin1 x1 inp s1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xin2 x2 inn s2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+.subckt ifc_gmh inp inn outp outn vc ncas pfix pcm nbias vdd vss
+* input pair, gm/ID 15 at 6.25 uA a side
+xin1 x1 inp s1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xin2 x2 inn s2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 * cascodes lift the output resistance so Gm/gout stays above 200
-xcas1 outn ncas x1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xcas2 outp ncas x2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* triode degeneration, sized so VC stays below VDD - 0.1 V at ss/85 C/code 15
-xdeg s1 vc s2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=1.2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* tails, 5 x 2.5 uA per source
-xtail1a s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1b s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1c s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1d s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail1e s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2a s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2b s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2c s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2d s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2e s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fixed load, 4 fingers of the pfix diode (10 uA), gm/ID 10 at L = 4
-* leaves room for the replica below pfix at 1.62 V
+xcas1 outn ncas x1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xcas2 outp ncas x2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+* triode degeneration, half the unit's W/L at the least width, so the
+* gate area on the source nodes stays that of the whole unit's device
+xdeg s1 vc s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tails, 5 x 1.25 uA a source. L = 4 at w = 1 gave 10% more than half the
+* diode's current and drove the CMFB shares out of range (Q 4.1)
+xtail1a s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1b s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1c s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1d s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1e s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail2a s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail2b s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail2c s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail2d s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail2e s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* fixed load, 2 fingers of the pfix diode
 xfix1a outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfix1b outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix1c outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix1d outn pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfix2a outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfix2b outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix2c outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfix2d outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* CMFB share 2.5 uA nominal, 0 to 5 uA range, gm/ID 12 so pcm stays
-* above the sense-pair sources at slow_cold
-xtrim1 outn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtrim2 outp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
-Cw_s1 s1 vss 2f
-Cw_s2 s2 vss 2f
-Cw_x1 x1 vss 1f
-Cw_x2 x2 vss 1f
+* CMFB share
+xtrim1 outn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xtrim2 outp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+Cw_s1 s1 vss 1f
+Cw_s2 s2 vss 1f
+Cw_x1 x1 vss 0.5f
+Cw_x2 x2 vss 0.5f
+.ends ifc_gmh
+
+* Each unit is drawn as two half-units placed apart, each with its own short
+* source nodes, so the halves join only at their gates and outputs.
+.subckt ifc_gm inp inn outp outn vc ncas pfix pcm nbias vdd vss
+xh1 inp inn outp outn vc ncas pfix pcm nbias vdd vss ifc_gmh
+xh2 inp inn outp outn vc ncas pfix pcm nbias vdd vss ifc_gmh
 .ends ifc_gm
+
 
 .subckt ifc_gmc vinp vinn bpp bpn ap an tp tn mp mn vc ncas pfix pcma pcmb pcmm nbias vdd vss
 

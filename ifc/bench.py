@@ -212,6 +212,15 @@ def trim_search(session, env, sweep_all=False):
     return code
 
 
+def operating_voltage(session, node):
+    """DC voltage of one node at the present code, temperature and supply."""
+    text = session.run(["op", f"print v({node})", "destroy all"])
+    match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no operating point for {node}")
+    return float(match.group(1))
+
+
 def set_code(code):
     return [f"alter @vtrim{bit}[dc] = {level}" for bit, level in enumerate(trim_levels(code))]
 
@@ -239,13 +248,15 @@ def unit_instances(netlist_text, cell="ifc_gmc", unit="ifc_gm"):
 
 def source_wiring_lines(env):
     """Adds SOURCE_WIRING to both source-node wire loads of every unit."""
-    value = f"{SOURCE_WIRING:g}"
+    # a unit is two half-units, each with its own pair of source nodes
+    value = f"{SOURCE_WIRING / 2:g}"
     lines = []
     for name in unit_instances(env["netlist"].read_text()):
-        for side in ("cw_s1", "cw_s2"):
-            path = f"@c.xdut.xcore.xgmc.{name}.{side}[capacitance]"
-            lines.append(f"let base = {path}")
-            lines.append(f"alter {path} = base + {value}")
+        for half in ("xh1", "xh2"):
+            for side in ("cw_s1", "cw_s2"):
+                path = f"@c.xdut.xcore.xgmc.{name}.{half}.{side}[capacitance]"
+                lines.append(f"let base = {path}")
+                lines.append(f"alter {path} = base + {value}")
     return lines
 
 
@@ -253,6 +264,7 @@ def command_ac(env):
     session = open_session(env, "ac", fixture(env, "", "", "", ac_input()))
     try:
         trim_search(session, env, sweep_all=True)
+        headroom = env["vdd"] - operating_voltage(session, "xdut.vc")
         session.run(ac_sweep_lines("ac.txt"))
         # the same trimmed part with the review's extracted source-node wiring
         session.run(source_wiring_lines(env) + ac_sweep_lines("ac_wired.txt"))
@@ -265,6 +277,7 @@ def command_ac(env):
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"rej10_db = {figures['rej10_db']:.4f}")
     print(f"rej40_db = {figures['rej40_db']:.4f}")
+    print(f"vc_headroom_v = {headroom:.4f}")
     print(f"q_source_wired = {wired['q']:.4f}")
     print(f"f0_source_wired_mhz = {wired['f0_hz'] / 1e6:.4f}")
     return 0
