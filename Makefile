@@ -5,9 +5,9 @@ PDK ?= sky130A
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/seq
 
-.PHONY: all gmid seq test signoff clean
+.PHONY: all gmid seq gds test signoff crossings clean
 
-all: seq gmid
+all: seq gmid gds
 
 # gm/ID tables from kit sweeps
 gmid: build/gmid/nfet_01v8_tt.csv
@@ -30,11 +30,21 @@ $(SEQ)/ifc_seq.json: rtl/ifc_seq.sv
 $(SEQ)/ifc_seq.spice: $(SEQ)/ifc_seq.json ifc/seqnet.py
 	$(PYTHON) -m ifc.seqnet $(SEQ)/ifc_seq.json $@
 
+# drawn transconductor array of the core
+gds: build/gds/ifc_gmc.gds
+
+build/gds/ifc_gmc.gds: layout/core.py
+	$(PYTHON) layout/core.py --out $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/ifchannel.toml
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) -m ifc.crossings --out work/crossings
 
 clean:
 	rm -rf build

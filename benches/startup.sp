@@ -43,6 +43,7 @@ if i_final < 1e-6
   let t_start_us = 1000
 end
 echo "t_start_us = $&t_start_us"
+rusage time trantime tranpoints
 .endc
 
 .end

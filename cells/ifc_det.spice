@@ -32,10 +32,12 @@ XChold hold vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCref refhold vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * ripple filters, 6 MHz
+* The slicer's inputs add about 210 fF each, so the capacitors are only
+* the rest of the 264 fF.
 XRf hold env vss sky130_fd_pr__res_high_po w=0.35 l=106
-XCf env vss sky130_fd_pr__cap_mim_m3_1 w=12 l=11
+XCf env vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5
 XRfr refhold envref vss sky130_fd_pr__res_high_po w=0.35 l=106
-XCfr envref vss sky130_fd_pr__cap_mim_m3_1 w=12 l=11
+XCfr envref vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5
 
 * power-down clamps
 XMpde hold pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

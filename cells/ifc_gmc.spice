@@ -7,9 +7,9 @@ xin2 x2 inn s2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5
 * cascodes lift the output resistance so Gm/gout stays above 200
 xcas1 outn ncas x1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 xcas2 outp ncas x2 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-* triode degeneration, half the unit's W/L at the least width, so the
-* gate area on the source nodes stays that of the whole unit's device
-xdeg s1 vc s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* triode degeneration, half the unit's W/L at the least width. W/L 0.84 a
+* unit keeps VC 0.16 V under vdd at ss, 1.62 V, 85 C and the top codes.
+xdeg s1 vc s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tails, 5 x 1.25 uA a source. L = 4 at w = 1 gave 10% more than half the
 * diode's current and drove the CMFB shares out of range (Q 4.1)
 xtail1a s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,10 +30,6 @@ xfix2b outp pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * CMFB share
 xtrim1 outn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 xtrim2 outp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-Cw_s1 s1 vss 1f
-Cw_s2 s2 vss 1f
-Cw_x1 x1 vss 0.5f
-Cw_x2 x2 vss 0.5f
 .ends ifc_gmh
 
 * Each unit is drawn as two half-units placed apart, each with its own short
@@ -63,25 +59,60 @@ xgm1c bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
 xgm1d bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
 xgm1e bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
 
-* integrating capacitors, 2 pF a side with the node parasitics
-xca1 ap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xca2 an vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcb2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Cw_ap ap vss 20f
-Cw_an an vss 20f
-Cw_bpp bpp vss 25f
-Cw_bpn bpn vss 25f
+* integrating capacitors, 9 MIM units a side. The unit is smaller than a
+* ninth of 30 x 30 um because the extracted wiring (about 0.4 pF on A and B)
+* makes up the rest of the 2 pF a side.
+xca1_0 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_1 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_2 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_3 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_4 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_5 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_6 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_7 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca1_8 ap vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_0 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_1 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_2 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_3 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_4 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_5 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_6 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_7 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xca2_8 an vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_0 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_5 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_6 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_7 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb1_8 bpp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_0 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_5 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_6 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_7 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcb2_8 bpn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
 
-* master, 5 units, with the output caps that set its CMFB pole
+* master, 5 units, with the output caps that set its CMFB pole, 5 MIM units a side
 xgmma tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmmb tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmmc tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmmd tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmme tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xcm1 mp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcm2 mn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Cw_mp mp vss 10f
-Cw_mn mn vss 10f
-Cw_vc vc vss 100f
+xcm1_0 mp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm1_1 mp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm1_2 mp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm1_3 mp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm1_4 mp vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm2_0 mn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm2_1 mn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm2_2 mn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm2_3 mn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xcm2_4 mn vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
 .ends ifc_gmc

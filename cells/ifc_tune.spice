@@ -2,16 +2,23 @@
 
 .subckt ifc_cmfb outp outn vcm pcm nbias pdb vdd vss
 * gate sensing only, any conductance on the node would lower Q
-xsense1 bal outp ta vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref1 pcm vcm ta vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense2 bal outn tb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref2 pcm vcm tb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtaila ta nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailb tb nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L of 1 for headroom at 1.62 V, 16 um2 for 0.84 mV of threshold spread
+xsense1 bal outp ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref1 pcm vcm ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense2 bal outn tb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 pcm vcm tb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails and diodes are fingers of the unit's own tail and trim devices, so
+* the trim share stays one tail finger a side at every corner
+xtaila0 ta nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtaila1 ta nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtailb0 tb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtailb1 tb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * diode sets the trim gates
-xdiode pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xdiode0 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xdiode1 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 * matching diode on the sense side keeps both halves at the same VDS
-xbal bal bal vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xbal0 bal bal vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xbal1 bal bal vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 xoff pcm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbaloff bal pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_pcm pcm vss 10f
@@ -30,77 +37,80 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.
 
 .subckt ifc_rstring rt rc rb u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vss
 * every segment is two wide devices in parallel, lengths include the head
-* resistance, centre to tap k is 1579.0 * 1.0344^(15-k) ohm at tt
+* resistance. Centre to tap k at tt, codes 0 to 15, in ohm:
+* 2578 2485 2395 2307 2222 2138 2057 1978 1901 1827 1754 1683 1614 1547 1482 1419
+* The taps give equal f0 steps of 4.5 % on the mean of slow_cold and fast_hot,
+* whose f0 does not follow 1/R exactly.
 * upper half
 xruend0 rt u0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 xruend1 rt u0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xru0a u0 u1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xru0b u0 u1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xru1a u1 u2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xru1b u1 u2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xru2a u2 u3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xru2b u2 u3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xru3a u3 u4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xru3b u3 u4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xru4a u4 u5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xru4b u4 u5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xru5a u5 u6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xru5b u5 u6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xru6a u6 u7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xru6b u6 u7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xru7a u7 u8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xru7b u7 u8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xru8a u8 u9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xru8b u8 u9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xru9a u9 u10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xru9b u9 u10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xru10a u10 u11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xru10b u10 u11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xru11a u11 u12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xru11b u11 u12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xru12a u12 u13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xru12b u12 u13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xru13a u13 u14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xru13b u13 u14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xru14a u14 u15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xru14b u14 u15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xruca u15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
-xrucb u15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
+xru0a u0 u1 vss sky130_fd_pr__res_high_po w=5.73 l=1.98
+xru0b u0 u1 vss sky130_fd_pr__res_high_po w=5.73 l=1.98
+xru1a u1 u2 vss sky130_fd_pr__res_high_po w=5.73 l=1.90
+xru1b u1 u2 vss sky130_fd_pr__res_high_po w=5.73 l=1.90
+xru2a u2 u3 vss sky130_fd_pr__res_high_po w=5.73 l=1.81
+xru2b u2 u3 vss sky130_fd_pr__res_high_po w=5.73 l=1.81
+xru3a u3 u4 vss sky130_fd_pr__res_high_po w=5.73 l=1.73
+xru3b u3 u4 vss sky130_fd_pr__res_high_po w=5.73 l=1.73
+xru4a u4 u5 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
+xru4b u4 u5 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
+xru5a u5 u6 vss sky130_fd_pr__res_high_po w=5.73 l=1.58
+xru5b u5 u6 vss sky130_fd_pr__res_high_po w=5.73 l=1.58
+xru6a u6 u7 vss sky130_fd_pr__res_high_po w=5.73 l=1.50
+xru6b u6 u7 vss sky130_fd_pr__res_high_po w=5.73 l=1.50
+xru7a u7 u8 vss sky130_fd_pr__res_high_po w=5.73 l=1.43
+xru7b u7 u8 vss sky130_fd_pr__res_high_po w=5.73 l=1.43
+xru8a u8 u9 vss sky130_fd_pr__res_high_po w=5.73 l=1.35
+xru8b u8 u9 vss sky130_fd_pr__res_high_po w=5.73 l=1.35
+xru9a u9 u10 vss sky130_fd_pr__res_high_po w=5.73 l=1.28
+xru9b u9 u10 vss sky130_fd_pr__res_high_po w=5.73 l=1.28
+xru10a u10 u11 vss sky130_fd_pr__res_high_po w=5.73 l=1.21
+xru10b u10 u11 vss sky130_fd_pr__res_high_po w=5.73 l=1.21
+xru11a u11 u12 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
+xru11b u11 u12 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
+xru12a u12 u13 vss sky130_fd_pr__res_high_po w=5.73 l=1.08
+xru12b u12 u13 vss sky130_fd_pr__res_high_po w=5.73 l=1.08
+xru13a u13 u14 vss sky130_fd_pr__res_high_po w=5.73 l=1.01
+xru13b u13 u14 vss sky130_fd_pr__res_high_po w=5.73 l=1.01
+xru14a u14 u15 vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xru14b u14 u15 vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xruca u15 rc vss sky130_fd_pr__res_high_po w=5.73 l=48.74
+xrucb u15 rc vss sky130_fd_pr__res_high_po w=5.73 l=48.74
 * lower half
 xrlend0 rb l0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 xrlend1 rb l0 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xrl0a l0 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xrl0b l0 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.79
-xrl1a l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xrl1b l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.69
-xrl2a l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xrl2b l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.59
-xrl3a l3 l4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrl3b l3 l4 vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrl4a l4 l5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xrl4b l4 l5 vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xrl5a l5 l6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xrl5b l5 l6 vss sky130_fd_pr__res_high_po w=5.73 l=1.31
-xrl6a l6 l7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xrl6b l6 l7 vss sky130_fd_pr__res_high_po w=5.73 l=1.23
-xrl7a l7 l8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xrl7b l7 l8 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
-xrl8a l8 l9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xrl8b l8 l9 vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xrl9a l9 l10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xrl9b l9 l10 vss sky130_fd_pr__res_high_po w=5.73 l=0.98
-xrl10a l10 l11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xrl10b l10 l11 vss sky130_fd_pr__res_high_po w=5.73 l=0.91
-xrl11a l11 l12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrl11b l11 l12 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xrl12a l12 l13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xrl12b l12 l13 vss sky130_fd_pr__res_high_po w=5.73 l=0.77
-xrl13a l13 l14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xrl13b l13 l14 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xrl14a l14 l15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xrl14b l14 l15 vss sky130_fd_pr__res_high_po w=5.73 l=0.63
-xrlca l15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
-xrlcb l15 rc vss sky130_fd_pr__res_high_po w=5.73 l=54.38
+xrl0a l0 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.98
+xrl0b l0 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.98
+xrl1a l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.90
+xrl1b l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.90
+xrl2a l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.81
+xrl2b l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.81
+xrl3a l3 l4 vss sky130_fd_pr__res_high_po w=5.73 l=1.73
+xrl3b l3 l4 vss sky130_fd_pr__res_high_po w=5.73 l=1.73
+xrl4a l4 l5 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
+xrl4b l4 l5 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
+xrl5a l5 l6 vss sky130_fd_pr__res_high_po w=5.73 l=1.58
+xrl5b l5 l6 vss sky130_fd_pr__res_high_po w=5.73 l=1.58
+xrl6a l6 l7 vss sky130_fd_pr__res_high_po w=5.73 l=1.50
+xrl6b l6 l7 vss sky130_fd_pr__res_high_po w=5.73 l=1.50
+xrl7a l7 l8 vss sky130_fd_pr__res_high_po w=5.73 l=1.43
+xrl7b l7 l8 vss sky130_fd_pr__res_high_po w=5.73 l=1.43
+xrl8a l8 l9 vss sky130_fd_pr__res_high_po w=5.73 l=1.35
+xrl8b l8 l9 vss sky130_fd_pr__res_high_po w=5.73 l=1.35
+xrl9a l9 l10 vss sky130_fd_pr__res_high_po w=5.73 l=1.28
+xrl9b l9 l10 vss sky130_fd_pr__res_high_po w=5.73 l=1.28
+xrl10a l10 l11 vss sky130_fd_pr__res_high_po w=5.73 l=1.21
+xrl10b l10 l11 vss sky130_fd_pr__res_high_po w=5.73 l=1.21
+xrl11a l11 l12 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
+xrl11b l11 l12 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
+xrl12a l12 l13 vss sky130_fd_pr__res_high_po w=5.73 l=1.08
+xrl12b l12 l13 vss sky130_fd_pr__res_high_po w=5.73 l=1.08
+xrl13a l13 l14 vss sky130_fd_pr__res_high_po w=5.73 l=1.01
+xrl13b l13 l14 vss sky130_fd_pr__res_high_po w=5.73 l=1.01
+xrl14a l14 l15 vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrl14b l14 l15 vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrlca l15 rc vss sky130_fd_pr__res_high_po w=5.73 l=48.74
+xrlcb l15 rc vss sky130_fd_pr__res_high_po w=5.73 l=48.74
 Cw_u0 u0 vss 2f
 Cw_l0 l0 vss 2f
 Cw_u1 u1 vss 2f
@@ -156,11 +166,14 @@ xclamp out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 .ends ifc_erramp
 
 .subckt ifc_servo sense ref out nbias pdb vdd vss
-xin1 d1 sense t vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xin2 out ref t vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The string centre sets the master's input common mode, so the pair and the
+* mirror are large for offset. Both keep the W/L of the first cut, because a
+* longer mirror left d1 under the tail node at 1.62 V and the string rose to vdd.
+xin1 d1 sense t vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 out ref t vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail t nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xoff d1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ifc_servo
 
@@ -170,19 +183,65 @@ xoff d1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 * power-down logic
 xpdinv pd pdb vdd vss ifc_inv
 
-* fixed load line, fed by a 4/5-scale replica of one unit side so the
-* fixed share tracks the tails at every corner. No cascode here because
-* pfix sits near 0.35 V at slow_cold. The 10 uA replica current is what
-* slews the 25 pF of load gates after power-down, so keep it.
+* fixed load line, fed by a replica of four unit sides at 4/5 scale so the
+* fixed share tracks the tails at every corner. The replica's tail is built
+* from the unit's own tail device, because a w = 1 finger carries 1.9 to 2.1
+* of them depending on the corner. Its mismatch reaches every CMFB loop five
+* times over, so it is four sides wide (40 uA), which also slews the 25 pF
+* of load gates after power-down. No cascode here because pfix sits near
+* 0.35 V at slow_cold.
 xpfix0 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpfix1 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpfix2 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpfix3 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfixin pfix vcm srep2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xfixtail0 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfixtail1 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfixtail2 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfixtail3 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfix4 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix5 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix6 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix7 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix8 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix9 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix10 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix11 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix12 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix13 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix14 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfix15 pfix pfix vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfixin0 pfix vcm srep2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xfixin1 pfix vcm srep2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xfixin2 pfix vcm srep2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xfixin3 pfix vcm srep2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xfixtail0 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail1 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail2 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail3 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail4 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail5 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail6 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail7 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail8 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail9 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail10 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail11 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail12 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail13 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail14 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail15 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail16 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail17 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail18 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail19 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail20 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail21 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail22 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail23 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail24 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail25 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail26 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail27 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail28 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail29 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail30 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfixtail31 srep2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpfixoff pfix pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode bias, replica of a unit source node plus a strong-inversion diode

@@ -170,3 +170,114 @@ simulation that shows it.
        10 fF to every source node of the trimmed part and Q must stay in
        4 to 6.5. The Q budget counts this lead with its sign (``ifc_core``
        design notes).
+
+Review of the first whole circuit
+---------------------------------
+
+Cases found by reading the measured misses of the first whole circuit with
+the revised plan. The state is what the named run printed; figures from
+``work/`` runs of ``signoff sim`` are schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - 13
+     - The trim span is short at both ends: fast_hot needs code 0 and
+       slow_cold code 15, so nothing is left for mismatch or extraction.
+     - serious
+     - The taps are re-placed for equal f0 steps of about 4.5 % (span
+       about 1.93 on the schematic), computed with the head term. On the
+       extracted core tt, slow_cold and fast_hot trim to codes 8, 14 and 1
+       (``work/layout/run5``).
+     - ``ac`` prints the code and f0 at codes 0 and 15; rows ``f0``,
+       ``f0_mismatch`` and ``f0_fast_low_supply``. ``trim_step`` stays
+       unmet (pending)
+   * - 14
+     - At ss, res and cap high, 1.62 V and 85 °C the triode runs out of
+       range and f0 falls to 18.50 MHz.
+     - serious
+     - The triode is w = 0.42, l = 1 in each half-unit (W/L 0.84 a
+       unit). VDD − VC is 0.29 V there with the drawn core's schematic
+       capacitors (``work/corners/tree_sc85``).
+     - project row ``vc_headroom`` at every corner and temperature; rows
+       ``f0``, ``tuning_loop_margin``, ``cmfb_margin``
+   * - 15
+     - At ff and −20 °C f0 moves 0.4 to 0.7 % a millivolt of common-mode
+       error between master and slaves, and the servo pair had about 7 mV
+       of offset.
+     - serious
+     - One VCM node, every current of the common-mode balance built from
+       fingers of the unit's own devices, servo pair 4/8 and CMFB pairs
+       4/4. Each pair meets 1 mV by Pelgrom's law, but the whole-channel
+       check still gives 3.4 mV on A and 6.0 mV on B (one sigma, 8 draws),
+       so the budget line is missed (pending ``cm_tracking``).
+     - project rows ``f0_cold_mismatch`` and ``f0_hot_mismatch`` (16
+       samples)
+   * - 16
+     - The slicer's offset lets three of eight mismatch samples hold DATA
+       high.
+     - serious
+     - lvt pair 2 × 10/4 a side, loads and cross-coupled pair 2/4, tail
+       20 µA: 1.81 mV offset (one sigma, 30 draws, ``work/corners/slicer``).
+     - row ``ook_mismatch``: 0 errors in all 8 samples at tt
+       (``work/corners/ook_mm``, schematic core)
+   * - 17
+     - The whole run took 4,379 s on 8 cores, with eleven ook transients
+       of about 30 minutes each.
+     - serious
+     - ook and power start from the operating point with READY set by an
+       initial condition, only wake counts, CLK through a kit clock buffer,
+       power sleeps on a 100 µs step, mismatch samples of ``ac`` step to
+       their code, faults aim at a row without temperature points.
+     - every transient prints ``cpu_s`` and ``tran_points``; the bench
+       notes give each bench's time; pending row ``ci_time``
+   * - 18
+     - No row checked the count once the counting settings changed.
+     - serious
+     - Project row ``ready_count``, 129 to 130 cycles after PD falls. The
+       sequencer alone counts 129.50 cycles at all three corners with the
+       chosen settings (``work/rt/seq``).
+     - row ``ready_count``
+   * - 19
+     - A fault planted in the schematic of a drawn leaf changes nothing.
+     - serious
+     - The layout fault stops the MIM array's loop one row short in a
+       copy of ``layout/core.py``, rebuilt by ``make gds`` and caught by
+       LVS. The circuit fault sits in ``ifc_bias`` (start-up enable on
+       PD) and fails ``reference_startup``. The fault that moves the model
+       waits for the model (pending).
+     - the ``[[fault]]`` entries of both configurations
+   * - 20
+     - The ac and stab commands looked for units and loop nets in the old
+       ``ifc_core``.
+     - serious
+     - ``ac`` finds the 34 triodes of ``ifc_gmc`` (gate on ``vc``) in
+       either netlist form and adds its own capacitors on their nets;
+       ``stab`` breaks its loops at ``ifc_tune``'s driving pins.
+     - rows ``q``, ``q_source_wiring`` (now at −20, 27 and 85 °C) and the
+       stab rows, on the extracted core
+   * - 21
+     - Five-unit groups cannot share one centroid in two rows.
+     - minor
+     - Each unit is two half-units with their own source nodes, in two
+       rows point-symmetric about the centre, with dummies at the ends.
+     - ``layout/core.py``, LVS in ``signoff/core.toml``
+   * - 22
+     - An AC row on ``ifc_gmc`` alone cannot bias A and B.
+     - minor
+     - The deck of ``signoff/core.toml`` includes ``ifc_tune`` and
+       ``ifc_bias`` as schematics.
+     - row ``core_q``
+   * - 23
+     - The PTAT share was to come from the drawn string, which stays a
+       schematic.
+     - minor
+     - The share stays set from the schematic string with the kit's head
+       term.
+     - rows ``f0`` at −20 and 85 °C

@@ -9,6 +9,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -23,26 +24,35 @@ CORE = ROOT / "cells/ifc_core.spice"
 SEQUENCER = ROOT / "build/seq/ifc_seq.spice"
 TARGET_HZ = 20e6
 CODES = range(16)
+NOMINAL_STEP = 0.04
 
-# wake-up timing of every transient bench (seconds)
-RAMP = 1e-6
-RELEASE = 2e-6
+# wake-up timing (seconds)
+RELEASE = 0.2e-6
 CLK_PERIOD = 62.5e-9
 CLK_CYCLES = 136
-# The sequencer's counter needs both: with ngspice's default truncation
-# tolerance (trtol 7), or with a step of 0.5 ns at ff and 1.98 V, the
-# simulator steps across a flip-flop's clock edge and its new output reaches
-# its own D input inside the same step, a count the circuit cannot make (see
-# the sequencer's design notes).
-MAX_STEP = 0.25e-9
-TRTOL = 1
+WAKE_STOP = RELEASE + 9e-6
+# The counter counts right only with a step that never spans a flip-flop's
+# switching after a clock edge, or its new Q reaches its own D in the same
+# step. Rather than a fine step or a tight trtol everywhere, the clock source
+# carries a breakpoint every EDGE_STEP for EDGE_WINDOW after each rising
+# edge, and ngspice restarts with a short step at each one. The sequencer's
+# design notes give the search behind these values.
+WAKE_STEP = 2.5e-9
+WAKE_TRTOL = 7
+CLK_EDGE = 0.5e-9
+EDGE_STEP = 1e-9
+EDGE_WINDOW = 2e-9
 
-# OOK pattern
+# OOK pattern, from the tuned operating point with READY preset
 PATTERN = "1010011010"
 BIT = 1e-6
-FIRST_BIT = 11e-6
+FIRST_BIT = 0.5e-6
 LATENCY = 0.25e-6
 OOK_VPP = 20e-3
+# Eighty points a carrier cycle. Forty and sixty moved env by 1.3 to 1.5 mV
+# against eighty, and 160 moved it by 0.23 mV (see the bench notes).
+OOK_STEP = 1 / (TARGET_HZ * 80)
+OOK_TRTOL = 7
 
 
 class BenchError(RuntimeError):
@@ -74,13 +84,42 @@ def std_cells():
     return path
 
 
+def storage_node(cell, output="Q"):
+    """Internal node of a kit flip-flop that drives the gates of its output
+    inverter, so that Q is its inverse."""
+    text = std_cells().read_text()
+    match = re.search(rf"^\.subckt {re.escape(cell)} (.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{cell} is not in the kit's cells")
+    gates = set()
+    for line in match.group(1).splitlines()[1:]:
+        words = line.split()
+        if len(words) >= 6 and words[0].upper().startswith("X") and output in (words[1], words[3]):
+            gates.add(words[2])
+    if len(gates) != 1:
+        raise BenchError(f"{cell}: {len(gates)} nets drive the gates on {output}")
+    return gates.pop()
+
+
+def ready_preset():
+    """READY high from the operating point on, set on its flip-flop's storage node."""
+    node = storage_node("sky130_fd_sc_hd__dfrtp_1")
+    if "xreg_ready " not in SEQUENCER.read_text():
+        raise BenchError(f"{SEQUENCER} has no flip-flop xreg_ready; run make seq")
+    return [f".ic v(xdut.xseq.xreg_ready.{node})=0"]
+
+
 def trim_levels(code):
     return [1.8 if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
-def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0):
+def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=False, extra=()):
     """The macro with its bench sources. DC values serve the trim search and the
-    AC runs (1.8 V, PD low, CLK low); the transient functions serve tran only."""
+    AC runs (1.8 V, PD low, CLK low); the transient functions serve tran only.
+
+    With clock_buffer, CLK comes from a kit clock buffer, as on the chip,
+    so that its edges take about 0.2 ns.
+    """
     lines = [
         "* IF channel bench",
         f".include {env['header']}",
@@ -101,7 +140,8 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0):
         f"Vpd pd_src 0 dc 0 {pd_tran}",
         "Rpd pd_src pd 1k",
         f"Vclk clk_src 0 dc 0 {clk_tran}",
-        "Rclk clk_src clk 1k",
+        "Xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4" if clock_buffer
+        else "Rclk clk_src clk 1k",
     ]
     for bit, level in enumerate(trim_levels(code)):
         lines += [f"Vtrim{bit} trim{bit}_src 0 dc {level}", f"Rtrim{bit} trim{bit}_src trim{bit} 1k"]
@@ -112,6 +152,7 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0):
         "Cready ready 0 20f",
         "",
         "Xdut vdd 0 inp inn ibias pd clk trim0 trim1 trim2 trim3 data ready ifc_top",
+        *extra,
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -177,7 +218,7 @@ class Session:
 
 def ac_sweep_lines(prefix):
     return [
-        "ac dec 200 9.5e6 42e6",
+        "ac dec 200 7e6 50e6",
         "let h = (v(xdut.bpp) - v(xdut.bpn)) / (v(inp) - v(inn))",
         f"wrdata {prefix} h",
         "destroy all",
@@ -192,12 +233,22 @@ def trim_search(session, env, sweep_all=False):
     """
     session.run(["option temp=27", "alter @vdd[dc] = 1.8"])
 
-    def f0_of(code):
-        session.run(set_code(code) + ac_sweep_lines(f"trim_{code:02d}.txt"))
-        freq, response = measure.read_ac(env["dir"] / f"trim_{code:02d}.txt")
-        return measure.bandpass(freq, response)["f0_hz"]
+    measured = {}
 
-    code, f0 = trim.step_search(f0_of, CODES, TARGET_HZ)
+    def f0_of(code):
+        if code not in measured:
+            session.run(set_code(code) + ac_sweep_lines(f"trim_{code:02d}.txt"))
+            freq, response = measure.read_ac(env["dir"] / f"trim_{code:02d}.txt")
+            measured[code] = measure.bandpass(freq, response)["f0_hz"]
+        return measured[code]
+
+    # The search starts from the code that the middle code's f0 and the
+    # nominal step predict, so that it walks one or two codes, not eight.
+    middle = CODES[len(CODES) // 2]
+    guess = middle + round(math.log(TARGET_HZ / f0_of(middle)) / math.log(1 + NOMINAL_STEP))
+    guess = min(max(guess, CODES[0]), CODES[-1])
+    code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=guess)
+    f0 = dict(measured)
     if sweep_all:
         for other in CODES:
             if other not in f0:
@@ -226,50 +277,150 @@ def set_code(code):
 
 
 # Extracted wiring that the design review expects on each source node of a
-# unit transconductor; the schematic carries the smaller pre-layout estimate.
+# unit transconductor, 5 fF on each half-unit's node
 SOURCE_WIRING = 10e-15
+TRIODE_GATE = "vc"
 
 
-def unit_instances(netlist_text, cell="ifc_gmc", unit="ifc_gm"):
-    """Names of the unit transconductors placed in `cell`."""
-    names, inside = [], False
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and words[0].lower().startswith("x") and words[-1] == unit:
-            names.append(words[0].lower())
-    if not names:
-        raise BenchError(f"no {unit} instances in {cell}")
-    return names
-
-
-def source_wiring_lines(env):
-    """Adds SOURCE_WIRING to both source-node wire loads of every unit."""
-    # a unit is two half-units, each with its own pair of source nodes
-    value = f"{SOURCE_WIRING / 2:g}"
+def spice_lines(text):
+    """Logical lines of a netlist, lower case, continuations joined, comments dropped."""
     lines = []
-    for name in unit_instances(env["netlist"].read_text()):
-        for half in ("xh1", "xh2"):
-            for side in ("cw_s1", "cw_s2"):
-                path = f"@c.xdut.xcore.xgmc.{name}.{half}.{side}[capacitance]"
-                lines.append(f"let base = {path}")
-                lines.append(f"alter {path} = base + {value}")
-    return lines
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return [line.lower() for line in lines]
+
+
+def subcircuits(text):
+    """Each subcircuit's ports and instances (name, nodes, cell) by name."""
+    cells, current = {}, None
+    for line in spice_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = {"ports": [w for w in words[2:] if "=" not in w], "instances": []}
+            cells[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] == "x":
+            plain = [w for w in words if "=" not in w]
+            current["instances"].append((plain[0], plain[1:-1], plain[-1]))
+    return cells
+
+
+def triode_nets(text, cell="ifc_gmc", gate=TRIODE_GATE):
+    """Drain and source nets of every nfet in `cell` whose gate is its port `gate`,
+    in a hierarchical schematic or a flat extracted netlist.
+
+    Returns the triodes' paths and, for each subcircuit that holds one of those
+    nets, the local net names; a net is kept where it is local, so that one
+    capacitor on it in that subcircuit lands on every placement.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    triodes, found, placements = [], {}, {}
+
+    def walk(name, path, nets):
+        placements.setdefault(name, set()).add(path)
+        definition = cells[name]
+        for instance, nodes, kind in definition["instances"]:
+            if kind in cells:
+                inner = cells[kind]["ports"]
+                if len(inner) != len(nodes):
+                    raise BenchError(f"{instance} in {name}: {len(nodes)} nodes for {len(inner)} ports")
+                walk(kind, path + (instance,),
+                     {port: resolve(node, name, path, nets) for port, node in zip(inner, nodes)})
+            elif "nfet" in kind and len(nodes) == 4:
+                drain, gate_net, source = (resolve(n, name, path, nets) for n in nodes[:3])
+                if gate_net == ("", (), gate):
+                    triodes.append(path + (instance,))
+                    for net in (drain, source):
+                        found.setdefault(net, set()).add(path + (instance,))
+
+    def resolve(node, name, path, nets):
+        return nets[node] if node in nets else (name, path, node)
+
+    walk(cell, (), {port: ("", (), port) for port in cells[cell]["ports"]})
+    if not triodes:
+        raise BenchError(f"no nfet in {cell} has its gate on {gate}")
+    if len(found) != 2 * len(triodes) or any(len(users) != 1 for users in found.values()):
+        raise BenchError(f"{len(triodes)} triodes on {gate} share or short their "
+                         f"source nets ({len(found)} nets)")
+    if any(net[0] == "" for net in found):
+        raise BenchError(f"a triode on {gate} connects to a port of {cell}")
+    local = {}
+    for name, path, node in found:
+        local.setdefault(name, {}).setdefault(node, set()).add(path)
+    for name, nodes in local.items():
+        for node, paths in nodes.items():
+            if paths != placements[name]:
+                raise BenchError(f"{node} of {name} is a triode net in only some placements")
+    return triodes, {name: sorted(nodes) for name, nodes in local.items()}, placements
+
+
+def add_wiring(text, local):
+    """The netlist with a capacitor of zero on each net of `local`, named cwire_N."""
+    lines = text.splitlines()
+    names = {}
+    for name, nodes in local.items():
+        rows = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+        if len(rows) != 1:
+            raise BenchError(f"netlist has {len(rows)} definitions of {name}")
+        end = next(i for i in range(rows[0], len(lines)) if lines[i].lower().startswith(".ends"))
+        added = [f"cwire_{k} {node} 0 0" for k, node in enumerate(nodes)]
+        lines[end:end] = ["* source-node wiring of the ac bench, set by alter"] + added
+        names[name] = [f"cwire_{k}" for k in range(len(nodes))]
+    return "\n".join(lines) + "\n", names
+
+
+def source_wiring(env, cell="ifc_gmc", top="xdut.xcore.xgmc"):
+    """A copy of the netlist with wiring capacitors on the triodes' source nets,
+    and the commands that set them to the review's value."""
+    text = env["netlist"].read_text()
+    triodes, local, placements = triode_nets(text, cell)
+    wired, names = add_wiring(text, local)
+    path = env["dir"] / "cells_wired.spice"
+    path.write_text(wired)
+    value = f"{SOURCE_WIRING / 2:g}"
+    commands = []
+    for name, capacitors in names.items():
+        for placement in sorted(placements[name]):
+            prefix = ".".join((top,) + placement)
+            commands += [f"alter @c.{prefix}.{capacitor}[capacitance] = {value}"
+                         for capacitor in capacitors]
+    print(f"ac: {len(triodes)} triodes on {TRIODE_GATE}, {len(commands)} source nets "
+          f"at {SOURCE_WIRING / 2 * 1e15:g} fF each")
+    return path, commands
 
 
 def command_ac(env):
-    session = open_session(env, "ac", fixture(env, "", "", "", ac_input()))
+    wired_netlist, wiring = source_wiring(env)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    session = open_session(env, "ac", fixture(dict(env, netlist=wired_netlist), "", "", "",
+                                              ac_input()))
+    # The whole sweep is for the trim step, a corner figure; a mismatch sample
+    # keeps to the stepping search.
+    corner_run = not os.environ.get("SIGNOFF_SEED")
     try:
-        trim_search(session, env, sweep_all=True)
+        trim_search(session, env, sweep_all=corner_run)
         headroom = env["vdd"] - operating_voltage(session, "xdut.vc")
         session.run(ac_sweep_lines("ac.txt"))
+
+        # the 27 C trim at both ends of the temperature range
+        for label, temp in (("cold", -20), ("hot", 85)):
+            session.run([f"option temp={temp:g}"] + ac_sweep_lines(f"ac_{label}.txt"))
+        session.run([f"option temp={env['temp']:g}"])
+
         # the same trimmed part with the review's extracted source-node wiring
-        session.run(source_wiring_lines(env) + ac_sweep_lines("ac_wired.txt"))
+        session.run(wiring + ac_sweep_lines("ac_wired.txt"))
     finally:
         session.close()
+    print_cpu(before)
     figures = measure.bandpass(*measure.read_ac(env["dir"] / "ac.txt"))
     wired = measure.bandpass(*measure.read_ac(env["dir"] / "ac_wired.txt"))
     print(f"f0_mhz = {figures['f0_hz'] / 1e6:.4f}")
@@ -278,19 +429,38 @@ def command_ac(env):
     print(f"rej10_db = {figures['rej10_db']:.4f}")
     print(f"rej40_db = {figures['rej40_db']:.4f}")
     print(f"vc_headroom_v = {headroom:.4f}")
+    for label in ("cold", "hot"):
+        end = measure.bandpass(*measure.read_ac(env["dir"] / f"ac_{label}.txt"))
+        print(f"f0_{label}_mhz = {end['f0_hz'] / 1e6:.4f}")
     print(f"q_source_wired = {wired['q']:.4f}")
     print(f"f0_source_wired_mhz = {wired['f0_hz'] / 1e6:.4f}")
     return 0
 
 
-def wake_sources(vdd):
-    """VDD ramp with PD high, PD release, then CLK for just past READY."""
-    ramp = f"pwl(0 0 {RAMP:g} {vdd:g})"
-    pd = f"pwl(0 0 {RAMP:g} {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 2e-9:g} 0)"
-    first = RELEASE + CLK_PERIOD / 2
-    clock = (f"pulse(0 {vdd:g} {first:g} 2n 2n {CLK_PERIOD / 2 - 2e-9:g} {CLK_PERIOD:g} "
-             f"{CLK_CYCLES})")
-    return ramp, pd, clock
+def clock_points(vdd, first, cycles, edge_step=EDGE_STEP, window=EDGE_WINDOW):
+    """PWL points of CLK from `first`, with a point every edge_step for `window`
+    after each rising edge; edge_step 0 gives the plain clock.
+
+    Past each breakpoint ngspice takes a step of a tenth of the distance to the
+    next one at most, then lets it grow again.
+    """
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = first + cycle * CLK_PERIOD
+        points += [(rise, 0.0), (rise + CLK_EDGE, vdd)]
+        if edge_step > 0:
+            count = int(round(window / edge_step))
+            points += [(rise + CLK_EDGE + k * edge_step, vdd) for k in range(1, count + 1)]
+        fall = rise + CLK_PERIOD / 2
+        points += [(fall, vdd), (fall + CLK_EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.7g} {v:g}" for t, v in points) + ")"
+
+
+def wake_sources(vdd, edge_step=EDGE_STEP):
+    """PD high at the operating point, then released; CLK runs until just past READY."""
+    pd = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 2e-9:g} 0)"
+    clock = clock_points(vdd, RELEASE + CLK_PERIOD / 2, CLK_CYCLES, edge_step)
+    return "", pd, clock
 
 
 def read_columns(path, count):
@@ -300,14 +470,39 @@ def read_columns(path, count):
     return data
 
 
-def transient(session, env, name, stop, vectors):
-    session.run([f"option trtol={TRTOL}", f"save {' '.join(vectors)}",
-                 f"tran 1n {stop:g} 0 {MAX_STEP:g} uic",
-                 f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors)])
+def usage_figure(text, label):
+    match = re.search(rf"^{label}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"ngspice gave no '{label}'")
+    return float(match.group(1))
+
+
+def transient(session, env, name, stop, vectors, step, trtol):
+    """Transient from the operating point at time zero; fails when that point did
+    not converge, because ngspice then starts from its own transient ramp.
+
+    ngspice's analysis times are wall clock in this build, so the CPU time
+    comes from the process itself (print_cpu).
+    """
+    text = session.run([f"option trtol={trtol:g}", f"save {' '.join(vectors)}",
+                        f"tran {step:g} {stop:g} 0 {step:g}",
+                        "rusage trantime tranpoints",
+                        f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors)])
+    if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
+        raise BenchError("the operating point did not converge; ngspice fell back to a transient start")
+    print(f"tran_elapsed_s = {usage_figure(text, 'Transient analysis time'):.1f}")
+    print(f"tran_points = {usage_figure(text, 'Transient timepoints'):.0f}")
     data = read_columns(env["dir"] / f"{name}.txt", 1 + len(vectors))
     if data[-1, 0] < stop * 0.999:
         raise BenchError("the transient stopped early")
     return data
+
+
+def print_cpu(before):
+    """CPU time of the ngspice process, which has ended by now."""
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"cpu_s = {used:.1f}")
 
 
 def key_waveform():
@@ -321,23 +516,28 @@ def key_waveform():
     return "pwl(" + " ".join(points) + ")"
 
 
-def command_ook(env):
+def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL):
     vdd = env["vdd"]
     amplitude = OOK_VPP / 4
     carrier = f"{amplitude:g} * v(key) * sin(2 * pi * {TARGET_HZ:g} * time)"
     source = [f"Vkey key 0 {key_waveform()}"] + ac_input(carrier, "-" + carrier)
-    session = open_session(env, "ook", fixture(env, *wake_sources(vdd), source))
-    stop = FIRST_BIT + len(PATTERN) * BIT
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    session = open_session(env, "ook", fixture(env, "", "", "", source, extra=ready_preset()))
+    last_sample = FIRST_BIT + (len(PATTERN) - 0.5) * BIT + LATENCY
+    stop = last_sample + 10e-9
     try:
         trim_search(session, env)
-        data = transient(session, env, "ook", stop, ["data", "ready", "xdut.env", "xdut.envref"])
+        data = transient(session, env, "ook", stop, ["data", "ready", "xdut.env", "xdut.envref"],
+                         step, trtol)
     finally:
         session.close()
+    print_cpu(before)
     time, data_pin, ready = data[:, 0], data[:, 1], data[:, 2]
-    ready_first = float(np.interp(FIRST_BIT, time, ready))
-    print(f"ready_at_first_bit_v = {ready_first:.3f}")
-    if ready_first < vdd / 2:
-        print("READY is low at the first bit", file=sys.stderr)
+    window = (time >= FIRST_BIT) & (time <= last_sample)
+    ready_low = float(np.min(ready[window]))
+    print(f"ready_min_v = {ready_low:.3f}")
+    if ready_low < vdd / 2:
+        print("READY is not high from the first bit to the last", file=sys.stderr)
         return 1
     errors = 0
     received = ""
@@ -356,34 +556,83 @@ def command_wake(env):
     amplitude = 1.5e-3
     tones = " + ".join(f"sin(2 * pi * {tone:g} * time)" for tone in wakefit.TONES_HZ)
     source = ac_input(f"{amplitude:g} * ({tones})", f"-{amplitude:g} * ({tones})")
-    session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source))
-    stop = RELEASE + 12e-6
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True))
     try:
         trim_search(session, env)
-        data = transient(session, env, "wake", stop,
-                         ["ready", "xdut.vinp", "xdut.vinn", "xdut.bpp", "xdut.bpn"])
+        data = transient(session, env, "wake", WAKE_STOP,
+                         ["pd", "ready", "xdut.vinp", "xdut.vinn", "xdut.bpp", "xdut.bpn"],
+                         WAKE_STEP, WAKE_TRTOL)
     finally:
         session.close()
+    print_cpu(before)
     time = data[:, 0]
-    ready, vin, vout = data[:, 1], data[:, 2] - data[:, 3], data[:, 4] - data[:, 5]
-    track = wakefit.f0_track(time, vin, vout, RELEASE, stop)
+    pd, ready = data[:, 1], data[:, 2]
+    vin, vout = data[:, 3] - data[:, 4], data[:, 5] - data[:, 6]
+    released, t_ready = ready_time(time, pd, ready, vdd)
+    track = wakefit.f0_track(time, vin, vout, released, WAKE_STOP)
     for end, f0 in track:
-        print(f"wake: window ending {(end - RELEASE) * 1e6:.2f} us, f0 {f0 / 1e6:.3f} MHz")
-    settle, final = wakefit.settle_time(track, RELEASE)
-    rising = np.nonzero((ready[1:] > vdd / 2) & (ready[:-1] <= vdd / 2))[0]
-    if len(rising) == 0:
-        raise BenchError("READY never rose")
-    t_ready = float(time[rising[0] + 1]) - RELEASE
+        print(f"wake: window ending {(end - released) * 1e6:.2f} us, f0 {f0 / 1e6:.3f} MHz")
+    settle, final = wakefit.settle_time(track, released)
     print(f"f0_final_mhz = {final / 1e6:.4f}")
     print(f"t_settle_us = {settle * 1e6:.3f}")
-    print(f"t_ready_us = {t_ready * 1e6:.3f}")
+    print(f"t_ready_us = {t_ready * 1e6:.4f}")
+    print(f"ready_cycles = {t_ready / CLK_PERIOD:.3f}")
     print(f"ready_margin_us = {(t_ready - settle) * 1e6:.3f}")
+    return 0
+
+
+def sequencer_fixture(env, pd_tran, clk_tran):
+    """The sequencer alone, CLK from the same kit buffer as in the wake bench."""
+    lines = [
+        "* IF channel sequencer alone",
+        f".include {env['header']}",
+        f".include {std_cells()}",
+        f".include {SEQUENCER}",
+        "",
+        f"Vdd vdd 0 dc {env['vdd']:g}",
+        f"Vpd pd_src 0 dc 0 {pd_tran}",
+        "Rpd pd_src pd 1k",
+        "Cpd pd 0 60f",
+        f"Vclk clk_src 0 dc 0 {clk_tran}",
+        "Xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+        "Vslice slice 0 0",
+    ]
+    lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(4)]
+    lines += ["Cdata data 0 20f", "Cready ready 0 20f", "",
+              "Xseq pd clk slice trim0 trim1 trim2 trim3 " + " ".join(f"sel{k}" for k in range(16))
+              + " data ready vdd 0 ifc_seq", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ready_time(time, pd, ready, vdd):
+    """READY's rise after PD's fall, both at half the supply."""
+    released = measure.crossing(time, pd, vdd / 2, rising=False)
+    return released, measure.crossing(time, ready, vdd / 2, rising=True, after=released) - released
+
+
+def command_seq(env, step=WAKE_STEP, trtol=WAKE_TRTOL, edge_step=EDGE_STEP):
+    """The wake bench's count on the sequencer alone, with its transient settings."""
+    vdd = env["vdd"]
+    _, pd, clock = wake_sources(vdd, edge_step)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    session = open_session(env, "seq", sequencer_fixture(env, pd, clock))
+    try:
+        data = transient(session, env, "seq", WAKE_STOP, ["pd", "clk", "ready"], step, trtol)
+    finally:
+        session.close()
+    print_cpu(before)
+    time, pd, clk, ready = data.T
+    _, t_ready = ready_time(time, pd, ready, vdd)
+    print(f"t_ready_us = {t_ready * 1e6:.4f}")
+    print(f"ready_cycles = {t_ready / CLK_PERIOD:.3f}")
     return 0
 
 
 def command_noise(env):
     # one floating source, so that the input-referred noise is per differential volt
     source = ["Vcm src_n 0 dc 0.9", "Vin src_p src_n dc 0 ac 1"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "noise", fixture(env, "", "", "", source))
     try:
         trim_search(session, env)
@@ -391,6 +640,7 @@ def command_noise(env):
                      "setplot noise1", "wrdata noise.txt inoise_spectrum"])
     finally:
         session.close()
+    print_cpu(before)
     total = measure.integrated_noise(*measure.read_noise(env["dir"] / "noise.txt"))
     print(f"vn_in_uvrms = {total * 1e6:.2f}")
     return 0
@@ -437,6 +687,7 @@ def probe_netlist(text, cell, loops):
 def command_stab(env):
     probed = env["dir"] / "cells_probed.spice"
     probed.write_text(probe_netlist(env["netlist"].read_text(), "ifc_tune", LOOPS))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "stab", fixture(dict(env, netlist=probed), "", "", "", ac_input()))
     path = "xdut.xcore.xtune"
     margins = {}
@@ -463,6 +714,7 @@ def command_stab(env):
             margins[loop] = margin
     finally:
         session.close()
+    print_cpu(before)
     cmfb = {loop: m for loop, m in margins.items() if loop.startswith("cmfb_")}
     worst = min(cmfb, key=cmfb.get)
     print(f"pm_tuning_deg = {margins['tuning']:.2f}")
@@ -473,15 +725,25 @@ def command_stab(env):
 
 
 COMMANDS = {"ac": command_ac, "ook": command_ook, "wake": command_wake, "noise": command_noise,
-            "stab": command_stab}
+            "stab": command_stab, "seq": command_seq}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(COMMANDS))
+    # settings for convergence checks of the ook and seq transients
+    parser.add_argument("--max-step", type=float, help="maximum time step")
+    parser.add_argument("--trtol", type=float, help="truncation tolerance")
+    parser.add_argument("--edge-step", type=float, default=EDGE_STEP,
+                        help="seq: breakpoint spacing after each clock edge, 0 for none")
     args = parser.parse_args(argv)
     try:
         env = environment()
+        if args.bench == "ook":
+            return command_ook(env, args.max_step or OOK_STEP, args.trtol or OOK_TRTOL) or 0
+        if args.bench == "seq":
+            return command_seq(env, args.max_step or WAKE_STEP, args.trtol or WAKE_TRTOL,
+                               args.edge_step) or 0
         return COMMANDS[args.bench](env) or 0
     except (BenchError, measure.MeasureError, loopgain.LoopError, ValueError, OSError,
             subprocess.TimeoutExpired) as error:

@@ -124,3 +124,36 @@ def integrated_noise(freq, density):
         raise MeasureError("negative noise density")
     power = float(np.sum(np.diff(freq) * (density[1:] ** 2 + density[:-1] ** 2) / 2))
     return math.sqrt(power)
+
+
+def crossing(time, signal, level, rising=True, after=None):
+    """First time after `after` at which signal crosses level in the given
+    sense, interpolated between the two samples around it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("a crossing needs two equal vectors of two or more points")
+    if not np.all(np.isfinite(signal)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the record is not finite or its time does not rise")
+    above = signal > level
+    edges = (above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1])
+    candidates = np.nonzero(edges)[0]
+    if after is not None:
+        candidates = candidates[time[candidates + 1] > after]
+    if len(candidates) == 0:
+        sense = "rises" if rising else "falls"
+        raise MeasureError(f"the signal never {sense} through {level:g}")
+    index = candidates[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def largest_difference(time_a, a, time_b, b, start, stop):
+    """Largest |a - b| between start and stop, both records interpolated onto
+    the union of their time points."""
+    grid = np.union1d(np.asarray(time_a, dtype=float), np.asarray(time_b, dtype=float))
+    grid = grid[(grid >= start) & (grid <= stop)]
+    if len(grid) < 2 or start < max(time_a[0], time_b[0]) or stop > min(time_a[-1], time_b[-1]):
+        raise MeasureError("the window is outside one of the records")
+    return float(np.max(np.abs(np.interp(grid, time_a, a) - np.interp(grid, time_b, b))))

@@ -4,6 +4,61 @@ The tuned benches are commands in `ifc/bench.py`; `startup` and `power` are
 plain decks in `benches/`. All run under `signoff`, which writes the model
 header and the netlist of the cells.
 
+## Transient benches
+
+Every transient starts from an operating point, so that no bench spends
+time on a start-up it does not measure. Only the startup bench ramps the
+supply, because the start-up is what it measures.
+
+| Bench | Operating point | What follows | Step |
+| --- | --- | --- | --- |
+| ook | PD low, CLK low, trim code set, READY preset | 10 bits at 1 Mb/s from 0.5 µs | 0.625 ns, trtol 7 |
+| wake | PD high, CLK low | PD falls at 0.2 µs, 136 CLK cycles, stop 9 µs after PD falls | 2.5 ns, trtol 7, short steps after each clock edge |
+| power | PD low, CLK low | PD rises at 1 µs, 10 ms of sleep | 100 µs, gear |
+| startup | VDD at zero | VDD ramps to the supply in 1 µs with PD high, PD falls at 4 µs | ngspice's own |
+
+The ook bench presets READY with an initial condition on the storage node
+of its flip-flop (see the sequencer's design notes), so that DATA follows
+the slicer from the first bit and the counter stays idle. It fails if
+ngspice reports that the operating point did not converge and falls back to
+its transient ramp ("Transient op started", or failed source stepping), and
+if READY drops below half the supply anywhere from the first bit to the last
+sample.
+
+The wake bench measures from PD's fall at the PD pin, at half the supply.
+It used to count from the start of the PD source's fall at 2 µs and to take
+READY at the first sample above half the supply. Both times are now
+interpolated crossings, and `t_ready_us`, `ready_cycles` and `t_settle_us`
+all start from that fall. The clock and its breakpoints are described in
+the sequencer's design notes.
+
+Each transient bench prints its time points and its CPU time: the commands
+print `cpu_s` (the ngspice process, from the operating system),
+`tran_points` and `tran_elapsed_s`, and the decks print ngspice's `rusage`.
+ngspice's analysis times are wall clock in this build (11.5 s for a run
+that used 4.1 s of CPU on a shared core), so only `cpu_s` is CPU time.
+
+## The ac bench
+
+A corner run (`SIGNOFF_SEED` empty) measures all sixteen trim codes at
+27 °C and 1.8 V for `trim_step_max_pct`, and a mismatch sample keeps to the
+stepping search. The search starts from the code that the middle code's f0
+and a nominal 4 % step predict, and then steps to the nearest code, so it
+takes three sweeps at most codes. After the 27 °C trim the bench reads f0 at
+−20 and 85 °C (`f0_cold_mhz`, `f0_hot_mhz`) in every run. The rows
+`f0_cold_mismatch` and `f0_hot_mismatch` hold them within 19 to 21 MHz over
+sixteen samples.
+
+The design review's wiring on the unit source nodes is added by the bench
+itself, so that it works on the schematic and on Magic's flat extraction
+alike. It flattens `ifc_gmc` from the netlist and finds every nfet whose gate
+is the port `vc` (the triodes, one per half-unit, 34 in all). Each triode's
+drain and source net gets a capacitor of its own, 5 fF when set, so a
+unit's source node carries 10 fF. The bench fails if it finds no triode, if
+two triodes share a net, or if a triode touches a port of `ifc_gmc`. The
+capacitors are written into the bench's copy of the netlist
+(`cells_wired.spice`) at zero and set with `alter` for the last sweep.
+
 ## Design failures
 
 ### Parsing the whole macro for every analysis
@@ -47,21 +102,104 @@ integrates its square by the trapezoidal rule (`ifc.measure`), and fails on
 a missing, garbled or negative spectrum. At tt it gives 1335.9 µVrms against
 ngspice's 1334.0 µVrms, and at fast_hot 1545.6 µVrms.
 
+### Eleven half-hour ook transients
+
+Each ook run started with the supply at zero, waited 11 µs for the channel
+to wake and READY to rise, and ran all of it with the 0.25 ns step and
+trtol=1 that the counter needed. One run took about 30 minutes, and the
+whole sign-off had eleven. The bench now starts from the tuned operating
+point with READY preset, and its step is chosen for the 20 MHz carrier
+alone.
+
+### Forty points a carrier cycle moved env
+
+The ook step is chosen so that halving it moves no bit decision and env by
+no more than 1 mV. The first choice, 2.5 ns (twenty points a carrier
+cycle), raised env by 1.1 to 1.2 mV against 1.25 ns while the carrier was
+on. 1.25 ns in turn gave env 0.7 to 1.4 mV lower than 0.625 ns (largest
+difference 1.52 mV), and 0.833 ns 1.3 mV lower. Only 0.625 ns held against
+its half: 0.3125 ns moved env by 0.23 mV at most and envref by 0.12 mV. The
+error does not shrink steadily with the step. Below 0.833 ns envref rises by
+about 0.5 mV while the carrier is on, and above it does not, which points
+at the detector's peak charging being resolved only at the finer steps.
+trtol makes no difference: at 2.5 ns and at 1.25 ns, trtol=1 moved env by
+less than 0.05 mV against trtol=7. The bench takes 0.625 ns, eighty points
+a carrier cycle. Every run received the pattern without error.
+
+| Step | trtol | Time points | CPU of the run | env, mean over 100 ns at 1.2 µs | at 7.2 µs | Run |
+| --- | --- | --- | --- | --- | --- | --- |
+| 2.5 ns | 7 | 4,198 | 176 s | 723.20 mV | 722.62 mV | `work/rt/ook_tt` |
+| 2.5 ns | 1 | 4,446 | 184 s | 723.19 mV | 722.62 mV | `work/rt/ook_t1_2500p` |
+| 1.25 ns | 7 | 8,319 | 287 s | 724.33 mV | 723.77 mV | `work/rt/ook_half` |
+| 1.25 ns | 1 | 8,505 | 315 s | 724.30 mV | 723.77 mV | `work/rt/ook_t1_1250p` |
+| 0.833 ns | 7 | 12,421 | 273 s | 724.52 mV | 723.97 mV | `work/rt/ook_s833p` |
+| 0.625 ns | 7 | 16,508 | 514 s | 725.05 mV | 725.20 mV | `work/rt/ook_quarter` |
+| 0.3125 ns | 7 | 32,917 | 699 s | 725.10 mV | 725.18 mV | `work/rt/ook_eighth` |
+
+All of these ran at tt on the same header and cells (copied from
+`work/rt/ook_tt`), trimmed to code 9. The runs other than `ook_tt` ran the
+bench command directly with that run's environment and `--max-step` and
+`--trtol`, because the step is not a setting of the configuration. CPU
+times of different runs are not strictly comparable, because up to ten
+simulations shared the eight cores (the 0.833 ns run took less CPU than the
+1.25 ns run with trtol=1). A run at 0.417 ns was stopped unfinished, since
+0.833 ns had already missed.
+
+At 0.625 ns the ook run takes 401 s of CPU at tt (`work/rt/ook_tt_625`),
+against the 6 minutes that we budget for it. 1.25 ns would stay inside the
+budget (232 s in `work/rt/ook_tt_final`) but fails the step check, and we
+did not trade the check for the budget.
+
+### Trapezoidal ringing in the sleep
+
+The power deck's sleep first ran on the trapezoidal rule with a 100 µs
+maximum step. The supply current at the end of 10 ms was 1.67 µA, and it
+swapped sign and size from one point to the next (1.33 µA at 10 µs,
+−0.96 µA at 1 ms). An operating point with PD high gave 1.62 nA, so the
+current was the rule ringing on the supply's capacitance, not leakage. The
+sleep now runs with gear, whose current falls smoothly from 3.7 nA at
+10 µs to 1.62 nA at 1 ms and stays there (`work/rt/power_probe`).
+
 ## Run times
 
-Wall clock of one run on this machine, on one ngspice thread. The whole-channel
-transients are timed with the 0.25 ns step they use now, except power.
+CPU time of one run, one ngspice thread. The times before are the wall clock
+of the runs of the first whole sign-off, which shared eight cores, so they
+overstate CPU time a little. The times after are each run's own CPU time
+(`cpu_s`, or for a deck the ngspice process under `/usr/bin/time`).
 
-| Bench | Kind | Time of one run | Timed in |
-| --- | --- | --- | --- |
-| startup | transient, ifc_bias alone | 2 s | `signoff sim`, tt, up to five benches sharing the cores |
-| power | transient, whole channel, 10 ms of sleep | 1026 s | whole `signoff run` (`work/full`), tt, eight runs sharing eight cores |
-| ook | transient, whole channel, 21 µs | 1831 s | `signoff sim`, tt, two runs sharing the cores |
-| wake | transient, whole channel, 14 µs | 1498 s | `signoff sim`, fast_hot, two runs sharing the cores |
-| ac | trim search over all 16 codes, three AC sweeps | about 60 s | `signoff sim`, tt, up to five benches sharing the cores |
-| stab | trim search, ten AC sweeps | 100 s | as ac |
-| noise | trim search, one .noise sweep | 31 s | as ac |
+| Bench | Kind | Before | Timed in | After | Run |
+| --- | --- | --- | --- | --- | --- |
+| startup | transient, ifc_bias alone | 2 s | `signoff sim`, tt | 1.5 s | `work/rt/startup_tt` |
+| power | op, then 10 ms of sleep | 1026 s | whole `signoff run` (`work/full`), tt | 25 s | `work/rt/power_tt3` |
+| ook | trim search, 10.3 µs transient | 1831 s | `signoff sim`, tt | 401 s | `work/rt/ook_tt_625` |
+| wake | trim search, 9.2 µs transient with the count | 1498 s | `signoff sim`, fast_hot | 440 s at fast_hot, 345 s at tt, 505 s at slow_cold | `work/rt/wake_fh`, `wake_tt_final`, `wake_sc` |
+| ac, corner | sixteen codes, five sweeps | about 60 s | `signoff sim`, tt | 159 s | `work/rt/ac_mc` |
+| ac, mismatch sample | stepping search, five sweeps | | | 73 to 82 s | `work/rt/ac_mc` |
+| stab | trim search, ten AC sweeps | 100 s | as ac | 94 s | `work/rt/stab_tt` |
+| noise | trim search, one .noise sweep | 31 s | as ac | 39 s | `work/rt/noise_tt` |
 
-The whole run has eleven ook transients (three corners and eight mismatch
-samples), so it takes about an hour on eight cores (3569 s in a run of
-`.ci/run` on a clean clone), against the 30 minutes that CI aims at. The pending list carries this as `ci_time`.
+Every AC analysis begins with an operating point, and at present each one
+takes about 9 s of CPU: Newton's method does not converge from ngspice's
+initial guess, and dynamic gmin stepping needs about 1000 iterations.
+The 200 frequency points a decade cost well under a second. So an ac run
+costs about one operating point per sweep, and a corner run, with sixteen
+trim codes, the headroom point and four sweeps after the trim, takes
+about 2.5 minutes instead of one. More iterations for the direct attempt
+(itl1=1000), a larger gmin factor, and source stepping alone were tried
+(`work/rt/ac_tt`), and none was faster. The three temperature points of a
+corner each repeat the same sixteen-code sweep at 27 °C. Only one of them
+needs it for `trim_step_max_pct`, and the other two could keep to the
+stepping search and save about 13 operating points (2 minutes) each. The
+bench cannot tell at which point `signoff` judges that row, though, so all
+three keep the sweep.
+
+From these figures a whole sign-off needs about 9,400 s of CPU without the
+model, logic and flow benches and the faults, which are not built: ac
+2,700 s (nine corner runs and sixteen samples), ook 4,400 s (three corners
+and eight samples at about 400 s), wake 1,300 s, stab 850 s, noise 120 s,
+power 75 s and startup 5 s. The longest single run is the wake bench at
+slow_cold (505 s), so eight cores can finish in well under 30 minutes, but
+the 10,000 s budget leaves little for the parts still to come. The ook
+samples and corners other than tt, and the wake and ac runs other than
+those named above, were not run here.
+

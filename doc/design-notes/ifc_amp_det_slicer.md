@@ -31,13 +31,69 @@ The first power-down check drew 600 nA at fast_hot. The pd inverter PMOS (l = 0.
 In the first whole run (`signoff run`, out folder `work/full`, schematic),
 three of the eight ook mismatch samples at tt (4, 5 and 8) held DATA high
 through the whole pattern. Their detectors were fine: env sat 16 to 19 mV
-under envref at idle, as in the other samples. The slicer's own offset is
-therefore above that margin in those samples. It comes from the short 1/0.5
-diode and cross-coupled loads, chosen above for fast regeneration, whose
-threshold mismatch reaches the input with little attenuation. The fix is to
-lengthen the loads and win the speed back with current, or to take the
-threshold margin up with k. It is not made yet, and `ook_mismatch` stands
-in the pending list with these figures.
+under envref at idle, as in the other samples. The slicer's own offset was
+above that margin in those samples. A DC check of the slicer alone over 30
+mismatch draws (described below) gave 9.2 mV of offset (one sigma) for that
+first cut, with the hysteresis ranging from 0.5 to 14 mV, because the short
+1/0.5 diode and cross-coupled loads pass their threshold spread to the input
+almost unattenuated and the 8/1 lvt pair alone contributes 5.4 mV.
+
+The slicer was resized for 2.5 mV (one sigma) from the kit's matching
+constants. The kit gives the threshold spread of one device as A/sqrt(WL),
+with A = 10.89 mV um for pfet_01v8_lvt and 3.36 mV um for nfet_01v8.
+
+| Devices | Size | Spread of one device | At the input |
+| --- | --- | --- | --- |
+| lvt input pair | 2 x 10/4 a side, 80 um2 | 1.22 mV | 1.72 mV (pair) |
+| diode loads | 2/4 | 1.19 mV | about 0.4 of it |
+| cross-coupled pair | 2.06/4 | 1.17 mV | about 0.4 of it |
+| gain-stage mirror | 2/4 and 2/0.5 | | divided by the first stage's gain |
+
+The loads now run at low gm/ID, so their spread reaches the input at about
+0.4 of its size, against nearly 1 before. The tail went from 10 to 20 uA to
+win back some of the speed the longer loads cost. The cross-coupled devices
+are only 3 % wider than the diodes, because with the long loads 7.5 % gave
++-7.8 mV of static hysteresis.
+
+The lvt pair now loads env and envref with about 210 fF each (AC check at
+tt, 0.745 V), against 10 fF before. The detector's filter capacitors were cut
+from 12 x 11 to 5.5 x 5 um, so that the total on each node and the 6 MHz
+filter corner stay as they were.
+
+We judge the slicer with a small deck of its own before the whole channel.
+It drives inn at a fixed level and inp with a slow triangle of +-30 mV and
+reads the two crossings of out, so the offset is their mean and the
+hysteresis half their difference. Each draw is a separate ngspice run with
+the kit's mismatch switch on and its own seed. The scripts are in
+`work/corners/slicer` (schematic figures, tt, 27 C, 1.8 V, inn at 0.75 V):
+
+| Slicer | Offset, one sigma (30 draws) | Hysteresis, 60 mV in 4 us | Hysteresis, 60 mV in 40 us |
+| --- | --- | --- | --- |
+| first cut | 9.24 mV | +-3.7 mV nominal, 0.5 to 14 mV over draws | +-2.9 mV |
+| resized | 1.81 mV | +-6.6 mV nominal, sd 0.7 mV over draws | +-2.7 mV |
+
+On the faster ramp the resized slicer flips later, because regeneration
+with a 3 % ratio is slow near the trip point. On the ook bench env moves by
+tens of millivolts within 100 ns, so that delay is short there. The same deck
+found the nominal trip points within +-2.9 mV (40 us ramp) at ss, 1.62 V,
+-20 C (inn 0.6 V), ff, 1.98 V, 85 C (0.85 V) and ff, 1.62 V, -20 C (0.75 V).
+
+With the resized slicer, `signoff sim signoff/ifchannel.toml ook --corner tt`
+(out folder `work/corners/ook_mm`, schematic) received the pattern without
+error at tt and in all eight mismatch samples. The margin of env against
+envref, read from the same waveforms 0.75 us into each bit:
+
+| Run | Idle and 0 bits | 1 bits, least |
+| --- | --- | --- |
+| tt | -17.2 mV | +36.7 mV |
+| sample 1 | -17.8 mV | +30.2 mV |
+| sample 2 | -17.4 mV | +26.0 mV |
+| sample 3 | -16.5 mV | +40.3 mV |
+| sample 4 | -19.4 mV | +14.9 mV |
+| sample 5 | -18.4 mV | +31.5 mV |
+| sample 6 | -18.9 mV | +43.9 mV |
+| sample 7 | -17.6 mV | +31.9 mV |
+| sample 8 | -17.6 mV | +22.9 mV |
 
 ### Release of DATA after a 1-to-0 edge
 

@@ -74,6 +74,37 @@ after pd fell. During that time the master outputs sat near ground with the
 error amplifier inputs off, so VC did not start to rise until about 8 us. The
 replica now runs at 10 uA and VC settles about 3.5 us after pd falls.
 
+### Common mode of A and B set by width ratios
+
+The fixed loads take four fifths of each unit's tail current from a replica,
+and the CMFB loops supply the last fifth through the trim devices. The first
+cut built the replica's tail and the CMFB tails from w = 1 fingers, the unit
+tails from w = 0.5 fingers, and the pcm diode twice as wide as a trim device.
+None of these width ratios is a current ratio in the kit (a w = 1 finger
+carries 1.94 of the w = 0.5 fingers at tt and 2.11 at ss), and the trim
+device carried 0.66 of the diode's current instead of 0.5. The CMFB pairs
+had to unbalance to make up the difference, so nodes A and B sat 15 mV above
+the master's input common mode at tt and 63 mV above at slow_cold (operating
+points of the ac bench's deck, 27 C, 1.8 V). With f0 moving 0.4 to 0.7 % a
+millivolt, that error widened the ratio of untrimmed f0 between fast_hot
+and slow_cold at the same code to 1.93 to 2.08 (runs `work/corners/base_sc85`
+and `work/corners/base_fhm20`). Every current of that balance is now built
+from fingers of the same two devices: the replica tail is eight w = 0.5
+fingers, each CMFB tail two, and the pcm and balancing diodes two fingers of
+the trim device. The systematic error at slow_cold, 27 C, fell to 0.1 mV,
+and the ratio to 1.77 (runs `work/corners/cm1_*`).
+
+### String servo lost its mirror at 1.62 V
+
+For offset, the servo's mirror was first made 6/6 and its pair 8/4. At 1.62 V
+the mirror's diode then needed 1.22 V of VSG and its drain sat at the tail
+node, so the sensing device ran in triode and the servo settled with the
+string at vdd (tp and tn at 1.58 to 1.62 V, slow_cold, 27 and 85 C). The same
+happened to the CMFB pairs at W/L = 2, whose sense devices kept 20 mV of VDS
+at slow_cold and -20 C. Both now keep the W/L of the first cut (mirror 4,
+pair 0.5, CMFB pairs 1) at a larger area, 12/3 and 4/8 in the servo and 4/4
+in the CMFB pairs.
+
 ## Q budget with its sign
 
 The Q budget of the plan counted excess phase as lag, which raises Q. The
@@ -100,20 +131,131 @@ At tt the whole channel gave Q 5.16 and, with the added wiring, 4.66 (run
 The unit's layout must keep each source node short, with the tails and the
 triode placed against the pair's sources.
 
-## Tuning range at slow_cold and 85 °C
+## Trim string
+
+The master holds five units at the conductance of the selected tap pair, so
+f0 follows 1/R of the string. The taps are placed for equal f0 steps rather
+than equal resistor ratios, because f0 does not follow 1/R exactly: it
+rises as R^-1.04 on average, and faster at the low codes, where the triode
+runs at little overdrive. Each segment is two 5.73 um wide res_high_po
+devices in parallel, and every length is computed with the head term of
+the kit's model (58.8 ohm a device at w = 5.73). The centre-to-tap values at
+tt are listed in the string's subcircuit.
+
+The span is set by the two extreme corners. At the same code, fast_hot runs
+1.77 to 1.81 times the f0 of slow_cold at 27 C (the kit's R and C corners
+alone give 1.61, and the transistors the rest). The trim picks the code
+nearest 20 MHz, so slow_cold stays off code 15 and fast_hot off code 0 only
+if the step r meets r^14 >= 1.78 to 1.81, that is r >= 1.043. Four bits at
+3 % give 1.03^15 = 1.56 of span and cannot cover that spread, so the row
+`trim_step` stays unmet. The string now has steps of 4.5 % on the geometric
+mean of the two corners (span 1.93), and the trim residual is up to half the
+largest step at a corner.
+
+The figures below are schematic figures from `signoff sim` with a copy of
+the configuration that puts 2 pF of MIM on each node of ifc_gmc
+(`work/corners/cap2p.toml`), as the extracted core will have with its
+wiring. The code sweep is at 27 C and 1.8 V.
+
+| Corner | Codes 0 to 15 | Largest step | Trimmed code | Run |
+| --- | --- | --- | --- | --- |
+| tt | 13.94 to 26.85 MHz | 4.57 % | 8 | `work/corners/f1_tt_27` |
+| slow_cold | 10.30 to 20.57 MHz | about 4.8 % | 14 | `work/corners/f1_slow_cold_85` |
+| fast_hot | 19.41 to 36.57 MHz | 4.53 % | 1 | `work/corners/f1_fast_hot_-20` |
+
+At slow_cold the bench stopped at code 0, whose lower -3 dB point lies
+under the 9.5 MHz start of the ac sweep. The f0 of that code (10.30 MHz) is
+the peak of its response.
+
+Note that the centre of the string depends on the integrating capacitance.
+If the MIM area of ifc_gmc changes by a factor c, every tap must be scaled
+by about c^-0.96 to keep tt at code 8.
+
+## Common-mode error between master and slaves
+
+At the low codes f0 moves 0.4 to 0.7 % a millivolt of common-mode error
+between the master's inputs and the slaves' nodes, so the string centre and
+every CMFB reference are taken from the one vcm node of ifc_bias, and the
+input pairs of the servo and of the CMFB loops are sized by Pelgrom's law.
+The kit gives the threshold spread of one device as A/sqrt(WL), with
+A = 3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8.
+
+| Loop | Pair | Spread of one device | Input offset of the pair |
+| --- | --- | --- | --- |
+| string servo | 4/8 | 0.59 mV | 0.84 mV |
+| servo mirror | 12/3 (pfet) | 0.98 mV | about 1 mV more at the input |
+| each CMFB loop | 4/4 sense and reference | 0.84 mV | 0.84 mV on the common mode |
+
+The pairs meet the 1 mV, but the loops as a whole do not. We drew ten
+mismatch samples of the whole channel at tt, 27 C, code 8 (operating points
+of the ac bench's deck from `work/corners/f1_tt_27` with the kit's mismatch
+switch on, scripts and results in `work/corners/cmmc`, schematic):
+
+| Error against the master's input common mode | Sigma | Mean |
+| --- | --- | --- |
+| string centre against vcm (servo) | 1.32 mV | +0.72 mV |
+| node A | 6.07 mV | -2.77 mV |
+| node B | 10.72 mV | +5.41 mV |
+
+The servo is close to its budget. The CMFB loops are not, because each node
+takes four fifths of its current from the fixed loads and only one fifth
+through the CMFB loop, so a current error of 1 % in the fixed share needs 5 %
+from the loop. The largest terms are shared by every unit and are not
+averaged: the replica of the pfix line (eight tail fingers of 1 um2), then
+the pcm diode (two trim fingers, 2.9 um2, at gm/ID near 8), then the unit
+tails. Their estimate is 6, 4 and 2 mV on node A. Node B has a CM loop gain
+of 38 to 66 at 1 kHz against 136 to 619 on node A (stab runs below), which
+is why its error is larger.
+
+The replica now has four times the fingers (32 tails, 16 pfix fingers, four
+input devices, 40 uA). The same check with it (eight draws, deck in
+`work/corners/cmmc_rep_src`, results in `work/corners/cmmc_rep`) gave 3.44 mV
+on node A and 6.02 mV on node B. Eight and ten draws give the sigma only to
+about 25 %, as the servo's own figure shows (1.32 and 2.18 mV for the same
+circuit). The common-mode error is still above its 1 mV budget. Each sample's
+error is trimmed out at 27 C, so what reaches f0 is its drift with
+temperature, which the mismatch runs of the ac bench show as f0 at -20 and
+85 C. The next steps are a larger pcm diode with its CMFB tails scaled to
+match, and more CM loop gain on node B.
+
+## Triode range at slow_cold and 85 °C
 
 In the first whole run (`signoff run`, out folder `work/full`, schematic),
-slow_cold trims to code 15 and lands at 19.51 MHz at 27 °C, just short of
-the target, because its untrimmed f0 lies at the low edge of the string's
-span. At 85 °C the f0 falls to 18.50 MHz, and the stab run at that point
-finds a tuning-loop gain of 0.47 at 1 kHz. An operating point of the same
-deck (code 15, 1.62 V, 85 °C) puts VC at 1.560 V with 15 mV left across the
-error amplifier's inputs, against 1.429 V and 3.7 mV at 27 °C, so the
-amplifier has run out of range there, as the design review's first round
-feared for ss, low supply, 85 °C and code 15. Every other point of f0
-(−20, 27 and 85 °C at tt and fast_hot, −20 and 27 °C at slow_cold) lies
-within 19.51 to 20.02 MHz, and the rows `f0`, `tuning_loop_margin` and
-`cmfb_margin` stand in the pending list for this point. The corner work
-must give the triode more range at low supply (a wider device, so that the
-VC it needs stays within the error amplifier's reach) and move the string's
-span up by about 3 %.
+slow_cold trimmed to code 15 and fell to 18.50 MHz at 85 °C and 1.62 V,
+with VC at 1.560 V and the error amplifier out of range. The triode needs
+about three times more overdrive at ss, 85 °C and the top codes than at
+ff, -20 °C and code 0, so its W/L is set by the top. At the W/L of 0.54 a
+unit of the half-unit split, VC stayed 45 mV under vdd and f0 fell to 17.04
+MHz there (slow_cold, code 14). With 0.70 a unit the margin was 83 mV. At
+0.84 a unit (each half w = 0.42, l = 1) it is 152 mV. The shorter device also
+has less gate area on the source nodes, which raises Q slightly.
+
+| Point (code) | VDD - VC | f0 | Q | Q, 10 fF wiring | Run |
+| --- | --- | --- | --- | --- | --- |
+| tt, 27 C (8) | 0.604 V | 19.75 MHz | 5.22 | 4.73 | `work/corners/f1_tt_27` |
+| fast_hot, -20 C (1) | 0.935 V | 19.88 MHz | 4.89 | 4.32 | `work/corners/f1_fast_hot_-20` |
+| slow_cold, 85 C (14) | 0.152 V | 19.32 MHz | 5.46 | | `work/corners/op/point.py` on the deck of `f1_slow_cold_85` |
+
+The loop margins at the two ends, from the stab bench on the same
+configuration:
+
+| Point (code) | Tuning | Worst CMFB | String servo | Run |
+| --- | --- | --- | --- | --- |
+| slow_cold, 85 C (14) | 88.1 deg | 64.9 deg (master) | 54.4 deg | `work/corners/stab_sc85` |
+| fast_hot, 85 C (1) | 80.6 deg | 55.0 deg (master) | 49.8 deg | `work/corners/stab_fh85` |
+
+The larger servo devices took its margin from 70.7 deg to about 50 deg.
+
+With the configuration as it stands (`signoff/ifchannel.toml`, whose ifc_gmc
+had 28 % less MIM than 2 pF when these runs were made), slow_cold at 85 C
+trims to code 9 and gives f0 19.98 MHz, Q 5.23 (4.72 wired) and VDD - VC of
+0.290 V (`work/corners/tree_sc85`), with margins of 85.1, 60.7 and 54.4 deg
+(`work/corners/tree_stab_sc85`). The same configuration leaves fast_hot at
+code 0 with 24.84 MHz at 27 C (`work/corners/tree_fh27`), so the string and
+the MIM area of ifc_gmc must be settled together. The replica change of the
+section above left the nominal ac figures at tt unchanged to the last digit
+printed (`work/corners/f2_tt_27`) and the margins at fast_hot and 85 C
+unchanged (`work/corners/stab2_fh85`). At tt the configuration as it stands
+trims to code 3 with f0 20.37 MHz, Q 4.97 and 4.33 wired
+(`work/corners/tree_tt27`).
+
