@@ -305,7 +305,9 @@ xsink8 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 p
 xsink9 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 xsink10 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 xsink11 rb gsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xccs gsink rb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Miller capacitor of the servo. At 16 x 16 the mirror pole of the large servo
+* devices left 44 deg at fast_hot and -20 C.
+xccs gsink rb sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xsinkoff gsink pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_rc rc vss 5f
 

@@ -4,9 +4,10 @@ Design review findings
 This is the project's own table of the findings of the *Design review of the
 IF channel plan*. Each row names the failing case in our words, its severity,
 what the design does about it, and the row or test that watches it. Where a
-state (met, missed or not yet built) is given, it is what the whole
-``signoff run`` of 2026-12-24 (out folder ``work/full``, schematic) printed;
-the pending list in ``signoff/pending`` names every row not yet met.
+state (met, missed or not yet built) is given in the first two sections,
+it is what the whole ``signoff run`` of 2026-12-24 (out folder
+``work/full``, schematic) printed; the third section names its own runs.
+The pending list in ``signoff/pending`` names every row not yet met.
 
 First review
 ------------
@@ -175,8 +176,9 @@ Review of the first whole circuit
 ---------------------------------
 
 Cases found by reading the measured misses of the first whole circuit with
-the revised plan. The state is what the named run printed; figures from
-``work/`` runs of ``signoff sim`` are schematic unless they say extracted.
+the revised plan. Unless a row names another run, the state is what the
+first ``.ci/run`` on a clean clone with the extracted core printed (commit
+ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
 
 .. list-table::
    :header-rows: 1
@@ -196,17 +198,19 @@ the revised plan. The state is what the named run printed; figures from
        extracted core tt, slow_cold and fast_hot trim to codes 8, 14 and 1
        (``work/layout/run5``).
      - ``ac`` prints the code and f0 at codes 0 and 15; rows ``f0``,
-       ``f0_mismatch`` and ``f0_fast_low_supply``. ``trim_step`` stays
-       unmet (pending)
+       ``f0_mismatch`` and ``f0_fast_low_supply``, met (19.43 to 20.23 MHz
+       over corners and temperatures). ``trim_step`` stays unmet, 4.53 to
+       4.86 % (pending)
    * - 14
      - At ss, res and cap high, 1.62 V and 85 °C the triode runs out of
        range and f0 falls to 18.50 MHz.
      - serious
      - The triode is w = 0.42, l = 1 in each half-unit (W/L 0.84 a
-       unit). VDD − VC is 0.29 V there with the drawn core's schematic
-       capacitors (``work/corners/tree_sc85``).
-     - project row ``vc_headroom`` at every corner and temperature; rows
-       ``f0``, ``tuning_loop_margin``, ``cmfb_margin``
+       unit).
+     - project row ``vc_headroom`` at every corner and temperature, met
+       (0.154 V at slow_cold and 85 °C); rows ``f0``,
+       ``tuning_loop_margin`` (74.4° or more), ``cmfb_margin`` (57.4° or
+       more), met
    * - 15
      - At ff and −20 °C f0 moves 0.4 to 0.7 % a millivolt of common-mode
        error between master and slaves, and the servo pair had about 7 mV
@@ -218,15 +222,14 @@ the revised plan. The state is what the named run printed; figures from
        check still gives 3.4 mV on A and 6.0 mV on B (one sigma, 8 draws),
        so the budget line is missed (pending ``cm_tracking``).
      - project rows ``f0_cold_mismatch`` and ``f0_hot_mismatch`` (16
-       samples)
+       samples), met: 19.54 to 20.26 MHz and 19.59 to 20.76 MHz
    * - 16
      - The slicer's offset lets three of eight mismatch samples hold DATA
        high.
      - serious
      - lvt pair 2 × 10/4 a side, loads and cross-coupled pair 2/4, tail
        20 µA: 1.81 mV offset (one sigma, 30 draws, ``work/corners/slicer``).
-     - row ``ook_mismatch``: 0 errors in all 8 samples at tt
-       (``work/corners/ook_mm``, schematic core)
+     - row ``ook_mismatch``: 0 errors in all 8 samples, met
    * - 17
      - The whole run took 4,379 s on 8 cores, with eleven ook transients
        of about 30 minutes each.
@@ -236,14 +239,16 @@ the revised plan. The state is what the named run printed; figures from
        power sleeps on a 100 µs step, mismatch samples of ``ac`` step to
        their code, faults aim at a row without temperature points.
      - every transient prints ``cpu_s`` and ``tran_points``; the bench
-       notes give each bench's time; pending row ``ci_time``
+       notes give each bench's time. The run took 26 min 16 s on 8 cores
+       and 11,152 CPU-seconds, over the 10,000 aimed at (pending row
+       ``ci_time``)
    * - 18
      - No row checked the count once the counting settings changed.
      - serious
      - Project row ``ready_count``, 129 to 130 cycles after PD falls. The
        sequencer alone counts 129.50 cycles at all three corners with the
        chosen settings (``work/rt/seq``).
-     - row ``ready_count``
+     - row ``ready_count``, met (8.093 to 8.094 µs)
    * - 19
      - A fault planted in the schematic of a drawn leaf changes nothing.
      - serious
@@ -260,8 +265,11 @@ the revised plan. The state is what the named run printed; figures from
      - ``ac`` finds the 34 triodes of ``ifc_gmc`` (gate on ``vc``) in
        either netlist form and adds its own capacitors on their nets;
        ``stab`` breaks its loops at ``ifc_tune``'s driving pins.
-     - rows ``q``, ``q_source_wiring`` (now at −20, 27 and 85 °C) and the
-       stab rows, on the extracted core
+     - rows ``q`` (4.65 or more) and ``q_source_wiring`` (now at −20, 27
+       and 85 °C, 4.14 or more), met on the extracted core. The stab rows
+       run there too; ``string_servo_margin`` read 44.0° at fast_hot and
+       −20 °C, and 67.4° after the servo's Miller capacitor was enlarged
+       (``work/servo/stab_fast_hot``)
    * - 21
      - Five-unit groups cannot share one centroid in two rows.
      - minor
@@ -273,7 +281,7 @@ the revised plan. The state is what the named run printed; figures from
      - minor
      - The deck of ``signoff/core.toml`` includes ``ifc_tune`` and
        ``ifc_bias`` as schematics.
-     - row ``core_q``
+     - row ``core_q``, met (4.92 to 5.02)
    * - 23
      - The PTAT share was to come from the drawn string, which stays a
        schematic.

@@ -4,7 +4,8 @@
 
 RUN_FOLDER is the --out folder of `signoff run` (or of `signoff sim`); the
 plots are read from its ac and ook run folders, so every curve is a
-schematic simulation of that run. Each PNG names the run folder it came from.
+simulation of that run, with the core's array extracted and the other
+leaves as schematics. Each PNG names the run folder it came from.
 """
 
 import argparse
@@ -54,7 +55,7 @@ def plot_ac(root, out):
     ax.set_ylim(-30, 5)
     ax.grid(True, which="minor", lw=0.3)
     finish(fig, ax, ("frequency (MHz)", "differential gain (dB)"),
-           f"Trimmed biquad, 27 C, schematic; from run {root}", Path(out) / "ac_corners.png")
+           f"Trimmed biquad, 27 C, extracted core; from run {root}", Path(out) / "ac_corners.png")
 
 
 def plot_trim(root, out):
@@ -71,7 +72,7 @@ def plot_trim(root, out):
         ax.plot(codes, f0, "o-", ms=3, label=corner)
     ax.axhspan(19, 21, color="0.9", label="20 MHz ± 5 %")
     finish(fig, ax, ("TRIM code", "f0 (MHz)"),
-           f"f0 by trim code, 27 C, schematic; from run {root}", Path(out) / "trim_codes.png")
+           f"f0 by trim code, 27 C, extracted core; from run {root}", Path(out) / "trim_codes.png")
 
 
 def plot_ook(root, out):
@@ -92,7 +93,7 @@ def plot_ook(root, out):
     bottom.set_ylabel("V")
     bottom.legend(fontsize=8)
     bottom.grid(True, lw=0.3)
-    top.set_title(f"OOK at tt, 20 mVpp, 1 Mb/s, schematic; from run {root}", fontsize=9)
+    top.set_title(f"OOK at tt, 20 mVpp, 1 Mb/s, extracted core; from run {root}", fontsize=9)
     fig.tight_layout()
     fig.savefig(Path(out) / "ook_tt.png")
     plt.close(fig)

@@ -25,44 +25,46 @@ sequencer handles power-down and wake-up and holds DATA low until READY.
 Pins: VDD, VSS; INP, INN (IF input, AC-coupled inside); IBIAS (10 µA sunk);
 PD (power-down, active high, high while VDD ramps); CLK (16 MHz, static
 while PD is high); TRIM[3:0] (static f0 trim, code 0 is the lowest f0);
-DATA (sliced data, low until READY); READY (high about 130 CLK cycles after
-PD falls).
+DATA (sliced data, low until READY); READY (high 129 to 130 CLK cycles
+after PD falls).
 
 ## Results
 
-The figures are from schematics (no extracted layout yet), from the whole
-`signoff run signoff/ifchannel.toml` of 2026-12-24 (out folder `work/full`),
-except two. The wake run at fast_hot comes from `signoff sim
-signoff/ifchannel.toml wake --corner fast_hot` (out folder `work/wake_fh`),
-made after the transient benches' time step was shortened so that the
-sequencer counts right at that corner. The noise at fast_hot comes from the
-same command for the noise bench (`work/noise_fh`), made after the bench
-stopped using ngspice's own integral. The ook runs of `work/full` still had
-the longer step, and at fast_hot READY rose 14 cycles early there. The [datasheet](doc/datasheet.md)
-gives the rest, and `signoff/pending` lists every row not met or not built.
+The core's transconductor array (`ifc_gmc`) is drawn by `layout/core.py`
+and every row of the channel runs on its C-only extraction; the other
+leaves are schematics. The figures come from one `.ci/run` on a clean clone
+of commit ea834bc (2026-12-24, 26 min 16 s on 8 cores), out folder
+`build/signoff/ifchannel` of that clone, except the string servo margin,
+which comes from the stab runs after its compensation capacitor was
+enlarged (see the table). The [datasheet](doc/datasheet.md) gives the rest,
+and `signoff/pending` lists every row not met or not built.
 
 | Row | Limit | Worst figure | State |
 | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 18.50 MHz (slow_cold, 85 °C) | missed at that point |
-| Q, −20 to 85 °C | 4 to 6.5 | 4.99 | met |
-| Centre gain | ±2.5 dB | −0.44 dB | met |
-| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.7 dB | met |
-| OOK, typical corner | 0 errors | 0 | met |
-| OOK, every corner | 0 errors | 0 | met |
-| OOK, 8 mismatch samples | 0 errors | 5 (3 samples) | missed |
-| f0, Q, gain, 16 mismatch samples | as above | 19.70 MHz, 5.08, −0.42 dB | met |
-| Wake-up settling | ≤ 10 µs | 5.5 µs (slow_cold) | met |
-| READY after settling (project row) | margin ≥ 0 | 2.60 µs (slow_cold) | met |
-| Active power, tt | ≤ 2.4 mW | 1.11 mW | met |
-| Power-down current | ≤ 1 µA | 9.1 nA | met |
-| Tuning-loop and CMFB margins | ≥ 45° | 80.2°, 62.6° | no crossover at slow_cold, 85 °C |
-| String servo margin (project row) | ≥ 45° | 70.7° | no crossover at slow_cold, 85 °C |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.43 MHz (fast_hot, −20 °C) | met, extracted |
+| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 19.87 MHz | met, extracted |
+| Q, −20 to 85 °C | 4 to 6.5 | 4.65 | met, extracted |
+| Centre gain | ±2.5 dB | −2.10 dB | met, extracted |
+| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.6 dB | met, extracted |
+| OOK, typical corner and every corner | 0 errors | 0 | met, extracted core |
+| OOK, 8 mismatch samples | 0 errors | 0 | met, extracted core |
+| f0, Q, gain, 16 mismatch samples | as above | 20.40 MHz, 4.75, −1.80 dB | met, extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.76 MHz | met, extracted |
+| Wake-up settling | ≤ 10 µs | 4 µs (slow_cold) | met, extracted core |
+| READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met |
+| READY after settling (project row) | margin ≥ 0 | 4.09 µs | met |
+| Active power, tt | ≤ 2.4 mW | 1.21 mW | met |
+| Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met |
+| Tuning-loop and CMFB margins | ≥ 45° | 74.4°, 57.4° | met |
+| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met after the servo's Miller capacitor grew from 16 × 16 to 24 × 24 µm (`work/servo/stab_*`); the CI run had 44.0° with the smaller one |
+| VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met |
+| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted |
 | Reference start-up | ≤ 10 µs | 0.25 µs | met |
+| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.92 | met, extracted; DRC, LVS clean |
 | Model f0 against transistors | ≤ 2 % | | not built |
 | Sequencer bench, reset test, flow | | | not built |
-| Largest trim step (project row) | ≤ 3 % | 3.81 % | missed, span kept |
-| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.40 | met |
-| Input noise (stretch) | ≤ 300 µVrms | 1546 µVrms | unmet, gates nothing |
+| Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept |
+| Input noise (stretch) | ≤ 300 µVrms | 1740 µVrms (fast_hot) | unmet, gates nothing |
 
 ## Set up, run, test
 
@@ -73,10 +75,10 @@ specification. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list,
 `signoff/pending`.
 
-Build the sequencer netlist and the gm/ID tables, and run the channel's
-sign-off:
+Build the sequencer netlist, the gm/ID tables and the core's GDS, and run
+the sign-off of the drawn array and of the channel:
 
-    make all && signoff run signoff/ifchannel.toml
+    make all && signoff run signoff/core.toml && signoff run signoff/ifchannel.toml
 
 Run the tests:
 
@@ -90,8 +92,9 @@ Run the tests:
 | --- | --- |
 | `cells/` | one block a file, hand-written SPICE; `ifc_top.spice` is the macro |
 | `rtl/` | the sequencer, `ifc_seq.sv` |
-| `benches/` | plain ngspice decks (`startup`, `power`) |
+| `benches/` | plain ngspice decks (`startup`, `power`, `core_q`) |
+| `layout/` | the gdstk script that draws `ifc_gmc`, its plot and a per-net capacitance listing |
 | `ifc/` | Python: gm/ID tables, f0/Q extractor, noise integral, trim search, loop gain, wake-up f0 fit, bench commands, sequencer netlister, datasheet plots |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |
-| `signoff/` | the configuration, the copied limits, the pending list |
+| `signoff/` | the configurations (`ifchannel.toml` for the channel, `core.toml` for the drawn array), the copied limits, the pending list |
 | `doc/` | datasheet and its plots, design review table, design notes with each design failure, bench run times |

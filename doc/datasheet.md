@@ -9,10 +9,13 @@ of about 27 dB, an envelope detector with a replica threshold and a
 continuous-time slicer follow, and a small sequencer handles power-down and
 wake-up.
 
-Every figure here is a schematic figure (hand-written netlists with
-junction areas and estimated wire loads, no extracted layout), from the
-whole `signoff run signoff/ifchannel.toml` of 2026-12-24 (out folder
-`work/full`) unless a row names another run. The core is not drawn yet.
+The core's transconductor array (master, biquad units, CA, CB) is drawn,
+and every figure of the channel is simulated with its C-only extraction
+(Magic, through `signoff`); the string, tuning loops, bias, gain stage,
+detector, slicer and sequencer are schematics with junction areas. The
+figures come from one `.ci/run` on a clean clone of commit ea834bc
+(2026-12-24, out folder `build/signoff/ifchannel` of that clone), shown
+here as run `work/ci1`, unless a row names another run.
 
 ## Pins
 
@@ -25,7 +28,7 @@ whole `signoff run signoff/ifchannel.toml` of 2026-12-24 (out folder
 | CLK | digital in | 16 MHz; runs from PD release until READY, static while PD is high |
 | TRIM[3:0] | digital in | static f0 trim; code 0 gives the lowest f0 |
 | DATA | digital out | sliced data, held low until READY |
-| READY | digital out | high 130 to 131 CLK cycles after PD falls |
+| READY | digital out | high 129 to 130 CLK cycles after PD falls, depending on the CLK phase |
 
 ## Operation
 
@@ -48,30 +51,32 @@ Mismatch runs use fixed seeds at tt.
 
 | Parameter | Limit | tt | Range over corners | Note |
 | --- | --- | --- | --- | --- |
-| f0 after trim | 19 to 21 MHz | 19.79 MHz | 18.50 to 20.02 MHz | 18.50 at slow_cold, 85 °C, missed |
-| Q | 4 to 6.5 | 5.16 | 4.99 to 5.27 | |
-| Q with 10 fF more on each unit source node | 4 to 6.5 | 4.66 | 4.40 to 4.78 | project row |
-| Centre gain | ±2.5 dB | −0.13 dB | −0.44 to +0.06 dB | |
-| Rejection at 10 MHz | ≥ 14 dB | 17.7 dB | 16.7 to 18.1 dB | |
-| Rejection at 40 MHz | ≥ 14 dB | 18.0 dB | 17.6 to 18.9 dB | |
-| f0, Q, gain over 16 mismatch samples | as above | | 19.70 to 20.29 MHz, 5.08 to 5.37, −0.42 to +0.27 dB | trim codes 4 to 11 |
-| OOK, 10 bits, 1 Mb/s, 20 mVpp | 0 errors | 0 | 0 at every corner | at fast_hot READY rose 14 cycles early, a simulator effect of the longer step of that run (sequencer notes) |
-| OOK over 8 mismatch samples | 0 errors | | 0 in 5 samples, 5 in 3 | missed, slicer offset |
-| f0 settling within 5 % after PD release | ≤ 10 µs | 5.0 µs | 4.5 to 5.5 µs | fast_hot from run `work/wake_fh` |
-| READY after PD release | after f0 settles | 8.10 µs | 8.10 µs at every corner, 2.60 to 3.60 µs after settling | project row |
-| Active power | ≤ 2.4 mW at tt | 1.11 mW | 0.96 to 1.28 mW | |
-| Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.5 nA | 1.1 to 9.1 nA | |
-| Tuning-loop phase margin | ≥ 45° | 84.0° | 80.2 to 86.5° | no crossover at slow_cold, 85 °C |
-| CMFB phase margin, worst loop | ≥ 45° | 66.8° | 62.6 to 73.3° | not measured at slow_cold, 85 °C |
-| String servo phase margin | ≥ 45° (project row) | 72.4° | 70.7 to 74.0° | run of `.ci/run` on a clean clone; not measured at slow_cold, 85 °C |
+| f0 after trim | 19 to 21 MHz | 19.87 MHz | 19.43 to 20.23 MHz | extracted |
+| f0 at fast_hot, 1.62 V | 19 to 21 MHz | | 19.87 MHz | project row, extracted |
+| Q | 4 to 6.5 | 5.01 | 4.65 to 5.31 | extracted |
+| Q with 10 fF more on each unit source node | 4 to 6.5 | 4.56 | 4.14 to 4.97 | project row, extracted |
+| Centre gain | ±2.5 dB | −1.36 dB | −2.10 to −0.76 dB | extracted |
+| Rejection at 10 MHz | ≥ 14 dB | 17.5 dB | 16.6 to 18.1 dB | extracted |
+| Rejection at 40 MHz | ≥ 14 dB | 17.7 dB | 17.3 to 18.1 dB | extracted |
+| f0, Q, gain over 16 mismatch samples | as above | | 19.71 to 20.40 MHz, 4.75 to 5.26, −1.80 to −0.81 dB | extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples | 19 to 21 MHz | | 19.54 to 20.26 MHz (−20 °C), 19.59 to 20.76 MHz (85 °C) | project rows, extracted |
+| VDD − VC | ≥ 0.1 V | 0.60 V | 0.154 V (slow_cold, 85 °C) to 0.94 V | project row |
+| OOK, 10 bits, 1 Mb/s, 20 mVpp | 0 errors | 0 | 0 at every corner | extracted core |
+| OOK over 8 mismatch samples | 0 errors | | 0 in every sample | extracted core |
+| f0 settling within 5 % after PD release | ≤ 10 µs | 3.5 µs | 3.0 to 4.0 µs | |
+| READY after PD falls | 129 to 130 cycles | 8.094 µs | 8.093 to 8.094 µs | project row, count on transistors |
+| READY after f0 settles | ≥ 0 | | 4.09 to 5.09 µs | project row |
+| Active power | ≤ 2.4 mW at tt | 1.21 mW | 1.00 to 1.42 mW | |
+| Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.6 nA | 1.1 to 9.2 nA | |
+| Tuning-loop phase margin | ≥ 45° | 80.7° | 74.4 to 87.8° | |
+| CMFB phase margin, worst loop | ≥ 45° | 59.6° | 57.4 to 69.1° | |
+| String servo phase margin | ≥ 45° (project row) | 69.3° | 67.4° at fast_hot, −20 °C | after the servo's Miller capacitor was enlarged, runs `work/servo/stab_tt` and `work/servo/stab_fast_hot`; `work/ci1` had 44.0 to 52.2° with the smaller capacitor |
 | PTAT reference start-up | ≤ 10 µs | 0.21 µs | 0.18 to 0.25 µs | |
-| Input noise, 10 to 40 MHz | ≤ 300 µVrms (stretch) | 1336 µVrms | 1336 to 1546 µVrms | tt and fast_hot, runs `work/noise_tt` and `work/noise_fh` |
-| Largest trim step | ≤ 3 % | 3.73 % | 3.64 to 3.81 % | missed, kept for span |
+| Input noise, 10 to 40 MHz | ≤ 300 µVrms (stretch) | 1468 µVrms | 1223 to 1740 µVrms | unmet |
+| Largest trim step | ≤ 3 % | 4.57 % | 4.53 to 4.86 % | missed, kept for span |
 
-DATA follows the envelope with a delay. Read from the ook transients of the
-same run, it rises 147 ns (tt), 163 ns (slow_cold) and 141 ns (fast_hot)
-after a 0-to-1 edge at the input, and falls 191, 217 and 160 ns after a
-1-to-0 edge.
+The input noise is the input-referred spectrum of `.noise` to the gain
+stage's output, integrated from 10 to 40 MHz.
 
 ## Trim and untrimmed spread
 
@@ -79,13 +84,13 @@ Untrimmed f0 at 27 °C and 1.8 V, with the code the search keeps:
 
 | Corner | f0 at code 0 | f0 at code 15 | Code kept | f0 at that code |
 | --- | --- | --- | --- | --- |
-| slow_cold | 11.51 MHz | 19.52 MHz | 15 | 19.52 MHz |
-| tt | 14.88 MHz | 25.12 MHz | 8 | 19.79 MHz |
-| fast_hot | 20.12 MHz | 33.80 MHz | 0 | 20.12 MHz |
+| slow_cold | 10.67 MHz | 21.21 MHz | 14 | 20.12 MHz |
+| tt | 14.02 MHz | 27.01 MHz | 8 | 19.87 MHz |
+| fast_hot | 18.97 MHz | 35.75 MHz | 1 | 19.70 MHz |
 
-The codes are spaced geometrically, about 3.7 % apart. The extreme corners
-trim to the ends of the range, so the span only just covers the kit's
-spread.
+The codes are spaced geometrically, about 4.5 % apart, so that neither
+extreme corner trims to the end of the range. The trim residual is up to
+half a step, about ±2.4 %.
 
 ## Curves
 
@@ -102,12 +107,23 @@ the pins):
 
 ![OOK at tt](img/ook_tt.png)
 
-The plots are drawn by `python3 -m ifc.plots work/full doc/img` from the
+The plots are drawn by `python3 -m ifc.plots work/ci1 doc/img` from the
 files of that run.
+
+## Layout
+
+The drawn array `ifc_gmc` is 651 × 72 µm (46,705 µm²). The 34 half-units
+sit in two rows, point-symmetric about the centre, with dummies at the ends,
+and CA, CB and the master's capacitors are one array of 8.65 µm MIM units
+with a dummy ring. The extracted wiring adds 4.86 pF in all, about 0.37 to
+0.42 pF on A and B. DRC (KLayout and Magic) and LVS are clean in
+`signoff/core.toml`, and the biquad's Q on the extracted array alone is
+4.92 to 5.02 over the corners (same run).
+
+![Layout of ifc_gmc](img/core_layout.png)
 
 ## Not characterised yet
 
-The drawn core and its extracted figures, the model and its bit-error
-estimate, the sequencer's own bench and flow, and the runs at the
-crossings of the ranges are not made. `signoff/pending` lists every such
-item and every missed row.
+The model and its bit-error estimate, and the sequencer's own bench, reset
+test and flow, are not made. `signoff/pending` lists every such item and
+every missed row.

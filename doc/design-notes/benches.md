@@ -203,3 +203,27 @@ the 10,000 s budget leaves little for the parts still to come. The ook
 samples and corners other than tt, and the wake and ac runs other than
 those named above, were not run here.
 
+
+### The whole run
+
+The first `.ci/run` on a clean clone with the extracted core (commit
+ea834bc) took 26 min 16 s on 8 cores and 11,152 CPU-seconds of user time,
+of which the channel's benches printed these (`cpu_s` summed over every
+run of the bench, out folder `build/signoff/ifchannel` of that clone):
+
+| Bench | Runs | CPU, all runs | CPU, longest run |
+| --- | --- | --- | --- |
+| ac | 29 | 3,645 s | 223 s |
+| ook | 11 | 4,901 s | 470 s |
+| stab | 9 | 991 s | 135 s |
+| wake | 3 | 1,236 s | 426 s |
+| noise | 3 | 122 s | 47 s |
+| power | 3 | about 75 s (ngspice's total analysis time) | 26 s |
+| startup | 3 | about 5 s | 2 s |
+
+The extraction makes a whole-channel run slower than on the schematic (ook
+at tt 401 s on the schematic core, 418 to 470 s extracted), so ook misses
+its 6-minute cap and a corner ac run its 1-minute cap. The whole run is
+under 30 minutes on 8 cores but over the 10,000 CPU-seconds that a 2-core
+machine needs to stay well inside CI's limit; the pending row `ci_time`
+keeps these figures.

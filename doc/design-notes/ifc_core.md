@@ -105,6 +105,18 @@ at slow_cold and -20 C. Both now keep the W/L of the first cut (mirror 4,
 pair 0.5, CMFB pairs 1) at a larger area, 12/3 and 4/8 in the servo and 4/4
 in the CMFB pairs.
 
+
+### String servo margin at fast_hot
+
+The larger servo devices add gate capacitance at the mirror's diode node,
+whose pole then sits near the servo's crossover. The first `.ci/run` on the
+extracted core (clean clone of commit ea834bc) measured the servo's phase
+margin at 44.0° at fast_hot and −20 °C and 44.9° at 27 °C, under the 45°
+row, with 47.8 to 52.2° at tt and slow_cold. The Miller capacitor from the
+sink's gate to the string bottom (`xccs`) went from 16 × 16 to 24 × 24 µm,
+which lowers the crossover by about 2.25. `signoff sim ... stab` then gave
+67.4° at fast_hot and −20 °C (`work/servo/stab_fast_hot`) and 69.3° at tt
+(`work/servo/stab_tt`), extracted core.
 ## Q budget with its sign
 
 The Q budget of the plan counted excess phase as lag, which raises Q. The
