@@ -35,9 +35,12 @@ and every row of the channel runs on its C-only extraction; the other
 leaves are schematics. The figures come from one `.ci/run` on a clean clone
 of commit ea834bc (2026-12-24, 26 min 16 s on 8 cores), out folder
 `build/signoff/ifchannel` of that clone, except the string servo margin,
-which comes from the stab runs after its compensation capacitor was
-enlarged (see the table). The [datasheet](doc/datasheet.md) gives the rest,
-and `signoff/pending` lists every row not met or not built.
+which comes from the final run below. The [datasheet](doc/datasheet.md) gives the rest,
+and `signoff/pending` lists every row not met or not built. The final
+`.ci/run` on a clean clone of commit b206e74 ended SIGNOFF OPEN (every
+failure pending) in 33 min 22 s. Its figures agree with these, except
+that the tuning and CMFB margins moved by under 0.2° and the servo margin
+rose to 67.4° or more.
 
 | Row | Limit | Worst figure | State |
 | --- | --- | --- | --- |
@@ -56,7 +59,7 @@ and `signoff/pending` lists every row not met or not built.
 | Active power, tt | ≤ 2.4 mW | 1.21 mW | met |
 | Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met |
 | Tuning-loop and CMFB margins | ≥ 45° | 74.4°, 57.4° | met |
-| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met after the servo's Miller capacitor grew from 16 × 16 to 24 × 24 µm (`work/servo/stab_*`); the CI run had 44.0° with the smaller one |
+| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met in the final run, after the servo's Miller capacitor grew from 16 × 16 to 24 × 24 µm; the run of ea834bc had 44.0° |
 | VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met |
 | Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted |
 | Reference start-up | ≤ 10 µs | 0.25 µs | met |

@@ -221,6 +221,14 @@ run of the bench, out folder `build/signoff/ifchannel` of that clone):
 | power | 3 | about 75 s (ngspice's total analysis time) | 26 s |
 | startup | 3 | about 5 s | 2 s |
 
+The final `.ci/run` on a clean clone (commit b206e74, which only enlarged
+the servo's compensation capacitor) ran the same benches and took 33 min
+22 s and 14,330 CPU-seconds: ac 4,905, ook 5,980 (459 to 680 s a run),
+wake 1,780, stab 1,231 and noise 146 CPU-s. Every bench took about 30 %
+more CPU than in the run before, with no change to its deck, so CPU time
+on this machine varies that much from one run to the next, and the caps are
+judged with that in mind.
+
 The extraction makes a whole-channel run slower than on the schematic (ook
 at tt 401 s on the schematic core, 418 to 470 s extracted), so ook misses
 its 6-minute cap and a corner ac run its 1-minute cap. The whole run is
