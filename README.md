@@ -32,7 +32,9 @@ after PD falls).
 
 The core's transconductor array (`ifc_gmc`) is drawn by `layout/core.py`
 and every row of the channel runs on its C-only extraction; the other
-leaves are schematics. The figures come from one `.ci/run` on a clean clone
+leaves are schematics. "Extracted core" below marks a whole-channel
+figure with the array extracted and the other leaves as schematics; no
+figure comes from the model, which is not built. The figures come from one `.ci/run` on a clean clone
 of commit ea834bc (2026-12-24, 26 min 16 s on 8 cores), out folder
 `build/signoff/ifchannel` of that clone, except the string servo margin,
 which comes from the final run below. The [datasheet](doc/datasheet.md) gives the rest,
@@ -44,30 +46,30 @@ rose to 67.4° or more.
 
 | Row | Limit | Worst figure | State |
 | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.43 MHz (fast_hot, −20 °C) | met, extracted |
-| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 19.87 MHz | met, extracted |
-| Q, −20 to 85 °C | 4 to 6.5 | 4.65 | met, extracted |
-| Centre gain | ±2.5 dB | −2.10 dB | met, extracted |
-| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.6 dB | met, extracted |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.43 MHz (fast_hot, −20 °C) | met, extracted core |
+| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 19.87 MHz | met, extracted core |
+| Q, −20 to 85 °C | 4 to 6.5 | 4.65 | met, extracted core |
+| Centre gain | ±2.5 dB | −2.10 dB | met, extracted core |
+| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.6 dB | met, extracted core |
 | OOK, typical corner and every corner | 0 errors | 0 | met, extracted core |
 | OOK, 8 mismatch samples | 0 errors | 0 | met, extracted core |
-| f0, Q, gain, 16 mismatch samples | as above | 20.40 MHz, 4.75, −1.80 dB | met, extracted |
-| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.76 MHz | met, extracted |
+| f0, Q, gain, 16 mismatch samples | as above | 20.40 MHz, 4.75, −1.80 dB | met, extracted core |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.76 MHz | met, extracted core |
 | Wake-up settling | ≤ 10 µs | 4 µs (slow_cold) | met, extracted core |
-| READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met |
-| READY after settling (project row) | margin ≥ 0 | 4.09 µs | met |
-| Active power, tt | ≤ 2.4 mW | 1.21 mW | met |
-| Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met |
-| Tuning-loop and CMFB margins | ≥ 45° | 74.4°, 57.4° | met |
-| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met in the final run, after the servo's Miller capacitor grew from 16 × 16 to 24 × 24 µm; the run of ea834bc had 44.0° |
-| VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met |
-| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted |
-| Reference start-up | ≤ 10 µs | 0.25 µs | met |
+| READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met, extracted core, count on transistors |
+| READY after settling (project row) | margin ≥ 0 | 4.09 µs | met, extracted core |
+| Active power, tt | ≤ 2.4 mW | 1.21 mW | met, extracted core |
+| Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met, extracted core |
+| Tuning-loop and CMFB margins | ≥ 45° | 74.4°, 57.4° | met, extracted core |
+| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met, extracted core, in the final run, after the servo's Miller capacitor grew from 16 × 16 to 24 × 24 µm; the run of ea834bc had 44.0° |
+| VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met, extracted core |
+| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted core |
+| Reference start-up | ≤ 10 µs | 0.25 µs | met, schematic (ifc_bias alone) |
 | Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.92 | met, extracted; DRC, LVS clean |
 | Model f0 against transistors | ≤ 2 % | | not built |
 | Sequencer bench, reset test, flow | | | not built |
-| Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept |
-| Input noise (stretch) | ≤ 300 µVrms | 1740 µVrms (fast_hot) | unmet, gates nothing |
+| Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept, extracted core |
+| Input noise (stretch) | ≤ 300 µVrms | 1740 µVrms (fast_hot) | unmet, gates nothing, extracted core |
 
 ## Set up, run, test
 

@@ -32,8 +32,7 @@ here as run `work/ci1`, unless a row names another run.
 
 ## Operation
 
-With PD low and READY high, DATA follows the keying with the delays given
-below. PD high gates every bias current, clamps the control voltage and
+With PD low and READY high, DATA follows the keying. PD high gates every bias current, clamps the control voltage and
 holds the sequencer in reset. When PD falls, the PTAT reference starts, the
 tuning loop settles f0, and the sequencer counts 128 gated CLK cycles after
 a two-flop synchroniser before it raises READY and stops its own clock.
@@ -54,7 +53,7 @@ Mismatch runs use fixed seeds at tt.
 | f0 after trim | 19 to 21 MHz | 19.87 MHz | 19.43 to 20.23 MHz | extracted |
 | f0 at fast_hot, 1.62 V | 19 to 21 MHz | | 19.87 MHz | project row, extracted |
 | Q | 4 to 6.5 | 5.01 | 4.65 to 5.31 | extracted |
-| Q with 10 fF more on each unit source node | 4 to 6.5 | 4.56 | 4.14 to 4.97 | project row, extracted |
+| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | 4.56 | 4.14 to 4.97 | project row, extracted |
 | Centre gain | ±2.5 dB | −1.36 dB | −2.10 to −0.76 dB | extracted |
 | Rejection at 10 MHz | ≥ 14 dB | 17.5 dB | 16.6 to 18.1 dB | extracted |
 | Rejection at 40 MHz | ≥ 14 dB | 17.7 dB | 17.3 to 18.1 dB | extracted |
@@ -70,7 +69,7 @@ Mismatch runs use fixed seeds at tt.
 | Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.6 nA | 1.1 to 9.2 nA | |
 | Tuning-loop phase margin | ≥ 45° | 80.7° | 74.4 to 87.8° | |
 | CMFB phase margin, worst loop | ≥ 45° | 59.6° | 57.4 to 69.1° | |
-| String servo phase margin | ≥ 45° (project row) | 69.3° | 67.4° at fast_hot, −20 °C | after the servo's Miller capacitor was enlarged, runs `work/servo/stab_tt` and `work/servo/stab_fast_hot`; `work/ci1` had 44.0 to 52.2° with the smaller capacitor |
+| String servo phase margin | ≥ 45° (project row) | 69.3° | 67.4 to 71.1° | from the final clean-clone run of commit b206e74, after the servo's Miller capacitor was enlarged; `work/ci1` had 44.0 to 52.2° with the smaller capacitor |
 | PTAT reference start-up | ≤ 10 µs | 0.21 µs | 0.18 to 0.25 µs | |
 | Input noise, 10 to 40 MHz | ≤ 300 µVrms (stretch) | 1468 µVrms | 1223 to 1740 µVrms | unmet |
 | Largest trim step | ≤ 3 % | 4.57 % | 4.53 to 4.86 % | missed, kept for span |

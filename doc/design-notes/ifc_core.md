@@ -117,6 +117,20 @@ sink's gate to the string bottom (`xccs`) went from 16 × 16 to 24 × 24 µm,
 which lowers the crossover by about 2.25. `signoff sim ... stab` then gave
 67.4° at fast_hot and −20 °C (`work/servo/stab_fast_hot`) and 69.3° at tt
 (`work/servo/stab_tt`), extracted core.
+
+### Half-unit tails and triode
+
+When each unit was split into two half-units, the first cut of the half
+gave each source five tails of w = 1, l = 4 and a triode of w = 0.65,
+l = 2.4, both meant as half the unit's devices. At tt and 27 °C Q fell from
+5.17 to 4.02 (`work/half_tt`, schematic). An l = 4 tail carries 1.32 µA
+where half of an l = 2 tail is 1.20 µA (a DC check of the three devices
+at 0.3 V), so the tails outran the fixed loads and the CMFB shares ran out
+of range. The double-length triode also quadrupled the gate area on the
+source nodes. The tails are now w = 0.5, l = 2 (1.22 µA) and the triode
+stays at the least width with a shorter length, which brought Q back to
+5.07.
+
 ## Q budget with its sign
 
 The Q budget of the plan counted excess phase as lag, which raises Q. The
