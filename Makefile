@@ -5,7 +5,7 @@ PDK ?= sky130A
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/seq
 
-.PHONY: all gmid seq gds test signoff crossings clean
+.PHONY: all gmid seq gds test signoff crossings model-corners model-mismatch model-spread clean
 
 all: seq gmid gds
 
@@ -45,6 +45,16 @@ signoff: all
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON) -m ifc.crossings --out work/crossings
+
+# untrimmed and trimmed f0 spread from the model bench, outside CI
+model-corners: all
+	$(PYTHON) -m ifc.spread corners --out work/spread
+
+model-mismatch: all
+	$(PYTHON) -m ifc.spread mismatch --out work/spread
+
+model-spread: model-corners model-mismatch
+	$(PYTHON) -m ifc.spread report --out work/spread --summary doc/design-notes/f0_spread.md
 
 clean:
 	rm -rf build

@@ -54,6 +54,11 @@ OOK_VPP = 20e-3
 OOK_STEP = 1 / (TARGET_HZ * 80)
 OOK_TRTOL = 7
 
+# KLU runs the whole-channel transient about a third faster than Sparse 1.3,
+# with the same waveforms (see the bench notes). .noise stays on Sparse,
+# because KLU breaks it.
+TRANSIENT_SOLVER = [".options klu"]
+
 
 class BenchError(RuntimeError):
     pass
@@ -522,7 +527,8 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL):
     carrier = f"{amplitude:g} * v(key) * sin(2 * pi * {TARGET_HZ:g} * time)"
     source = [f"Vkey key 0 {key_waveform()}"] + ac_input(carrier, "-" + carrier)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    session = open_session(env, "ook", fixture(env, "", "", "", source, extra=ready_preset()))
+    session = open_session(env, "ook", fixture(env, "", "", "", source,
+                                               extra=ready_preset() + TRANSIENT_SOLVER))
     last_sample = FIRST_BIT + (len(PATTERN) - 0.5) * BIT + LATENCY
     stop = last_sample + 10e-9
     try:
@@ -557,7 +563,8 @@ def command_wake(env):
     tones = " + ".join(f"sin(2 * pi * {tone:g} * time)" for tone in wakefit.TONES_HZ)
     source = ac_input(f"{amplitude:g} * ({tones})", f"-{amplitude:g} * ({tones})")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True))
+    session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True,
+                                                extra=TRANSIENT_SOLVER))
     try:
         trim_search(session, env)
         data = transient(session, env, "wake", WAKE_STOP,

@@ -1,0 +1,146 @@
+import math
+
+import numpy as np
+import pytest
+
+from ifc import model, modelbench
+from ifc.bench import BenchError
+
+# 5 x 50.27 uS on 2 pF gives 20.0 MHz; Gm3 = Gm5 = 50.27 uS gives Q = 5 and unity gain
+NOMINAL = model.Biquad(gm=50.27e-6, tau=0.0, go_a=0.0, go_b=0.0, ca=2e-12, cb=2e-12)
+
+
+def test_biquad_matches_its_design_equations():
+    figures = model.figures(NOMINAL)
+    assert figures["f0_hz"] == pytest.approx(20.0e6, rel=2e-3)
+    assert figures["q"] == pytest.approx(5.0, rel=1e-2)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_factor_of_two_in_q_shows():
+    # same f0, half the Q: CB halved and CA doubled
+    low_q = model.Biquad(gm=50.27e-6, tau=0.0, go_a=0.0, go_b=0.0, ca=4e-12, cb=1e-12)
+    assert model.ideal(low_q)["q"] == pytest.approx(2.5, rel=1e-3)
+    figures = model.figures(low_q)
+    assert figures["f0_hz"] == pytest.approx(20.0e6, rel=2e-3)
+    assert figures["q"] == pytest.approx(2.5, rel=2e-2)
+
+
+def test_excess_phase_raises_q():
+    # a delay tau in the loop gives Q / (1 - 2 Q w0 tau) to first order
+    tau = 50e-12
+    late = model.Biquad(gm=50.27e-6, tau=tau, go_a=0.0, go_b=0.0, ca=2e-12, cb=2e-12)
+    expected = 5.0 / (1 - 2 * 5.0 * 2 * math.pi * 20e6 * tau)
+    assert model.figures(late)["q"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_parameters_survive_a_round_trip_through_admittances():
+    b = model.Biquad(gm=48e-6, tau=20e-12, go_a=1.5e-6, go_b=2.5e-6, ca=2.1e-12, cb=1.9e-12,
+                     cx=30e-15, cin=5e-15)
+    back = model.from_admittances(20e6, *model.admittances(b, 20e6))
+    for name in ("gm", "tau", "go_a", "go_b", "ca", "cb", "cx", "cin"):
+        assert getattr(back, name) == pytest.approx(getattr(b, name), rel=1e-9, abs=1e-24)
+
+
+def test_a_swapped_gm_shows():
+    # Gm1 and Gm2 read from each other's places turn the unit's sign, which
+    # the extraction takes as half a period of delay, and Q and gain run away
+    y_aa, y_ab, y_ba, y_bb, y_bv = model.admittances(NOMINAL, 20e6)
+    swapped = model.from_admittances(20e6, y_aa, y_ba, y_ab, y_bb, y_bv)
+    assert swapped.gm == pytest.approx(NOMINAL.gm)
+    assert abs(2 * math.pi * 20e6 * swapped.tau) == pytest.approx(math.pi)
+    figures = model.figures(swapped)
+    assert figures["q"] > 20 and figures["gain_db"] > 10
+
+
+def test_master_law():
+    # 0.5 of I_REF injected against a 1989 ohm tap gives the unit's 50.27 uS
+    assert model.master_unit_gm(0.5, 1989.0) == pytest.approx(50.27e-6, rel=1e-3)
+
+
+def test_resistor_and_mim_fits_recover_their_terms():
+    lengths = [0.83, 1.5, 10.0, 48.74]
+    r = [model.resistance(l, 5.73, 325.0, 150.0) for l in lengths]
+    assert model.fit_resistor(lengths, 5.73, r) == pytest.approx((325.0, 150.0))
+    with pytest.raises(ValueError):
+        model.fit_resistor([2.0, 2.0], 5.73, [100.0, 100.0])
+
+    temps = [-20.0, 27.0, 85.0]
+    sheets = [model.sheet_at(325.0, 0.5e-3, 1.2e-6, t) for t in temps]
+    assert model.temperature_terms(temps, sheets) == pytest.approx((325.0, 0.5e-3, 1.2e-6))
+
+    sizes = [(8.65, 8.65), (20.0, 20.0), (8.65, 30.0)]
+    caps = [model.mim(w, l, 2e-15, 0.4e-15) for w, l in sizes]
+    assert model.fit_mim(sizes, caps) == pytest.approx((2e-15, 0.4e-15))
+
+
+def test_ber_without_carrier_is_rayleigh():
+    sigma, a_on, a_off = 0.01, 0.03, 0.02
+    expected = 0.5 * (1 - math.exp(-a_on ** 2 / (2 * sigma ** 2)) + math.exp(-a_off ** 2 / (2 * sigma ** 2)))
+    assert model.bit_error_rate(0.0, sigma, a_on, a_off) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ber_with_a_strong_carrier_is_gaussian():
+    # far above the noise the Rician envelope is Gaussian about the carrier,
+    # so three sigma below it misses a one with probability Q(3) = 1.35e-3
+    sigma = 1e-3
+    nu = 100 * sigma
+    ber = model.bit_error_rate(nu, sigma, nu - 3 * sigma, 20 * sigma)
+    assert ber == pytest.approx(0.5 * 1.3499e-3, rel=0.03)
+
+
+def test_amplitude_at_ber_inverts_the_estimate():
+    ber = lambda a: model.bit_error_rate(a, 1e-3, 5e-3, 4e-3)
+    a = model.amplitude_at_ber(ber, 1e-3, 1e-4, 0.1)
+    assert ber(a) == pytest.approx(1e-3, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.amplitude_at_ber(ber, 1e-3, 0.05, 0.1)
+
+
+def test_detector_curve_must_rise():
+    assert model.detector_amplitude([0, 0.1, 0.2], [0, 0.01, 0.04], 0.025) == pytest.approx(0.15)
+    with pytest.raises(ValueError):
+        model.detector_amplitude([0, 0.1, 0.2], [0, 0.02, 0.01], 0.015)
+    with pytest.raises(ValueError):
+        model.detector_amplitude([0, 0.1, 0.2], [0, 0.01, 0.04], 0.05)
+
+
+class Printed:
+    """Stands in for an ngspice session that printed `text`."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def run(self, commands):
+        return self.text
+
+
+def test_block_results_are_read_by_name():
+    values = modelbench.scalars(Printed("v(vc) = 1.2345e+00\nv(ap) = 9.9e-01\n"), ["v(vc)", "v(ap)"])
+    assert values == {"v(vc)": 1.2345, "v(ap)": 0.99}
+
+
+@pytest.mark.parametrize("text", ["v(ap) = 9.9e-01\n", "v(vc) = 1.2e+0x\n", "v(vc) = nan\n", ""])
+def test_a_missing_or_garbled_block_result_fails(text):
+    with pytest.raises(BenchError):
+        modelbench.scalars(Printed(text), ["v(vc)"])
+
+
+def test_extracted_capacitance_counts_the_differential_coupling_twice():
+    text = "\n".join([
+        ".subckt ifc_gmc ap an bpp bpn vss",
+        "X1 ap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "X2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "X3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "C1 ap an 10e-15",
+        "C2 ap vss 5e-15",
+        "C3 bpp ap 1e-15",
+        ".ends",
+    ])
+    caps = modelbench.extracted_node_caps(text, (2e-15, 0.0))
+    assert caps["ca_mim"] == pytest.approx(200e-15)
+    assert caps["cb_mim"] == pytest.approx(400e-15)
+    assert caps["ca_wire"] == pytest.approx(26e-15)
+    assert caps["cb_wire"] == pytest.approx(1e-15)
+    with pytest.raises(BenchError):
+        modelbench.extracted_node_caps(".subckt ifc_gmc ap vss\nC1 ap vss 1e-15\n.ends", (2e-15, 0.0))
