@@ -147,8 +147,128 @@ These are schematic runs under `signoff sim`, and `ready_count` holds them
 within 129 to 130 cycles. The wake bench's 10-minute budget holds at every
 corner.
 
+## Logic bench and reset test
+
+`python3 -m ifc.logic` (`ifc/logic.py`) is the bench `logic` of the rows
+`logic_bench` (`logic.failures`) and `logic_reset`
+(`logic.unknown_outputs`). In `$SIGNOFF_DIR` it synthesises
+`rtl/ifc_seq.sv` with the Makefile's own rule for the gate netlist (`make
+-B SEQ=$SIGNOFF_DIR/seq`), so a fault patched into the RTL reaches the gates
+too. It then compiles and runs two Icarus benches, each on the RTL and on
+that netlist with the kit's functional cell models (`-DFUNCTIONAL
+-DUNIT_DELAY=#1`: 1 ns from clock to Q in the flip-flops, no delay in the
+gates). It prints the sum of both runs of each figure, and fails if a tool
+is missing, a compile or a run fails or passes its time limit, or a figure
+line is missing, doubled, not a whole number, or at odds with the lines
+that name each failure.
+
+`tb/ifc_seq_tb.sv` is self-checking. It releases PD with the first CLK
+rising edge 0 to 62.5 ns later, on a 1.25 ns grid and at 1 ps, 10 ps,
+100 ps and 1 ns from each edge, and it re-asserts PD at the same offsets
+after a rising edge. CLK stops when PD rises and stays static until PD
+falls, so each assertion is paired with a release phase that suits the
+level it leaves CLK at. 68 releases run to READY, and 41 more are cut short
+by PD after 1 to 129 CLK edges. Each trial checks:
+
+- READY 129 to 130 CLK periods after PD falls, and on the 130th rising edge
+  after it, with the gated clock starting on the 3rd (a rising edge at the
+  instant PD falls may be taken or missed, so there the 130th or 131st, and
+  the 3rd or 4th);
+- exactly 128 gated clock edges before READY, and none after it: over 32
+  more CLK cycles the gated clock has no rising edge and ends low, and the
+  count and READY do not move;
+- DATA low until READY and equal to SLICE after it, with SLICE a
+  pseudo-random level held 7 to 70 ns from a fixed seed (sampled every
+  3.1 ns once the inputs have been still for 5 ns; any rise of DATA while
+  READY is low fails too);
+- on PD: READY, DATA, the count and the synchroniser at 0 within 5 ns,
+  and then no change on CLK, the gated clock, the count, the synchroniser,
+  READY or DATA for the 1 µs that PD stays high; a cut-short trial also
+  checks that READY had not risen and that the gated clock had run only
+  after the synchroniser;
+- SEL one-hot at the trial's TRIM code (the code changes in each PD), and
+  no output at x or z.
+
+All sixteen TRIM codes are also checked once in the first PD. In the gate
+run READY may lag its CLK edge by up to 2 ns; in the RTL run by nothing.
+
+`tb/ifc_seq_reset_tb.sv` runs four copies with every register at x and every
+input at x at time zero. TRIM, SLICE (high, so that DATA shows READY) and
+CLK are driven from 1 ns, PD only from 300 ns: CLK static low, CLK static
+high, CLK toggling until PD rises, and CLK toggling for four cycles into PD
+(outside the pin table, to show that the reset holds). Each copy checks
+SEL, DATA and READY for 0 or 1 at 10 ns and 600 ns into PD and at 2, 5 and
+140 CLK cycles after PD falls, and the test is void, with no figure, if the
+registers were not at x to begin with. PD starts at x rather than at 1
+because the RTL's flip-flops reset on PD's rising edge: with PD at 1 from
+time zero the RTL registers stay at x, while the kit's models reset on the
+level.
+
+Measured by `signoff sim CONFIG logic --corner tt`, where CONFIG is a copy
+of `signoff/ifchannel.toml` with the logic bench added:
+
+| Run | Checks | Failures | READY after PD falls | Unknown output bits |
+| --- | --- | --- | --- | --- |
+| RTL | 1203 | 0 | 129.000 to 130.000 cycles, 129.500 with the first edge half a period on | 0 of 360 |
+| Gate netlist | 1203 | 0 | 129.016 to 130.016 cycles, 129.516 | 12 of 360 |
+
+The whole command, synthesis, four compiles and four runs, takes 2.2 to
+2.3 s of CPU (`cpu_s`), one thread each.
+
+The planted fault `tests/faults/sequencer_rtl_slip.patch` opens the clock
+gate from `release_sync[0]`. It gives `failures = 589` (243 RTL, 346 gate):
+READY 128 to 129 cycles after PD falls in the RTL run (0.016 cycles
+later in the gate run), on rising edge 129, with the gated clock from
+edge 2. The gate run fails more checks because synthesis drops the
+unused second stage and ties `release_sync[1]` to x, which the bench's
+reset check reads. `signoff run` with that fault alone reported it caught
+by `spec:logic_bench`. Scratch copies of the RTL with other slips gave, in
+the RTL run: counter one bit short 226 failures, clock gate not closed by
+READY 68, DATA not gated 362, DATA gated by `run` 258, TRIM decoded one
+code up 123, one synchroniser stage 243, counter not reset by PD 793,
+latch transparent while CLK is high 243. Gating the count's increment with
+`release_sync[1]` gave 0, as it should: the gated clock runs only when that
+bit is high, so the slip changes nothing.
+
+## Design failures found by the logic benches
+
+### Counter unknown after a power-down with CLK high (open)
+
+The reset test gives 12 unknown output bits, all in the gate run and all
+in the copies where CLK is high through PD (`clk_high`, and `clk_running`,
+where PD rose while CLK was high): READY and DATA are x from 2 cycles after
+PD falls to the end. The RTL run gives none.
+
+The latch of the kit's clock gate `dlclkp_4` has no reset and is
+transparent only while CLK is low. With CLK high from the start, it never
+opens, so its state and the gated clock are x all through PD. When PD
+falls, the counter's flip-flops leave reset with their clock at x, and the
+kit's `dfrtp` model then gives x for each flip-flop whose D differs from
+its Q: `count[0]` 1 ns after PD falls, the rest of the count and READY
+within 8 ns. At the next low phase of CLK the latch takes `run`, which
+depends on READY and is x itself once the synchroniser has released, so the
+gated clock stays x and the count never recovers in the simulation. The
+RTL's flip-flops reset only on PD's edge and see no edge at PD's fall,
+so they stay at 0.
+
+On silicon the latch holds 0 or 1 and the gated clock is static at that
+level while CLK is high. The latch cannot change before CLK falls, and
+then it takes `run` = 0, so no rising edge reaches the counter and it
+leaves reset at 0. The unknown is the models', but the gate netlist cannot
+be shown to come out of reset when CLK is high in PD, which the pin table
+allows.
+
+A fix that makes the reset reach the gate: hold the gate's clock input low
+while PD is high (`CLK(clk & ~pd)`, and the same in the behavioural latch),
+so that its latch is transparent in PD and holds `run` = 0. In scratch
+runs it gave 0 failures and 0 unknown outputs in both RTL and gate runs,
+with READY unchanged (129.5 cycles with the first edge half a period on).
+It is not applied: synthesis puts a `nor2b_1` in the gate's clock path, which
+delays the instant the latch closes against `release_sync[1]` and READY,
+and only the transistor-level wake bench can show that it keeps the count
+right.
+
 ## What is not built yet
 
-The self-checking bench, the reset test that fails on an unknown output,
-and the stock OpenROAD flow with its slack at the slow and fast corners
-are not built; their rows stand in the pending list.
+The stock OpenROAD flow with its slack at the slow and fast corners is not
+built; its rows stand in the pending list.
