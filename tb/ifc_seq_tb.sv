@@ -322,17 +322,31 @@ module ifc_seq_tb;
     int release_low[$];    // release phases with CLK low in PD: first edge rising
     int release_high[$];   // release phases with CLK high in PD: first edge falling
     int assertion[$];      // assertion phases, alternately leaving CLK high and low
-    int abort_at[$] = '{1, 2, 3, 4, 10, 64, 127, 129};
+    int abort_at[$];       // CLK edges after which PD ends a release early
     task automatic add_release(input int phase_ps);
         if (phase_ps < HALF_PS) release_low.push_back(phase_ps);
         else release_high.push_back(phase_ps);
     endtask
 
-    // queues local to an automatic task crash vvp 13, so these are static
-    int near[4] = '{1, 10, 100, 1000};
+    // queues local to an automatic task crash vvp 13, so these are static;
+    // Icarus 12 takes no assignment pattern to an array, so they are filled here
+    int near[$];
     int high[$], low[$];
 
     task automatic build_lists();
+        // offsets from an edge (ps), and the edges after which PD cuts a release short
+        near.push_back(1);
+        near.push_back(10);
+        near.push_back(100);
+        near.push_back(1000);
+        abort_at.push_back(1);
+        abort_at.push_back(2);
+        abort_at.push_back(3);
+        abort_at.push_back(4);
+        abort_at.push_back(10);
+        abort_at.push_back(64);
+        abort_at.push_back(127);
+        abort_at.push_back(129);
         // release: first CLK rising edge phase_ps after PD falls, 0 to T
         add_release(0);
         for (int k = 1; k <= 50; k++) add_release(k * 1250);
