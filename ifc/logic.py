@@ -144,6 +144,8 @@ def main():
     try:
         env = environment()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        version = run(["iverilog", "-V"], env["dir"] / "iverilog_version.log", COMPILE_TIMEOUT, env["dir"])
+        print(f"logic: {version.splitlines()[0] if version.strip() else 'iverilog gave no version'}")
         netlist = synthesise(env)
         # (sources, defines of the bench, defines of the reset test) of each design
         designs = {"rtl": ([RTL], [], []),
