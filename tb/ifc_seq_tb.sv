@@ -323,6 +323,7 @@ module ifc_seq_tb;
     int release_high[$];   // release phases with CLK high in PD: first edge falling
     int assertion[$];      // assertion phases, alternately leaving CLK high and low
     int abort_at[$];       // CLK edges after which PD ends a release early
+
     task automatic add_release(input int phase_ps);
         if (phase_ps < HALF_PS) release_low.push_back(phase_ps);
         else release_high.push_back(phase_ps);
