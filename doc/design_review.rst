@@ -118,8 +118,8 @@ First review
        is.
      - rows ``powerdown_current`` (power bench, CLK low in sleep),
        ``logic_bench`` (0 failures, RTL and gate netlist in Icarus) and
-       ``logic_reset`` (12 unknown output bits on the gate netlist with CLK
-       high in power-down, see the sequencer's design notes)
+       ``logic_reset`` (0 unknown outputs, after the clock gate's clock was
+       held low in power-down, see the sequencer's design notes)
    * - 12
      - The noise budget counted 2 of the 12 loop units; the floor is near
        400 µVrms against the 300 µVrms stretch.

@@ -1,17 +1,4 @@
-"""Logic bench of the sequencer: its self-checking bench and its reset test in Icarus.
-
-Run as `python3 -m ifc.logic` from the project's root under signoff, which
-sets SIGNOFF_DIR. The command synthesises rtl/ifc_seq.sv into SIGNOFF_DIR with
-the Makefile's own rule for the gate netlist, then runs the bench
-(tb/ifc_seq_tb.sv) and the reset test (tb/ifc_seq_reset_tb.sv) on the RTL and
-on the gate netlist with the kit's cell models. It prints
-
-    failures = N           failed checks of the bench, RTL and gate runs together
-    unknown_outputs = N    output bits at x or z in the reset test, both runs together
-
-and exits non-zero when a tool is missing, a compile or a simulation fails or
-times out, or a run does not print its figure.
-"""
+"""Sequencer logic bench: the self-checking bench and the reset test in Icarus, RTL and gates."""
 
 import os
 import re

@@ -21,19 +21,23 @@ module ifc_seq (
         else    release_sync <= {release_sync[0], 1'b1};
 
     // Clock gate, opened only after the synchroniser has released
-    logic run, gated_clk;
+    logic run, gate_clk, gated_clk;
     assign run = release_sync[1] & ~ready;
+
+    // The gate's latch has no reset. Its clock is held low in power-down, so
+    // the latch is open there and holds run = 0 even when CLK stays high.
+    assign gate_clk = clk & ~pd;
 
 `ifdef IFC_KIT_CELLS
     // The kit's gate drives the counter's clock with clean edges. A small
     // AND from synthesis left a hold race in the counter at transistor level.
-    sky130_fd_sc_hd__dlclkp_4 clock_gate (.CLK(clk), .GATE(run), .GCLK(gated_clk));
+    sky130_fd_sc_hd__dlclkp_4 clock_gate (.CLK(gate_clk), .GATE(run), .GCLK(gated_clk));
 `else
     logic gate_enable;
     always_latch
-        if (!clk) gate_enable = run;
+        if (!gate_clk) gate_enable = run;
 
-    assign gated_clk = clk & gate_enable;
+    assign gated_clk = gate_clk & gate_enable;
 `endif
 
     // Settling counter, READY is its carry

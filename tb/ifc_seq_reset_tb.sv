@@ -1,12 +1,4 @@
-// Reset test of the IF channel's sequencer, ifc_seq: every register starts
-// unknown, PD goes high, and every output (SEL[15:0], DATA, READY) must be
-// 0 or 1 at each check point, in PD and after its release.
-//
-// Four copies of the sequencer run side by side, one for each way CLK
-// behaves before and during the reset. All inputs are x at time zero, as
-// while VDD ramps; TRIM, SLICE and CLK are driven from 1 ns, and PD only
-// from 300 ns, so that the reset comes from PD's edge in the RTL and from its
-// level in the gate models alike. SLICE is high, so that DATA shows READY.
+// Reset test of the sequencer: every register starts unknown, and no output may be x or z after PD
 //
 //   clk_low          CLK static low from 1 ns
 //   clk_high         CLK static high from 1 ns

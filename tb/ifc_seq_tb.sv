@@ -1,20 +1,4 @@
-// Self-checking bench of the IF channel's sequencer, ifc_seq.
-//
-// PD is released and re-asserted at every phase of CLK: the release instant
-// sweeps the CLK period on a 1.25 ns grid and comes 1 ps, 10 ps, 100 ps and
-// 1 ns before and after each edge, and so does the assertion instant. CLK is
-// static while PD is high, as the pin table requires, so the level that an
-// assertion leaves CLK at decides which release phases can follow it; the
-// trials pair them so that every phase of both lists is run. Every few
-// trials PD is re-asserted in the middle of the count instead of after READY.
-//
-// Each trial counts its checks once; the last line is `failures = N`, and
-// each failed check prints a line that starts with FAIL.
-//
-// Compile the RTL alone, or with -DGATE the gate netlist from Yosys with the
-// kit's cell models (-DFUNCTIONAL -DUNIT_DELAY=#1). The gate models give a
-// flip-flop 1 ns from clock to Q, so READY may lag its CLK edge by
-// OUT_DELAY there; in the RTL it may not lag at all.
+// Self-checking testbench of the sequencer, for the RTL or (-DGATE) the gate netlist
 `timescale 1ns / 1ps
 
 module ifc_seq_tb;
@@ -23,6 +7,8 @@ module ifc_seq_tb;
     localparam real HALF = T / 2;
     localparam int T_PS = 62500;
     localparam int HALF_PS = T_PS / 2;
+    // The kit's gate models give a flip-flop 1 ns from clock to Q, so READY
+    // may lag its CLK edge there.
 `ifdef GATE
     localparam real OUT_DELAY = 2.0;     // READY's lag behind its CLK edge (ns)
 `else

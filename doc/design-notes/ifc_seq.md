@@ -204,7 +204,7 @@ because the RTL's flip-flops reset on PD's rising edge: with PD at 1 from
 time zero the RTL registers stay at x, while the kit's models reset on the
 level.
 
-Measured by `signoff sim CONFIG logic --corner tt`, where CONFIG is a copy
+Measured, before the clock gate fix described below, by `signoff sim CONFIG logic --corner tt`, where CONFIG is a copy
 of `signoff/ifchannel.toml` with the logic bench added:
 
 | Run | Checks | Failures | READY after PD falls | Unknown output bits |
@@ -232,7 +232,7 @@ bit is high, so the slip changes nothing.
 
 ## Design failures found by the logic benches
 
-### Counter unknown after a power-down with CLK high (open)
+### Counter unknown after a power-down with CLK high
 
 The reset test gives 12 unknown output bits, all in the gate run and all
 in the copies where CLK is high through PD (`clk_high`, and `clk_running`,
@@ -258,17 +258,22 @@ leaves reset at 0. The unknown is the models', but the gate netlist cannot
 be shown to come out of reset when CLK is high in PD, which the pin table
 allows.
 
-A fix that makes the reset reach the gate: hold the gate's clock input low
-while PD is high (`CLK(clk & ~pd)`, and the same in the behavioural latch),
-so that its latch is transparent in PD and holds `run` = 0. In scratch
-runs it gave 0 failures and 0 unknown outputs in both RTL and gate runs,
-with READY unchanged (129.5 cycles with the first edge half a period on).
-It is not applied: synthesis puts a `nor2b_1` in the gate's clock path, which
-delays the instant the latch closes against `release_sync[1]` and READY,
-and only the transistor-level wake bench can show that it keeps the count
-right.
+The fix holds the gate's clock input low while PD is high
+(`gate_clk = clk & ~pd` in `rtl/ifc_seq.sv`, for the kit's gate and the
+behavioural latch alike), so that its latch is transparent in PD and holds
+`run` = 0. Synthesis puts a `nor2b_1` in the gate's clock path. After the
+fix the logic bench gave 0 failures of 1203 checks and 0 unknown output
+bits in both RTL and gate runs (`python3 -m ifc.logic`), with READY 129.516
+cycles after PD falls in the gate run when the first edge is half a period
+on. The sequencer alone on transistors, with the wake bench's sources and
+settings (`python3 -m ifc.bench seq` under `signoff sim` of a scratch
+configuration, out folder `work/seqrun`), still counted right:
 
-## What is not built yet
+| Corner | READY after PD falls | Cycles | Time points | CPU of the run |
+| --- | --- | --- | --- | --- |
+| tt | 8.0938 µs | 129.500 | 8,984 | 44.7 s |
+| slow_cold | 8.0943 µs | 129.508 | 8,585 | 42.0 s |
+| fast_hot | 8.0933 µs | 129.493 | 9,136 | 43.9 s |
 
-The stock OpenROAD flow with its slack at the slow and fast corners is not
-built; its rows stand in the pending list.
+The planted fault, redrawn against the fixed RTL, still gives
+`failures = 589`.
