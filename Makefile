@@ -5,7 +5,7 @@ PDK ?= sky130A
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/seq
 
-.PHONY: all gmid seq gds test signoff crossings clean
+.PHONY: all gmid seq gds flow test signoff crossings clean
 
 all: seq gmid gds
 
@@ -35,6 +35,10 @@ gds: build/gds/ifc_gmc.gds
 
 build/gds/ifc_gmc.gds: layout/core.py
 	$(PYTHON) layout/core.py --out $@
+
+# sequencer through the stock OpenROAD flow, figures on the routed block
+flow:
+	$(PYTHON) -m ifc.flow --out build/flow
 
 test: all
 	$(PYTHON) -m pytest -q tests
