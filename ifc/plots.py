@@ -9,6 +9,7 @@ leaves as schematics. Each PNG names the run folder it came from.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -99,13 +100,54 @@ def plot_ook(root, out):
     plt.close(fig)
 
 
+def printed(folder, name):
+    """A figure that a command printed as `name = value` in its log."""
+    text = (folder / "command.log").read_text()
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{folder}: {len(found)} lines '{name} = ...'")
+    return float(found[0])
+
+
+def plot_temperature(root, out):
+    """f0 of the part trimmed at 27 C, from -20 to 85 C, at the three corners."""
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    temps = (-20, 27, 85)
+    for corner in CORNERS:
+        f0 = [printed(run_folder(root, "ac", corner, temp), "f0_mhz") for temp in temps]
+        ax.plot(temps, f0, "o-", ms=4, label=corner)
+    ax.axhspan(19, 21, color="0.9", label="20 MHz ± 5 %")
+    finish(fig, ax, ("temperature (C)", "f0 after the 27 C trim (MHz)"),
+           f"Trimmed f0 over temperature, extracted core; from run {root}",
+           Path(out) / "f0_temperature.png")
+
+
+def plot_ber(root, out):
+    """The model's BER estimate against the input amplitude at the three corners."""
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in CORNERS:
+        text = (run_folder(root, "model", corner) / "command.log").read_text()
+        match = re.search(r"^model: BER estimate by input \(mVpp\) (.*)$", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"{corner}: the model printed no BER curve")
+        points = [tuple(float(x) for x in item.split(":")) for item in match.group(1).split()]
+        vpp, ber = zip(*points)
+        ax.semilogy(vpp, ber, "o-", ms=3, label=corner)
+    ax.axhline(1e-3, color="0.6", lw=0.8)
+    ax.axvline(20, color="0.7", lw=0.8)
+    ax.set_ylim(1e-15, 1)
+    finish(fig, ax, ("input (mVpp, differential)", "bit-error rate (estimate)"),
+           f"Model BER estimate from .noise, not a transient count; from run {root}",
+           Path(out) / "ber_estimate.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run")
     parser.add_argument("out")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    for plot in (plot_ac, plot_trim, plot_ook):
+    for plot in (plot_ac, plot_trim, plot_ook, plot_temperature, plot_ber):
         plot(args.run, args.out)
     return 0
 

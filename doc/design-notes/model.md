@@ -119,3 +119,23 @@ envelope filter's share of that band.
 | Noise at the detector (mVrms) | 13.2 | 9.6 | 17.1 |
 | BER at 20 mVpp (estimate) | 8.8e-12 | 2.2e-16 | 1.1e-7 |
 | Input at a BER of 1e-3 (estimate) | 15.4 mVpp | 14.8 mVpp | 16.8 mVpp |
+
+## Spread outside CI
+
+`make model-spread` runs the model bench over the kit's nine RC corners at
+27 °C and 1.8 V (`make model-corners`) and over 16 mismatch samples at tt
+(`make model-mismatch`), and `python3 -m ifc.spread report` writes the
+table and the histogram from what those runs printed, failed runs
+included. The last report is committed as the design note "f0 spread from
+the model bench" and the plot `doc/img/f0_spread.png`. In that run the
+untrimmed f0 at code 8 spanned 15.33 to 26.63 MHz over the RC corners
+(1.74), every corner reached 20 MHz within the codes and trimmed to 19.64
+to 20.33 MHz, and the model agreed with the channel within 0.13 % at all
+nine corners and within 0.15 % in every mismatch sample.
+
+The report also draws 10,000 dies from the model, each code's f0 scaled
+by one lognormal factor whose sigma (4.5 %) is the spread of the mismatch
+samples at code 8, and trims each as the product does. Untrimmed, the
+population spans 17.15 to 22.49 MHz at ±3 sigma, and trimmed 19.59 to
+20.41 MHz at 27 °C. That population is a model of the samples' spread,
+not a further simulation.
