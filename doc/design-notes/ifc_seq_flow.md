@@ -18,7 +18,7 @@ exit non-zero.
 | --- | --- |
 | Die | 60 × 60 µm |
 | Core | (5.52, 5.44) to (54.74, 54.40) µm, 18 rows of unithd |
-| Cells | 74 (907 µm²), plus 30 taps and the fill |
+| Cells | 78 (955 µm²), plus the taps and the fill |
 | Utilisation | about 37 % of the core, placement density 0.5 |
 | Supplies | the platform's grid: met1 rails, met4 and met5 straps, pins VDD and VSS on met5 |
 | Left edge (met3) | `pd`, `clk`, `slice`, `trim[3:0]` |
@@ -88,16 +88,17 @@ corner's Liberty, reads the SDC with the tree built and reports
 two. `violations` is the detailed router's count after its last iteration,
 which must equal the entries of `5_route_drc.rpt`, plus the nets that
 `check_antennas` finds on the final database. The run of `make flow`
-(run folder `build/flow`) gave:
+(run folder `build/flow`), on the RTL whose clock gate is held low in
+power-down (see the sequencer's design notes), gave:
 
 | Figure | Value | Limit |
 | --- | --- | --- |
 | `violations` (route 0, antenna 0) | 0 | at most 0 |
-| `slack_slow_ns` (setup 8.92, hold 0.601) | 0.601 ns | at least 0 |
-| `slack_fast_ns` (setup 9.51, hold 0.146) | 0.146 ns | at least 0 |
-| `cells`, `cell_area_um2` | 74, 907 µm² | |
-| `cpu_s` (flow and both timing runs) | 64 s | |
-| Wall time | 64 s | |
+| `slack_slow_ns` (setup 8.91, hold 0.598) | 0.598 ns | at least 0 |
+| `slack_fast_ns` (setup 9.50, hold 0.145) | 0.145 ns | at least 0 |
+| `cells`, `cell_area_um2` | 78, 955 µm² | |
+| `cpu_s` (flow and both timing runs) | 60 s | |
+| Wall time | 59 s | |
 
 `signoff sim` of the bench at tt, in its own run folder, printed the same
 figures and 64.3 s of CPU. Both worst hold paths are the synchroniser's
