@@ -68,10 +68,31 @@ above trim to code 1 and work. They sit one code from the end, so the
 passive crossings use nearly all of the string's span. The other two
 crossings were not repeated with 2 pF.
 
+## Results on the extracted core
+
+Run of `make crossings` on the extracted core (out folder
+`work/crossings`), with the wider trim span, the KLU solver in the ook
+transient and every other cell as it is now. The array is simulated from
+its C-only extraction and the other leaves are schematics.
+
+| Crossing | startup | ac | ook |
+| --- | --- | --- | --- |
+| `ss_cold_low` | 0.23 µs | code 8, f0 19.84 MHz, Q 4.86 (4.43 wired), gain −1.76 dB, VDD − VC 0.427 V | code 8, 0 bit errors |
+| `ff_hot_low` | 0.15 µs | code 1, f0 19.87 MHz, Q 4.89 (4.42 wired), gain −1.81 dB, VDD − VC 0.456 V | code 1, 0 bit errors |
+| `ss_passives_low` | 0.21 µs | code 1, f0 19.74 MHz, Q 4.72 (4.26 wired), gain −2.19 dB, VDD − VC 0.454 V | code 1, 0 bit errors |
+| `ff_passives_high` | 0.21 µs | code 14, f0 19.98 MHz, Q 5.27 (4.86 wired), gain −0.76 dB, VDD − VC 0.732 V | code 14, 0 bit errors |
+
+Every row of the ac bench was met at each crossing except `trim_step`
+(4.43 to 4.72 %), which is missed at every corner and stands in the
+pending list. f0 after the 27 °C trim stayed within 19.70 to 20.20 MHz at
+−20 and 85 °C. The passive crossings trim one code from either end of the
+range (codes 1 and 14), so they use nearly the whole span, as the run with
+2 pF a side had shown. The ac runs took 156 to 199 s of CPU and the ook
+runs 279 to 361 s.
+
 ## What stays open
 
-The low-supply crossing of fast_hot is covered by a row at fast_hot with
-`at = {vdd = 1.62}` on `f0`, `q`, `gain`, `vc_headroom` and `ook`. The
-passive crossings have no corner of the specification and stay in the
-pending list as `crossings` until the core is extracted and its capacitance
-is fixed.
+The low-supply crossing of fast_hot is also kept as a row at fast_hot with
+`at = {vdd = 1.62}` (`f0_fast_low_supply`). The passive crossings have no
+corner of the specification and no row; they were run once here, outside
+CI, and are not rerun by CI.
