@@ -241,9 +241,12 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
        power sleeps on a 100 µs step, mismatch samples of ``ac`` step to
        their code, faults aim at a row without temperature points.
      - every transient prints ``cpu_s`` and ``tran_points``; the bench
-       notes give each bench's time. The run took 26 min 16 s on 8 cores
-       and 11,152 CPU-seconds, over the 10,000 aimed at (pending row
-       ``ci_time``)
+       notes give each bench's time. The run of ea834bc took 26 min 16 s
+       on 8 cores and 11,152 CPU-seconds. After KLU went into the ook and
+       wake transients, the ``.ci/run`` of 3c73c67, with the model, logic
+       and flow benches and all four faults, took 23 min 8 s and 9,295
+       CPU-seconds, inside the aim. The ac runs still miss their own cap
+       (pending ``ac_run_time``)
    * - 18
      - No row checked the count once the counting settings changed.
      - serious
@@ -258,7 +261,10 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
        copy of ``layout/core.py``, rebuilt by ``make gds`` and caught by
        LVS. The circuit fault sits in ``ifc_bias`` (start-up enable on
        PD) and fails ``reference_startup``. The fault that moves the model
-       waits for the model (pending).
+       puts four injection fingers a side in ``ifc_tune`` instead of five;
+       the model bench reads the lower injection through its tuning block
+       and its own trim runs out at slow_cold, so it fails
+       ``model_f0_trimmed`` (17.40 MHz in a design run).
      - the ``[[fault]]`` entries of both configurations
    * - 20
      - The ac and stab commands looked for units and loop nets in the old

@@ -32,49 +32,55 @@ after PD falls).
 
 The core's transconductor array (`ifc_gmc`) is drawn by `layout/core.py`
 and every row of the channel runs on its C-only extraction; the other
-leaves are schematics. "Extracted core" below marks a whole-channel
-figure with the array extracted and the other leaves as schematics; no
-figure comes from the model, which is not built. The figures come from one `.ci/run` on a clean clone
-of commit ea834bc (2026-12-24, 26 min 16 s on 8 cores), out folder
-`build/signoff/ifchannel` of that clone, except the string servo margin,
-which comes from the final run below. The [datasheet](doc/datasheet.md) gives the rest,
-and `signoff/pending` lists every row not met or not built. The final
-`.ci/run` on a clean clone of commit b206e74 ended SIGNOFF OPEN (every
-failure pending) in 33 min 22 s. Its figures agree with these, except
-that the tuning and CMFB margins moved by under 0.2° and the servo margin
-rose to 67.4° or more.
+leaves are schematics. "Extracted" below marks a whole-channel figure with
+the array extracted, and "model" a figure of `ifc/model.py`, whose
+parameters come from block simulations at the same corner. The figures
+come from the last whole run, one `.ci/run` on a clean clone of commit
+3c73c67 (2026-12-24), out folder `build/signoff/ifchannel` of that clone.
+It ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN (every
+failure pending) for `signoff/ifchannel.toml`, and took 23 min 8 s on 8
+cores and 9,295 CPU-seconds. The [datasheet](doc/datasheet.md) gives the
+rest, and `signoff/pending` lists every row not met.
 
 | Row | Limit | Worst figure | State |
 | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.43 MHz (fast_hot, −20 °C) | met, extracted core |
-| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 19.87 MHz | met, extracted core |
-| Q, −20 to 85 °C | 4 to 6.5 | 4.65 | met, extracted core |
-| Centre gain | ±2.5 dB | −2.10 dB | met, extracted core |
-| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.6 dB | met, extracted core |
-| OOK, typical corner and every corner | 0 errors | 0 | met, extracted core |
-| OOK, 8 mismatch samples | 0 errors | 0 | met, extracted core |
-| f0, Q, gain, 16 mismatch samples | as above | 20.40 MHz, 4.75, −1.80 dB | met, extracted core |
-| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.76 MHz | met, extracted core |
-| Wake-up settling | ≤ 10 µs | 4 µs (slow_cold) | met, extracted core |
-| READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met, extracted core, count on transistors |
-| READY after settling (project row) | margin ≥ 0 | 4.09 µs | met, extracted core |
-| Active power, tt | ≤ 2.4 mW | 1.21 mW | met, extracted core |
-| Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met, extracted core |
-| Tuning-loop and CMFB margins | ≥ 45° | 74.4°, 57.4° | met, extracted core |
-| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met, extracted core, in the final run, after the servo's Miller capacitor grew from 16 × 16 to 24 × 24 µm; the run of ea834bc had 44.0° |
-| VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met, extracted core |
-| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted core |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.43 MHz (fast_hot, −20 °C) | met, extracted |
+| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 19.87 MHz | met, extracted |
+| Q, −20 to 85 °C | 4 to 6.5 | 4.65 | met, extracted |
+| Centre gain | ±2.5 dB | −2.10 dB | met, extracted |
+| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.6 dB | met, extracted |
+| OOK, typical corner and every corner | 0 errors | 0 | met, extracted |
+| OOK, 8 mismatch samples | 0 errors | 0 | met, extracted |
+| f0, Q, gain, 16 mismatch samples | as above | 20.40 MHz, 4.75, −1.80 dB | met, extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.76 MHz | met, extracted |
+| Wake-up settling | ≤ 10 µs | 4 µs (slow_cold) | met, extracted |
+| READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met, extracted, count on transistors |
+| READY after settling (project row) | margin ≥ 0 | 4.09 µs | met, extracted |
+| Active power, tt | ≤ 2.4 mW | 1.21 mW | met, extracted |
+| Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met, extracted |
+| Tuning-loop and CMFB margins | ≥ 45° | 74.3°, 57.5° | met, extracted |
+| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met, extracted |
+| VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met, extracted |
+| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted |
 | Reference start-up | ≤ 10 µs | 0.25 µs | met, schematic (ifc_bias alone) |
+| Model f0 against the transistors | ≤ 2 % | 0.10 % (tt) | met, model against extracted |
+| f0 after the model's own trim (project row) | 19 to 21 MHz | 20.24 MHz (slow_cold) | met, model |
+| Sequencer bench | 0 failures | 0 | met, Icarus, RTL and gate netlist |
+| Sequencer reset test | 0 unknown outputs | 0 | met, Icarus, RTL and gate netlist |
+| Sequencer flow: violations, slack at slow and fast corners | 0, ≥ 0 ns | 0, 0.598 ns, 0.145 ns | met, stock OpenROAD flow |
 | Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.92 | met, extracted; DRC, LVS clean |
-| Model f0 against transistors | ≤ 2 % | | not built |
-| Sequencer bench, reset test, flow | | | not built |
-| Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept, extracted core |
-| Input noise (stretch) | ≤ 300 µVrms | 1740 µVrms (fast_hot) | unmet, gates nothing, extracted core |
+| Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept, extracted |
+| Input noise (stretch) | ≤ 300 µVrms | 1740 µVrms (fast_hot) | unmet, gates nothing, extracted |
+
+The model estimates a bit-error rate of 8.8e-12 at 20 mVpp at tt and
+1.1e-7 at fast_hot, and reaches 1e-3 at 14.8 to 16.8 mVpp over the
+corners. These are estimates from `.noise`, not counted errors.
 
 ## Set up, run, test
 
-The project needs, on the machine: ngspice, Yosys (with read_slang), the
-sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, gdstk and
+The project needs, on the machine: ngspice, Yosys (with read_slang),
+Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A
+kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, gdstk and
 matplotlib, and `signoff`, the sign-off command that judges every row of the
 specification. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list,
@@ -89,6 +95,11 @@ Run the tests:
 
     make test
 
+Outside CI, `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges, `make model-spread` the model
+bench over the kit's RC corners and a mismatch population, and `make flow`
+the sequencer's OpenROAD flow into `build/flow`.
+
 `.ci/run` does all of this on a clean clone, and prints the pending list.
 
 ## Layout of the repository
@@ -97,9 +108,11 @@ Run the tests:
 | --- | --- |
 | `cells/` | one block a file, hand-written SPICE; `ifc_top.spice` is the macro |
 | `rtl/` | the sequencer, `ifc_seq.sv` |
+| `tb/` | Icarus testbenches of the sequencer: the self-checking bench and the reset test |
+| `flow/` | the sequencer's configuration, constraints and report script for the stock OpenROAD flow |
 | `benches/` | plain ngspice decks (`startup`, `power`, `core_q`) |
 | `layout/` | the gdstk script that draws `ifc_gmc`, its plot and a per-net capacitance listing |
-| `ifc/` | Python: gm/ID tables, f0/Q extractor, noise integral, trim search, loop gain, wake-up f0 fit, bench commands, sequencer netlister, datasheet plots |
+| `ifc/` | Python: gm/ID tables, f0/Q extractor, noise integral, trim search, loop gain, wake-up f0 fit, bench commands, the channel model and its bench, the f0 spread targets, the logic and flow benches, sequencer netlister, datasheet plots |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |
 | `signoff/` | the configurations (`ifchannel.toml` for the channel, `core.toml` for the drawn array), the copied limits, the pending list |
 | `doc/` | datasheet and its plots, design review table, design notes with each design failure, bench run times |

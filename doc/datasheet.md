@@ -5,17 +5,18 @@ source and gives the sliced data bit on a single 1.8 V supply in SKY130. A
 fully differential Gm-C bandpass biquad (f0 = 20 MHz, Q = 5, unity centre
 gain) selects the channel. A master transconductor, locked to a trimmed
 res_high_po string, sets the control voltage of every slave. A gain stage
-of about 27 dB, an envelope detector with a replica threshold and a
-continuous-time slicer follow, and a small sequencer handles power-down and
-wake-up.
+of about 27 dB, a source-follower envelope detector with a replica
+threshold and a continuous-time slicer follow, and a small sequencer
+handles power-down and wake-up.
 
-The core's transconductor array (master, biquad units, CA, CB) is drawn,
-and every figure of the channel is simulated with its C-only extraction
-(Magic, through `signoff`); the string, tuning loops, bias, gain stage,
-detector, slicer and sequencer are schematics with junction areas. The
-figures come from one `.ci/run` on a clean clone of commit ea834bc
-(2026-12-24, out folder `build/signoff/ifchannel` of that clone), shown
-here as run `work/ci1`, unless a row names another run.
+The core's transconductor array `ifc_gmc` (master, biquad units, CA, CB
+and the master's capacitors) is drawn, and every figure of the channel is
+simulated with its C-only extraction (Magic, through `signoff`). The
+string, tuning loops, bias, gain stage, detector, slicer and sequencer are
+schematics with junction areas. Unless a line names another run, the
+figures come from one `.ci/run` on a clean clone of commit 3c73c67
+(2026-12-24, 23 min 8 s on 8 cores, out folders `build/signoff/ifchannel` and `build/signoff/core` of
+that clone, called run `ci-final` below).
 
 ## Pins
 
@@ -30,12 +31,32 @@ here as run `work/ci1`, unless a row names another run.
 | DATA | digital out | sliced data, held low until READY |
 | READY | digital out | high 129 to 130 CLK cycles after PD falls, depending on the CLK phase |
 
+## Operating conditions
+
+| Quantity | Range |
+| --- | --- |
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | −20 to 85 °C |
+| IBIAS | 10 µA, constant over temperature |
+| Signal source | 200 Ω differential, 20 MHz OOK at 1 Mb/s, 20 mVpp differential for the rows below |
+| CLK | 16 MHz while waking, static in power-down and once READY is high |
+| TRIM | set once per part at 27 °C and 1.8 V, static afterwards |
+
 ## Operation
 
-With PD low and READY high, DATA follows the keying. PD high gates every bias current, clamps the control voltage and
-holds the sequencer in reset. When PD falls, the PTAT reference starts, the
-tuning loop settles f0, and the sequencer counts 128 gated CLK cycles after
-a two-flop synchroniser before it raises READY and stops its own clock.
+With PD low and READY high, DATA follows the keying. The biquad passes the
+20 MHz carrier, the gain stage raises it by about 27 dB, and the detector's
+env rises above envref, which sits about 15 to 20 mV above the idle
+envelope, for each 1 bit. The slicer trips about 3.5 mV above envref and
+releases about 3.5 mV below it.
+
+PD high gates every bias current, clamps the control voltage and holds the
+sequencer in reset. When PD falls, the PTAT reference starts, the tuning
+loop settles f0, and the sequencer counts 128 gated CLK cycles after a
+two-flop synchroniser before it raises READY and stops its own clock.
+DATA is the slicer output ANDed with READY. With CLK at 16 MHz, READY
+comes 129 to 130 cycles (8.06 to 8.13 µs) after PD falls, and f0 has
+settled within 5 % some 4 µs before that.
 
 The trim is chosen once per part at 27 °C and 1.8 V: step TRIM, measure f0,
 keep the nearest code, and hold it over supply and temperature. The bench
@@ -46,50 +67,165 @@ commands do the same search at the corner's process before each run.
 Corners: tt (1.8 V, 27 °C), slow_cold (ss, res and cap high, 1.62 V,
 −20 °C), fast_hot (ff, res and cap low, 1.98 V, 85 °C). The frequency
 response and loop margins also run at −20, 27 and 85 °C at each corner.
-Mismatch runs use fixed seeds at tt.
+Mismatch runs use fixed seeds at tt. "Extracted" marks a figure of the
+whole channel with the array extracted, "schematic" one with no drawn
+block in it, and "model" one from `ifc/model.py` with its parameters from
+block simulations at the corner.
 
-| Parameter | Limit | tt | Range over corners | Note |
+| Parameter | Limit | tt | Range over corners | Source |
 | --- | --- | --- | --- | --- |
-| f0 after trim | 19 to 21 MHz | 19.87 MHz | 19.43 to 20.23 MHz | extracted |
-| f0 at fast_hot, 1.62 V | 19 to 21 MHz | | 19.87 MHz | project row, extracted |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.87 MHz | 19.43 (fast_hot, −20 °C) to 20.23 MHz | extracted |
+| f0 at fast_hot and 1.62 V | 19 to 21 MHz | | 19.87 MHz | project row, extracted |
 | Q | 4 to 6.5 | 5.01 | 4.65 to 5.31 | extracted |
-| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | 4.56 | 4.14 to 4.97 | project row, extracted |
+| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | | 4.14 to 4.97 | project row, extracted |
 | Centre gain | ±2.5 dB | −1.36 dB | −2.10 to −0.76 dB | extracted |
-| Rejection at 10 MHz | ≥ 14 dB | 17.5 dB | 16.6 to 18.1 dB | extracted |
-| Rejection at 40 MHz | ≥ 14 dB | 17.7 dB | 17.3 to 18.1 dB | extracted |
+| Response at 10 MHz below the centre gain | ≥ 14 dB | | 16.6 to 18.1 dB | extracted |
+| Response at 40 MHz below the centre gain | ≥ 14 dB | | 17.3 to 18.1 dB | extracted |
 | f0, Q, gain over 16 mismatch samples | as above | | 19.71 to 20.40 MHz, 4.75 to 5.26, −1.80 to −0.81 dB | extracted |
 | f0 at −20 and 85 °C after the 27 °C trim, 16 samples | 19 to 21 MHz | | 19.54 to 20.26 MHz (−20 °C), 19.59 to 20.76 MHz (85 °C) | project rows, extracted |
-| VDD − VC | ≥ 0.1 V | 0.60 V | 0.154 V (slow_cold, 85 °C) to 0.94 V | project row |
-| OOK, 10 bits, 1 Mb/s, 20 mVpp | 0 errors | 0 | 0 at every corner | extracted core |
-| OOK over 8 mismatch samples | 0 errors | | 0 in every sample | extracted core |
-| f0 settling within 5 % after PD release | ≤ 10 µs | 3.5 µs | 3.0 to 4.0 µs | |
-| READY after PD falls | 129 to 130 cycles | 8.094 µs | 8.093 to 8.094 µs | project row, count on transistors |
-| READY after f0 settles | ≥ 0 | | 4.09 to 5.09 µs | project row |
-| Active power | ≤ 2.4 mW at tt | 1.21 mW | 1.00 to 1.42 mW | |
-| Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.6 nA | 1.1 to 9.2 nA | |
-| Tuning-loop phase margin | ≥ 45° | 80.7° | 74.4 to 87.8° | |
-| CMFB phase margin, worst loop | ≥ 45° | 59.6° | 57.4 to 69.1° | |
-| String servo phase margin | ≥ 45° (project row) | 69.3° | 67.4 to 71.1° | from the final clean-clone run of commit b206e74, after the servo's Miller capacitor was enlarged; `work/ci1` had 44.0 to 52.2° with the smaller capacitor |
-| PTAT reference start-up | ≤ 10 µs | 0.21 µs | 0.18 to 0.25 µs | |
-| Input noise, 10 to 40 MHz | ≤ 300 µVrms (stretch) | 1468 µVrms | 1223 to 1740 µVrms | unmet |
-| Largest trim step | ≤ 3 % | 4.57 % | 4.53 to 4.86 % | missed, kept for span |
+| VDD − VC | ≥ 0.1 V | | 0.154 V (slow_cold, 85 °C) to 0.935 V | project row, extracted |
+| OOK, 10 bits, 1 Mb/s, 20 mVpp | 0 errors | 0 | 0 at every corner | extracted |
+| OOK over 8 mismatch samples | 0 errors | | 0 in every sample | extracted |
+| f0 within 5 % after PD release | ≤ 10 µs | 3.5 µs | 3.0 to 4.0 µs | extracted |
+| READY after PD falls | 129 to 130 cycles | 8.0937 µs | 8.0933 to 8.0942 µs (129.49 to 129.51 cycles) | project row, extracted, count on transistors |
+| READY after f0 settles | ≥ 0 | 4.59 µs | 4.09 to 5.09 µs | project row, extracted |
+| Active power | ≤ 2.4 mW at tt | 1.21 mW | | extracted |
+| Power-down current, after 10 ms of sleep | ≤ 1 µA | | 1.13 to 9.20 nA | extracted |
+| Tuning-loop phase margin | ≥ 45° | | 74.3 to 87.8° | extracted |
+| CMFB phase margin, worst loop | ≥ 45° | | 57.5 to 69.1° | extracted |
+| String servo phase margin | ≥ 45° | | 67.4 to 71.1° | project row, extracted |
+| PTAT reference start-up | ≤ 10 µs | 0.21 µs | 0.18 to 0.25 µs | schematic (ifc_bias alone) |
+| Model f0 against the transistors | ≤ 2 % | 0.10 % | 0.04 to 0.10 % | model against extracted |
+| f0 after the model's own trim | 19 to 21 MHz | 19.89 MHz | 19.87 to 20.24 MHz | project row, model |
+| Sequencer bench failures | 0 | 0 of 1203 checks, RTL and gate netlist | | Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | Icarus, RTL and gate netlist |
+| Sequencer route and antenna violations | 0 | 0 | | stock OpenROAD flow, routed |
+| Sequencer worst slack, 5 % derate | ≥ 0 ns | | 0.598 ns (slow), 0.145 ns (fast) | stock OpenROAD flow, routed |
+| Input noise, 10 to 40 MHz | ≤ 300 µVrms (stretch) | 1468 µVrms | 1223 to 1740 µVrms | extracted, unmet |
+| Largest trim step | ≤ 3 % | 4.57 % | 4.53 to 4.86 % | project row, extracted, missed |
 
 The input noise is the input-referred spectrum of `.noise` to the gain
-stage's output, integrated from 10 to 40 MHz.
+stage's output, integrated from 10 to 40 MHz. ngspice has no periodic noise
+analysis, so it is the noise of the operating point, and the BER below is
+an estimate built on it.
 
-## Trim and untrimmed spread
+### Every row
 
-Untrimmed f0 at 27 °C and 1.8 V, with the code the search keeps:
+signoff's own table of run `ci-final`, copied unchanged from
+`spec/table.md` of each configuration. "Met on the schematic" is signoff's
+wording for a configuration of kind models; the array `ifc_gmc` in it is
+the extracted one.
+
+The channel (`signoff/ifchannel.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Centre frequency after trim | at least 19, at most 21 | 19.425 | MHz | fast_hot temp=-20 | 19.425 | 20.231 | met on the schematic |
+| Quality factor | at least 4, at most 6.5 | 4.6539 |  | fast_hot temp=-20 | 4.6539 | 5.313 | met on the schematic |
+| Centre gain | at least -2.5, at most 2.5 | -2.0952 | dB | fast_hot temp=-20 | -2.0952 | -0.7641 | met on the schematic |
+| Response at 10 MHz below the centre gain | at least 14 | 16.588 | dB | fast_hot temp=-20 | 16.588 | 18.057 | met on the schematic |
+| Response at 40 MHz below the centre gain | at least 14 | 17.349 | dB | fast_hot temp=-20 | 17.349 | 18.139 | met on the schematic |
+| Bit errors in a 10-bit OOK pattern, 1 Mb/s, 20 mVpp differential, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Bit errors in a 10-bit OOK pattern, 1 Mb/s, 20 mVpp differential | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| f0 within 5% of its final value after power-down release | at most 10 | 4 | us | slow_cold | 3 | 4 | met on the schematic |
+| Active power | at most 2.4 | 1.211 | mW | tt | 1.211 | 1.211 | met on the schematic |
+| Power-down current | at most 1000 | 9.1989 | nA | fast_hot | 1.1287 | 9.1989 | met on the schematic |
+| Phase margin of the master tuning loop | at least 45 | 74.31 | deg | fast_hot temp=-20 | 74.31 | 87.77 | met on the schematic |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 57.54 | deg | fast_hot temp=-20 | 57.54 | 69.09 | met on the schematic |
+| Self-biased PTAT reference within 1% of its final current after power-down release, from every node at zero | at most 10 | 0.247 | us | slow_cold | 0.17942 | 0.247 | met on the schematic |
+| Model f0 against the transistors | at most 2 | 0.101 | % | tt | 0.043 | 0.101 | met on the schematic |
+| Centre frequency after trim, mismatch samples | at least 19, at most 21 | 20.398 | MHz | tt sample 5 | 19.705 | 20.398 | met on the schematic |
+| Quality factor, mismatch samples | at least 4, at most 6.5 | 4.7455 |  | tt sample 14 | 4.7455 | 5.2601 | met on the schematic |
+| Centre gain, mismatch samples | at least -2.5, at most 2.5 | -1.8035 | dB | tt sample 14 | -1.8035 | -0.8097 | met on the schematic |
+| Bit errors in the OOK pattern, mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Input-referred noise, 10 to 40 MHz | at most 300 | 1740.3 | uVrms | fast_hot | 1222.7 | 1740.3 | missed on the schematic (stretch) |
+| Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.5981 | ns | tt | 0.5981 | 0.5981 | met |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met |
+| READY after PD falls, 129 to 130 CLK cycles | at least 8.0625, at most 8.125 | 8.0942 | us | slow_cold | 8.0933 | 8.0942 | met on the schematic |
+| READY rises after f0 has settled within 5% | at least 0 | 4.094 | us | slow_cold | 4.094 | 5.093 | met on the schematic |
+| Q with 10 fF of extracted wiring added on every unit source node, 5 fF on each half-unit's | at least 4, at most 6.5 | 4.1447 |  | fast_hot temp=-20 | 4.1447 | 4.9702 | met on the schematic |
+| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.539 | MHz | tt sample 7 | 19.539 | 20.262 | met on the schematic |
+| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 20.758 | MHz | tt sample 5 | 19.594 | 20.758 | met on the schematic |
+| Largest f0 step between adjacent trim codes, at 27 C and 1.8 V | at most 3 | 4.858 | % | slow_cold | 4.533 | 4.858 | missed on the schematic |
+| Phase margin of the servo that holds the centre of the master's string at VCM | at least 45 | 67.41 | deg | fast_hot temp=-20 | 67.41 | 71.08 | met on the schematic |
+| VDD minus the control voltage VC of the trimmed part | at least 0.1 | 0.1537 | V | slow_cold temp=85 | 0.1537 | 0.9351 | met on the schematic |
+| Centre frequency after trim at fast_hot and 1.62 V | at least 19, at most 21 | 19.865 | MHz | fast_hot vdd=1.62 | 19.865 | 19.865 | met on the schematic |
+| Centre frequency after the model's own 27 C trim, at the corner | at least 19, at most 21 | 20.24 | MHz | slow_cold | 19.875 | 20.24 | met on the schematic |
+
+The drawn array alone (`signoff/core.toml`), with DRC, LVS and extraction clean:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Q of the biquad on the extracted array, at the VC that the master loop sets | at least 4, at most 6.5 | 4.9208 |  | slow_cold | 4.9208 | 5.0235 | met |
+
+## Trim and f0 spread
+
+Untrimmed f0 at 27 °C and 1.8 V, with the code the search keeps (ac runs of
+`ci-final` at the corners' own conditions):
 
 | Corner | f0 at code 0 | f0 at code 15 | Code kept | f0 at that code |
 | --- | --- | --- | --- | --- |
-| slow_cold | 10.67 MHz | 21.21 MHz | 14 | 20.12 MHz |
+| slow_cold | 10.67 MHz | 21.21 MHz | 14 | 20.23 MHz (−20 °C) |
 | tt | 14.02 MHz | 27.01 MHz | 8 | 19.87 MHz |
-| fast_hot | 18.97 MHz | 35.75 MHz | 1 | 19.70 MHz |
+| fast_hot | 18.97 MHz | 35.75 MHz | 1 | 19.86 MHz (85 °C) |
 
 The codes are spaced geometrically, about 4.5 % apart, so that neither
 extreme corner trims to the end of the range. The trim residual is up to
-half a step, about ±2.4 %.
+half a step, about ±2.3 %. The specification's 3 % step is missed, because
+four bits at 3 % span only 1.03¹⁵ = 1.56, against an untrimmed spread of
+1.74 over the kit's RC corners.
+
+Over the kit's nine RC corners at 27 °C and 1.8 V, the model bench gave an
+untrimmed f0 of 15.33 to 26.63 MHz at code 8, and every corner trimmed to
+19.64 to 20.33 MHz (`make model-spread` on the tree of commit 7c00e1c, out
+folder `work/spread`, design note "f0 spread from the model bench"). Sixteen mismatch samples at tt
+spread the untrimmed f0 at code 8 over 18.51 to 21.12 MHz (4.5 %, one
+sigma) and trimmed to 19.72 to 20.36 MHz. A model population of 10,000
+dies with that spread trims to 19.59 to 20.41 MHz:
+
+![f0 spread](img/f0_spread.png)
+
+f0 at each trim code, 27 °C:
+
+![f0 by trim code](img/trim_codes.png)
+
+f0 after the 27 °C trim, from −20 to 85 °C:
+
+![Trimmed f0 over temperature](img/f0_temperature.png)
+
+## Wake-up timing
+
+| Event | Time after PD falls | Condition |
+| --- | --- | --- |
+| PTAT reference started | 0.18 to 0.25 µs | ifc_bias alone, schematic |
+| f0 within 5 % | 3.0 to 4.0 µs | whole channel, extracted |
+| READY | 8.0933 to 8.0942 µs (129.5 cycles) | 16 MHz CLK, first rising edge half a period after PD falls |
+
+READY is counted on transistors in the wake bench. The sequencer's own
+Icarus bench checks 129 to 130 cycles over 68 PD releases spread over the
+CLK period, on the RTL and on the gate netlist.
+
+## Bit-error rate (estimate)
+
+The model estimates the bit-error rate against the input amplitude from
+the detector's envelope curve, the replica threshold, the slicer's trip
+points and the integrated noise at the detector (see the design note
+"Channel model"). It is an estimate: the noise comes from `.noise`, and the
+whole 10 to 40 MHz noise is taken at the decision.
+
+| Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Gain from the input pins to the detector at 20 MHz | 21.7 | 19.0 | 23.5 |
+| Noise at the detector, 10 to 40 MHz | 13.2 mVrms | 9.6 mVrms | 17.1 mVrms |
+| Threshold envref − env, idle | 17.2 mV | 14.8 mV | 20.3 mV |
+| Slicer trip points about envref | +3.56, −3.70 mV | +3.72, −3.84 mV | +3.22, −3.36 mV |
+| BER at 20 mVpp (estimate) | 8.8e-12 | 2.2e-16 | 1.1e-7 |
+| Input at a BER of 1e-3 (estimate) | 15.4 mVpp | 14.8 mVpp | 16.8 mVpp |
+
+![BER estimate](img/ber_estimate.png)
 
 ## Curves
 
@@ -97,32 +233,28 @@ Trimmed response at the three corners, 27 °C:
 
 ![Trimmed response](img/ac_corners.png)
 
-f0 at each trim code, 27 °C:
-
-![f0 by trim code](img/trim_codes.png)
-
 OOK pattern at tt (env and envref inside the channel, READY and DATA at
 the pins):
 
 ![OOK at tt](img/ook_tt.png)
 
-The plots are drawn by `python3 -m ifc.plots work/ci1 doc/img` from the
-files of that run.
+The plots other than the spread are drawn by `python3 -m ifc.plots RUN
+doc/img` from the files of run `ci-final`, and the spread by
+`python3 -m ifc.spread report`.
 
 ## Layout
 
 The drawn array `ifc_gmc` is 651 × 72 µm (46,705 µm²). The 34 half-units
 sit in two rows, point-symmetric about the centre, with dummies at the ends,
 and CA, CB and the master's capacitors are one array of 8.65 µm MIM units
-with a dummy ring. The extracted wiring adds 4.86 pF in all, about 0.37 to
-0.42 pF on A and B. DRC (KLayout and Magic) and LVS are clean in
+with a dummy ring. The extracted wiring adds 4.86 pF in all, 0.43 pF on each A node and
+0.49 pF on each B node, with the coupling between the two sides counted
+twice. DRC (KLayout and Magic) and LVS are clean in
 `signoff/core.toml`, and the biquad's Q on the extracted array alone is
-4.92 to 5.02 over the corners (same run).
+4.92 to 5.02 over the corners (run `ci-final`).
 
 ![Layout of ifc_gmc](img/core_layout.png)
 
-## Not characterised yet
-
-The model and its bit-error estimate, and the sequencer's own bench, reset
-test and flow, are not made. `signoff/pending` lists every such item and
-every missed row.
+The sequencer goes through the stock OpenROAD flow for sky130hd on a
+60 × 60 µm die: 78 cells, no route or antenna violation, and a worst slack
+of 0.598 ns at the slow corner and 0.145 ns at the fast corner with a 5 % derate (run `ci-final`).

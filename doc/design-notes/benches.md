@@ -204,6 +204,22 @@ samples and corners other than tt, and the wake and ac runs other than
 those named above, were not run here.
 
 
+### KLU for the transients
+
+ngspice 45 here solves with Sparse 1.3 unless told otherwise. The ook and
+wake commands add `.options klu` to their decks. On 1.5 µs of the ook
+pattern at tt from the tuned operating point (scratch runs of the bench's
+own fixture on the header and cells of a model run, `/tmp/kluexp`), the
+transient took 27.6 s with KLU against 41.3 s with Sparse for the same
+2,414 time points, and env and envref at the end agreed to 1 nV. The AC
+sweeps of the trim search gave the same f0 to 1 ppm with either solver and
+cost about the same, because each sweep's time goes into its operating
+point, so ac and stab keep Sparse. The noise bench keeps Sparse too,
+because KLU breaks `.noise`. With KLU the whole ook run at tt took 347 s
+of CPU (`work/ook_tt`, 16,504 points) and the wake run at tt 337 s
+(`work/wake_tt`, 8,996 points, READY 129.50 cycles after PD falls), with
+other runs sharing the machine.
+
 ### The whole run
 
 The first `.ci/run` on a clean clone with the extracted core (commit
@@ -230,8 +246,31 @@ on this machine varies that much from one run to the next, and the caps are
 judged with that in mind.
 
 The extraction makes a whole-channel run slower than on the schematic (ook
-at tt 401 s on the schematic core, 418 to 470 s extracted), so ook misses
-its 6-minute cap and a corner ac run its 1-minute cap. The whole run is
-under 30 minutes on 8 cores but over the 10,000 CPU-seconds that a 2-core
-machine needs to stay well inside CI's limit; the pending row `ci_time`
-keeps these figures.
+at tt 401 s on the schematic core, 418 to 470 s extracted), so in those
+runs ook missed its 6-minute cap and a corner ac run its 1-minute cap.
+
+The last `.ci/run` on a clean clone (commit 3c73c67), with the model,
+logic and flow benches, their faults and KLU in the ook and wake
+transients, took 23 min 8 s on 8 cores and 9,138 CPU-seconds of user time
+(9,295 with system time), out folder `build/signoff/ifchannel` of that
+clone:
+
+| Bench | Runs | CPU, all runs | CPU of one run | Cap |
+| --- | --- | --- | --- | --- |
+| ac | 29 | 3,322 s | 153 to 189 s at a corner, 54 to 99 s in a mismatch sample | 1 minute at a corner, missed |
+| ook | 11 | 3,372 s | 272 to 331 s | 6 minutes, kept |
+| wake | 3 | 832 s | 271 to 283 s | 10 minutes, kept |
+| stab | 9 | 862 s | up to 116 s | |
+| model | 3 | 250 s | 78 to 87 s | |
+| noise | 3 | 120 s | up to 47 s | |
+| flow | 1 | 60 s | 60 s | |
+| logic | 1 | 2 s | 2 s | |
+| power | 3 | about 75 s (ngspice's total analysis time) | 25 s at tt | 2 minutes, kept |
+
+The faults took 128 s of wall time in all, most of it the three model
+runs of `tune_injection_count`. The whole run is inside the CI aim of 30
+minutes on 8 cores and about 10,000 CPU-seconds, so a 2-core machine
+should need about 80 minutes. The ac runs still miss their cap, because
+each trim code costs an operating point, and that stands in the pending
+list as `ac_run_time`. Note that CPU time moved by about 30 % between two
+runs of the same benches before, so one run's margin is not large.

@@ -79,7 +79,8 @@ Three design runs of `signoff sim signoff/ifchannel.toml model --corner X`
 | MIM area (fF/µm²), fringe (fF/µm) | 2.000, 0.151 | 2.230, 0.277 | 1.780, 0.049 |
 | CPU time of the bench | 80 s | 84 s | 77 s |
 
-The sheet's tc1 and tc2 come out at 507.5 ppm/K and 1.22 ppm/K² about
+The model runs of the `.ci/run` on a clean clone of commit 3c73c67 printed
+the same figures. The sheet's tc1 and tc2 come out at 507.5 ppm/K and 1.22 ppm/K² about
 27 °C at every corner. The law and the block differ by −1.6 to +0.5 % in g,
 which is the tuning loop's finite gain and the common-mode difference
 between the master's inputs and the slaves' nodes. The model's centre gain
