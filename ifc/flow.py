@@ -1,8 +1,4 @@
-"""Runs the sequencer through the stock OpenROAD flow and prints its figures.
-
-Run as `python3 -m ifc.flow` under signoff, which sets SIGNOFF_DIR, or with
-`--out DIR`. Every figure is printed as `name = value`.
-"""
+"""The sequencer through the stock OpenROAD flow, with its violations and corner slacks."""
 
 import argparse
 import os

@@ -1,8 +1,4 @@
-"""Model of the IF channel: the biquad, the master's law, the passives and the BER.
-
-Every quantity is per half circuit and in SI units. The parameters come from
-block simulations (ifc/modelbench.py); nothing here runs a simulator.
-"""
+"""Model of the IF channel: the biquad, the master's law, the passives and the BER estimate."""
 
 import math
 from dataclasses import dataclass, replace

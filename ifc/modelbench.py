@@ -1,8 +1,4 @@
-"""Model bench: block simulations at the corner, the model, and a full AC run to compare.
-
-Run as `python3 -m ifc.modelbench` under signoff. Every figure is printed as
-`name = value`; the BER figures are estimates and say so.
-"""
+"""Model bench: block simulations at the corner, the model, and a full AC run of the channel."""
 
 import math
 import os

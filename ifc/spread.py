@@ -1,11 +1,4 @@
-"""Untrimmed and trimmed f0 spread, from the model bench over the kit's RC
-corners and a mismatch population. Nothing here gates CI.
-
-`corners` and `mismatch` run the model bench through `signoff sim`;
-`report` reads what those runs printed, draws a larger population from the
-model with the spread the mismatch samples show, and writes the summary and
-the histogram.
-"""
+"""Untrimmed and trimmed f0 spread from the model bench, outside CI."""
 
 import argparse
 import math
