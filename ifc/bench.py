@@ -230,11 +230,12 @@ def ac_sweep_lines(prefix):
     ]
 
 
-def trim_search(session, env, sweep_all=False):
+def trim_search(session, env, sweep_all=False, start=None, figure="code"):
     """Steps the code at the corner's process, 27 C and 1.8 V; keeps the nearest f0.
 
     With sweep_all the remaining codes are measured too, for the step and the
-    untrimmed spread, after the choice is made.
+    untrimmed spread, after the choice is made. start, when given, is the code
+    to search from; the code kept is printed as `figure`.
     """
     session.run(["option temp=27", "alter @vdd[dc] = 1.8"])
 
@@ -247,12 +248,14 @@ def trim_search(session, env, sweep_all=False):
             measured[code] = measure.bandpass(freq, response)["f0_hz"]
         return measured[code]
 
-    # The search starts from the code that the middle code's f0 and the
-    # nominal step predict, so that it walks one or two codes, not eight.
-    middle = CODES[len(CODES) // 2]
-    guess = middle + round(math.log(TARGET_HZ / f0_of(middle)) / math.log(1 + NOMINAL_STEP))
-    guess = min(max(guess, CODES[0]), CODES[-1])
-    code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=guess)
+    # Unless given a start, the search starts from the code that the middle
+    # code's f0 and the nominal step predict, so that it walks one or two
+    # codes, not eight.
+    if start is None:
+        middle = CODES[len(CODES) // 2]
+        start = middle + round(math.log(TARGET_HZ / f0_of(middle)) / math.log(1 + NOMINAL_STEP))
+        start = min(max(start, CODES[0]), CODES[-1])
+    code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=start)
     f0 = dict(measured)
     if sweep_all:
         for other in CODES:
@@ -262,7 +265,7 @@ def trim_search(session, env, sweep_all=False):
         print(f"f0_code0_mhz = {f0[0] / 1e6:.4f}")
         print(f"f0_code15_mhz = {f0[15] / 1e6:.4f}")
     print("trim: f0 by code (MHz) " + " ".join(f"{c}:{f0[c] / 1e6:.3f}" for c in sorted(f0)))
-    print(f"code = {code}")
+    print(f"{figure} = {code}")
     session.run(set_code(code) + [f"option temp={env['temp']:g}",
                                   f"alter @vdd[dc] = {env['vdd']:g}"])
     return code

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ifc import bench, measure, model, trim
+from ifc import bench, measure, model
 from ifc.bench import BenchError
 
 ROOT = bench.ROOT
@@ -331,17 +331,7 @@ def channel(env, start_code):
     """The whole channel: trim search from the model's code, AC at the corner, .noise."""
     session = bench.open_session(env, "channel", bench.fixture(env, "", "", "", bench.ac_input()))
     try:
-        session.run(["option temp=27", "alter @vdd[dc] = 1.8"])
-        measured = {}
-
-        def f0_of(code):
-            session.run(bench.set_code(code) + bench.ac_sweep_lines(f"trim_{code:02d}.txt"))
-            freq, h = measure.read_ac(env["dir"] / f"trim_{code:02d}.txt")
-            measured[code] = measure.bandpass(freq, h)["f0_hz"]
-            return measured[code]
-
-        code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=start_code)
-        session.run(bench.set_code(code) + conditions(env["temp"], env["vdd"]))
+        code = bench.trim_search(session, env, start=start_code, figure="code_channel")
         session.run(bench.ac_sweep_lines("channel_ac.txt"))
         text = session.run(["ac lin 1 20e6 20e6",
                             "print mag((v(xdut.ampp) - v(xdut.ampn)) / (v(inp) - v(inn)))",
@@ -357,7 +347,7 @@ def channel(env, start_code):
         session.close()
     figures = measure.bandpass(*measure.read_ac(env["dir"] / "channel_ac.txt"))
     noise = measure.integrated_noise(*measure.read_noise(env["dir"] / "channel_noise.txt"))
-    return code, measured, figures, gain, noise
+    return code, figures, gain, noise
 
 
 def run(env):
@@ -388,10 +378,7 @@ def run(env):
         print(f"code = {model_code}")
 
         # transistors, then the model at the transistors' code and the corner
-        code, searched, ac, gain, noise = channel(env, model_code)
-        print("channel: f0 by code at 27 C (MHz) "
-              + " ".join(f"{c}:{searched[c] / 1e6:.3f}" for c in sorted(searched)))
-        print(f"code_channel = {code}")
+        code, ac, gain, noise = channel(env, model_code)
         op, y, b = core_admittances(core, env, code, temp)
     finally:
         core.close()

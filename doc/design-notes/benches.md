@@ -269,8 +269,9 @@ clone:
 
 The faults took 128 s of wall time in all, most of it the three model
 runs of `tune_injection_count`. The whole run is inside the CI aim of 30
-minutes on 8 cores and about 10,000 CPU-seconds, so a 2-core machine
-should need about 80 minutes. The ac runs still miss their cap, because
+minutes on 8 cores and about 10,000 CPU-seconds. On 2 cores the same
+CPU time would take about 80 minutes, an estimate from the count, since no
+2-core machine was tried. The ac runs still miss their cap, because
 each trim code costs an operating point, and that stands in the pending
 list as `ac_run_time`. Note that CPU time moved by about 30 % between two
 runs of the same benches before, so one run's margin is not large.

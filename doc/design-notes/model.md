@@ -91,7 +91,24 @@ The planted fault `tune_injection_count` (four injection fingers a side)
 moved k_inj from 0.502 to 0.419 at tt and from 0.483 to 0.399 at
 slow_cold, where the model's trim then ran out at code 15 and its trimmed
 f0 fell to 17.40 MHz, so row `model_f0_trimmed` fails. The model still
-agreed with the patched channel within 0.08 %.
+agreed with the patched channel within 0.09 %.
+
+## Failures met
+
+### Figures printed under the wrong name
+
+The first run of the bench printed every figure as `model.NAME`, and
+signoff found no `f0_error_pct` and no `f0_trimmed_mhz`, so both rows had no
+value. signoff adds the bench's name to what a bench prints. The bench now
+prints bare names, and signoff reads them as `model.f0_error_pct` and so on.
+
+### The channel's trim search written twice
+
+The bench first carried its own copy of the trim search for the channel
+run, beside the one in `ifc/bench.py`, with only the start code different.
+`bench.trim_search` now takes a start code and the name its code is
+printed under (`code_channel` here, so that it does not clash with the
+model's own `code`), and the model bench calls it.
 
 ## BER estimate
 
