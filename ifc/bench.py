@@ -89,6 +89,28 @@ def std_cells():
     return path
 
 
+def used_cells(env, extra=("sky130_fd_sc_hd__clkbuf_4",)):
+    """The kit's standard cells that the sequencer and the benches use, written
+    to the run folder; the whole library costs about 2 s of parsing a run."""
+    library = std_cells().read_text()
+    bodies = {m.group(1).lower(): m.group(0) for m in
+              re.finditer(r"^\.subckt (\S+).*?^\.ends[^\n]*\n", library, re.MULTILINE | re.DOTALL | re.IGNORECASE)}
+    wanted = set(re.findall(r"sky130_fd_sc_hd__\w+", SEQUENCER.read_text().lower())) | set(extra)
+    kept, queue = {}, sorted(wanted)
+    while queue:
+        name = queue.pop()
+        if name in kept:
+            continue
+        if name not in bodies:
+            raise BenchError(f"{name} is not in the kit's cells")
+        kept[name] = bodies[name]
+        queue += [n for n in re.findall(r"sky130_fd_sc_hd__\w+", bodies[name].lower()) if n not in kept]
+    path = env["dir"] / "std_cells.spice"
+    path.write_text(f"* the kit's cells that the sequencer uses, copied from {std_cells()}\n"
+                    + "".join(kept[name] for name in sorted(kept)))
+    return path
+
+
 def storage_node(cell, output="Q"):
     """Internal node of a kit flip-flop that drives the gates of its output
     inverter, so that Q is its inverse."""
@@ -129,7 +151,7 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         "* IF channel bench",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {std_cells()}",
+        f".include {used_cells(env)}",
         f".include {SEQUENCER}",
         f".include {CORE}",
         f".include {TOP}",
@@ -157,6 +179,7 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         "Cready ready 0 20f",
         "",
         "Xdut vdd 0 inp inn ibias pd clk trim0 trim1 trim2 trim3 data ready ifc_top",
+        ".options keepopinfo",
         *extra,
         ".end",
     ]
@@ -185,6 +208,8 @@ class Session:
     MARK = "@@ifc-done"
 
     def __init__(self, deck_path, log_path):
+        self.deck = deck_path
+        self.nodesets = {}
         self.log = log_path.open("w")
         self.count = 0
         self.process = subprocess.Popen(
@@ -213,6 +238,22 @@ class Session:
             raise BenchError("ngspice: " + "; ".join(errors[:3]))
         return "".join(lines)
 
+    def reload_with_nodesets(self, values):
+        """Loads the deck again with a nodeset on each node of `values`.
+
+        ngspice draws a mismatch sample's devices again when it parses the
+        deck, from the seed in the header, so the same seed gives the same die
+        (trim_search checks this on its first code).
+        """
+        text = self.deck.read_text()
+        if not text.rstrip().endswith(".end"):
+            raise BenchError(f"{self.deck} does not end with .end")
+        lines = [f".nodeset v({node})={value:.10g}" for node, value in sorted(values.items())]
+        deck = self.deck.with_name(self.deck.stem + "_nodeset.sp")
+        deck.write_text(text.rstrip()[:-len(".end")] + "\n".join(lines) + "\n.end\n")
+        self.run([f"source {deck}"])
+        self.nodesets = dict(values)
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
@@ -221,31 +262,88 @@ class Session:
         self.log.close()
 
 
+AC_SWEEP = measure.Sweep("dec", 200, 7e6, 50e6)
+NOISE_SWEEP = measure.Sweep("lin", 301, 10e6, 40e6)
+
+# Each sweep's operating point starts from nodesets on the macro's upper
+# nets, taken from the first solution of the run. ngspice stops Newton when a
+# step is under reltol, and from a nodeset that leaves VC up to 0.8 mV (0.25 %
+# of f0) from the gmin-stepped solution at the default 1e-3, so the tuned
+# benches tighten it for their operating points.
+OP_RELTOL = 1e-5
+
+
 def ac_sweep_lines(prefix):
     return [
-        "ac dec 200 7e6 50e6",
+        f"ac {AC_SWEEP.command()}",
         "let h = (v(xdut.bpp) - v(xdut.bpn)) / (v(inp) - v(inn))",
         f"wrdata {prefix} h",
         "destroy all",
     ]
 
 
-def trim_search(session, env, sweep_all=False, start=None, figure="code"):
+def sweep(session, prefix, keep_op=False):
+    """One AC sweep of the channel's response into `prefix`; with keep_op, also
+    the DC node voltages of the sweep's own operating point (.options
+    keepopinfo), by name."""
+    session.run(ac_sweep_lines(prefix)[:-1])
+    values = operating_point(session) if keep_op else {}
+    session.run(["destroy all"])
+    return values
+
+
+def operating_point(session):
+    listing = session.run(["setplot"])
+    plots = re.findall(r"^\s*(?:Current\s+)?(\S+)\s.*\(AC Operating Point\)", listing, re.MULTILINE)
+    if len(plots) != 1:
+        raise BenchError("no operating point kept with the AC sweep")
+    text = session.run([f"setplot {plots[0]}", "print all"])
+    values = {}
+    for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.MULTILINE):
+        if "#" not in name:
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise BenchError(f"ngspice printed {value!r} for {name}") from None
+    return values
+
+
+def upper_nets(op):
+    """The macro's nets one or two levels down, less the sequencer's and the
+    trim lines."""
+    values = {name: value for name, value in op.items()
+              if name.startswith("xdut.") and name.count(".") <= 2
+              and not re.search(r"xseq|sel\d|trim", name)}
+    if len(values) < 10:
+        raise BenchError(f"only {len(values)} nets in the kept operating point")
+    return values
+
+
+def trim_search(session, env, sweep_all=False, start=None, figure="code", nodesets=True):
     """Steps the code at the corner's process, 27 C and 1.8 V; keeps the nearest f0.
 
     With sweep_all the remaining codes are measured too, for the step and the
     untrimmed spread, after the choice is made. start, when given, is the code
-    to search from; the code kept is printed as `figure`.
+    to search from; the code kept is printed as `figure`. With nodesets, the
+    deck is loaded again after the first code with nodesets from its solution
+    (no use with KLU, which cannot take a nodeset).
     """
-    session.run(["option temp=27", "alter @vdd[dc] = 1.8"])
+    conditions = ["option temp=27", "alter @vdd[dc] = 1.8"]
+    if nodesets:
+        conditions.append(f"option reltol={OP_RELTOL:g}")
+    session.run(conditions)
 
     measured = {}
 
     def f0_of(code):
         if code not in measured:
-            session.run(set_code(code) + ac_sweep_lines(f"trim_{code:02d}.txt"))
-            freq, response = measure.read_ac(env["dir"] / f"trim_{code:02d}.txt")
-            measured[code] = measure.bandpass(freq, response)["f0_hz"]
+            path = env["dir"] / f"trim_{code:02d}.txt"
+            session.run(set_code(code))
+            first = nodesets and not session.nodesets
+            op = sweep(session, path.name, keep_op=first)
+            measured[code] = measure.bandpass(*measure.read_ac(path, AC_SWEEP))["f0_hz"]
+            if first:
+                reload(session, env, code, measured[code], upper_nets(op), conditions)
         return measured[code]
 
     # Unless given a start, the search starts from the code that the middle
@@ -258,7 +356,8 @@ def trim_search(session, env, sweep_all=False, start=None, figure="code"):
     code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=start)
     f0 = dict(measured)
     if sweep_all:
-        for other in CODES:
+        # outwards from the codes measured, so that each starts near a solution
+        for other in sorted(CODES, key=lambda c: min(abs(c - m) for m in measured)):
             if other not in f0:
                 f0[other] = f0_of(other)
         print(f"trim_step_max_pct = {abs(trim.largest_step(f0)) * 100:.3f}")
@@ -271,13 +370,24 @@ def trim_search(session, env, sweep_all=False, start=None, figure="code"):
     return code
 
 
-def operating_voltage(session, node):
-    """DC voltage of one node at the present code, temperature and supply."""
-    text = session.run(["op", f"print v({node})", "destroy all"])
-    match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise BenchError(f"no operating point for {node}")
-    return float(match.group(1))
+# f0 of the first code again after the reload, which must agree this closely
+RELOAD_AGREEMENT = 1e-4
+
+
+def reload(session, env, code, f0, nets, conditions):
+    """Loads the deck with nodesets on `nets`, the operating point of `code`,
+    then measures that code again: a reload that changed the die or the
+    solution fails."""
+    session.reload_with_nodesets(nets)
+    session.run(conditions + set_code(code))
+    path = env["dir"] / f"trim_{code:02d}_reloaded.txt"
+    sweep(session, path.name)
+    again = measure.bandpass(*measure.read_ac(path, AC_SWEEP))["f0_hz"]
+    if abs(again / f0 - 1) > RELOAD_AGREEMENT:
+        raise BenchError(f"code {code} gave {f0 / 1e6:.5f} MHz, and {again / 1e6:.5f} MHz "
+                         "after the reload with nodesets")
+    print(f"trim: deck loaded again with {len(session.nodesets)} nodesets from code {code}, "
+          f"f0 {f0 / 1e6:.5f} then {again / 1e6:.5f} MHz")
 
 
 def set_code(code):
@@ -406,6 +516,11 @@ def source_wiring(env, cell="ifc_gmc", top="xdut.xcore.xgmc"):
     return path, commands
 
 
+# the master's inputs (the string taps through the muxes) and the slaves' nodes
+CM_NODES = ["xdut.vc", "xdut.xcore.tp", "xdut.xcore.tn", "xdut.xcore.ap", "xdut.xcore.an",
+            "xdut.bpp", "xdut.bpn"]
+
+
 def command_ac(env):
     wired_netlist, wiring = source_wiring(env)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -416,29 +531,36 @@ def command_ac(env):
     corner_run = not os.environ.get("SIGNOFF_SEED")
     try:
         trim_search(session, env, sweep_all=corner_run)
-        headroom = env["vdd"] - operating_voltage(session, "xdut.vc")
-        session.run(ac_sweep_lines("ac.txt"))
+        op = sweep(session, "ac.txt", keep_op=True)
+        missing = [node for node in CM_NODES if node not in op]
+        if missing:
+            raise BenchError("no operating point for " + ", ".join(missing))
 
         # the 27 C trim at both ends of the temperature range
         for label, temp in (("cold", -20), ("hot", 85)):
-            session.run([f"option temp={temp:g}"] + ac_sweep_lines(f"ac_{label}.txt"))
+            session.run([f"option temp={temp:g}"])
+            sweep(session, f"ac_{label}.txt")
         session.run([f"option temp={env['temp']:g}"])
 
         # the same trimmed part with the review's extracted source-node wiring
-        session.run(wiring + ac_sweep_lines("ac_wired.txt"))
+        session.run(wiring)
+        sweep(session, "ac_wired.txt")
     finally:
         session.close()
     print_cpu(before)
-    figures = measure.bandpass(*measure.read_ac(env["dir"] / "ac.txt"))
-    wired = measure.bandpass(*measure.read_ac(env["dir"] / "ac_wired.txt"))
+    figures = measure.bandpass(*measure.read_ac(env["dir"] / "ac.txt", AC_SWEEP))
+    wired = measure.bandpass(*measure.read_ac(env["dir"] / "ac_wired.txt", AC_SWEEP))
     print(f"f0_mhz = {figures['f0_hz'] / 1e6:.4f}")
     print(f"q = {figures['q']:.4f}")
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"rej10_db = {figures['rej10_db']:.4f}")
     print(f"rej40_db = {figures['rej40_db']:.4f}")
-    print(f"vc_headroom_v = {headroom:.4f}")
+    print(f"vc_headroom_v = {env['vdd'] - op['xdut.vc']:.4f}")
+    master = (op["xdut.xcore.tp"] + op["xdut.xcore.tn"]) / 2
+    print(f"cm_a_mv = {((op['xdut.xcore.ap'] + op['xdut.xcore.an']) / 2 - master) * 1e3:.4f}")
+    print(f"cm_b_mv = {((op['xdut.bpp'] + op['xdut.bpn']) / 2 - master) * 1e3:.4f}")
     for label in ("cold", "hot"):
-        end = measure.bandpass(*measure.read_ac(env["dir"] / f"ac_{label}.txt"))
+        end = measure.bandpass(*measure.read_ac(env["dir"] / f"ac_{label}.txt", AC_SWEEP))
         print(f"f0_{label}_mhz = {end['f0_hz'] / 1e6:.4f}")
     print(f"q_source_wired = {wired['q']:.4f}")
     print(f"f0_source_wired_mhz = {wired['f0_hz'] / 1e6:.4f}")
@@ -535,7 +657,7 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL):
     last_sample = FIRST_BIT + (len(PATTERN) - 0.5) * BIT + LATENCY
     stop = last_sample + 10e-9
     try:
-        trim_search(session, env)
+        trim_search(session, env, nodesets=False)
         data = transient(session, env, "ook", stop, ["data", "ready", "xdut.env", "xdut.envref"],
                          step, trtol)
     finally:
@@ -569,7 +691,7 @@ def command_wake(env):
     session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True,
                                                 extra=TRANSIENT_SOLVER))
     try:
-        trim_search(session, env)
+        trim_search(session, env, nodesets=False)
         data = transient(session, env, "wake", WAKE_STOP,
                          ["pd", "ready", "xdut.vinp", "xdut.vinn", "xdut.bpp", "xdut.bpn"],
                          WAKE_STEP, WAKE_TRTOL)
@@ -646,12 +768,12 @@ def command_noise(env):
     session = open_session(env, "noise", fixture(env, "", "", "", source))
     try:
         trim_search(session, env)
-        session.run(["noise v(xdut.ampp, xdut.ampn) vin lin 301 10e6 40e6",
+        session.run([f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
                      "setplot noise1", "wrdata noise.txt inoise_spectrum"])
     finally:
         session.close()
     print_cpu(before)
-    total = measure.integrated_noise(*measure.read_noise(env["dir"] / "noise.txt"))
+    total = measure.integrated_noise(*measure.read_noise(env["dir"] / "noise.txt", NOISE_SWEEP))
     print(f"vn_in_uvrms = {total * 1e6:.2f}")
     return 0
 

@@ -1,6 +1,7 @@
 """Figures of a bandpass response: f0, Q, centre gain and rejection."""
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,22 +11,44 @@ class MeasureError(ValueError):
     """An input that cannot give a figure."""
 
 
-def read_ac(path):
+@dataclass(frozen=True)
+class Sweep:
+    """An ngspice frequency sweep as requested: dec or lin, points, start, stop."""
+
+    kind: str
+    points: int
+    start: float
+    stop: float
+
+    def command(self):
+        return f"{self.kind} {self.points} {self.start:g} {self.stop:g}"
+
+    def frequencies(self):
+        if self.kind == "dec":
+            # ngspice steps by 10^(1/points) from start and stops at the last
+            # point not past stop
+            steps = math.floor(math.log10(self.stop / self.start) * self.points + 1e-6)
+            return self.start * 10.0 ** (np.arange(steps + 1) / self.points)
+        if self.kind == "lin":
+            return np.linspace(self.start, self.stop, self.points)
+        raise MeasureError(f"unknown sweep kind {self.kind!r}")
+
+
+def read_ac(path, sweep):
     """Reads an ngspice wrdata file of one complex vector: frequency, real, imaginary."""
-    data = _read_rows(path, 3)
+    data = _read_rows(path, 3, sweep)
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def _read_rows(path, columns):
-    """Every line must hold exactly `columns` finite numbers and the frequency
-    must rise, so that a truncated or garbled file fails here."""
+def _read_rows(path, columns, sweep):
+    """Every line must hold exactly `columns` finite numbers, and the rows must
+    be the sweep's frequencies, each one and no more, so that a file cut at a
+    row boundary or with a garbled row fails here. wrdata writes no header."""
     text = Path(path).read_text()
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
-            continue
-        if number == 1 and not _is_number(fields[0]):
             continue
         if len(fields) != columns:
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
@@ -36,20 +59,16 @@ def _read_rows(path, columns):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: value is not finite")
         rows.append(values)
-    if len(rows) < 10:
-        raise MeasureError(f"{path}: only {len(rows)} points")
+    expected = sweep.frequencies()
+    if len(rows) != len(expected):
+        raise MeasureError(f"{path}: {len(rows)} points, the sweep {sweep.command()} "
+                           f"gives {len(expected)}")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: frequency does not rise")
+    if not np.allclose(data[:, 0], expected, rtol=1e-6, atol=0):
+        index = int(np.argmax(np.abs(data[:, 0] / expected - 1)))
+        raise MeasureError(f"{path}:{index + 1}: {data[index, 0]:g} Hz where the sweep "
+                           f"{sweep.command()} gives {expected[index]:g} Hz")
     return data
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def _crossing(freq, gain_db, level, start, step):
@@ -105,9 +124,9 @@ def bandpass(freq, response, low=10e6, high=40e6):
     }
 
 
-def read_noise(path):
+def read_noise(path, sweep):
     """Reads an ngspice wrdata file of one real spectrum: frequency, density."""
-    data = _read_rows(path, 2)
+    data = _read_rows(path, 2, sweep)
     return data[:, 0], data[:, 1]
 
 

@@ -80,6 +80,7 @@ class Biquad:
     cb: float
     cx: float = 0.0
     cin: float = 0.0
+    counts: tuple = (UNITS["gm1"], UNITS["gm2"], UNITS["gm3"], UNITS["gm5"])
 
     def scaled(self, gm_factor=1.0, c_factor=1.0):
         return replace(self, gm=self.gm * gm_factor, go_a=self.go_a * gm_factor,
@@ -91,11 +92,12 @@ def admittances(b, freq):
     """Nodal matrix of A and B and the input column, current leaving each node."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     unit = b.gm * np.exp(-s * b.tau)
+    gm1, gm2, gm3, gm5 = b.counts
     y_aa = s * b.ca + b.go_a
-    y_ab = UNITS["gm1"] * unit - s * b.cx
-    y_ba = -UNITS["gm2"] * unit - s * b.cx
-    y_bb = s * b.cb + b.go_b + UNITS["gm3"] * unit
-    y_bv = -UNITS["gm5"] * unit - s * b.cin
+    y_ab = gm1 * unit - s * b.cx
+    y_ba = -gm2 * unit - s * b.cx
+    y_bb = s * b.cb + b.go_b + gm3 * unit
+    y_bv = -gm5 * unit - s * b.cin
     return y_aa, y_ab, y_ba, y_bb, y_bv
 
 
@@ -107,7 +109,7 @@ def response(b, freq):
 
 def ideal(b):
     """f0, Q and centre gain of the lossless, delay-free biquad."""
-    gm1, gm2, gm3, gm5 = (UNITS[k] * b.gm for k in ("gm1", "gm2", "gm3", "gm5"))
+    gm1, gm2, gm3, gm5 = (count * b.gm for count in b.counts)
     w0 = math.sqrt(gm1 * gm2 / (b.ca * b.cb))
     return {"f0_hz": w0 / (2 * math.pi), "q": w0 * b.cb / gm3, "gain": gm5 / gm3}
 
@@ -136,10 +138,38 @@ def from_admittances(freq, y_aa, y_ab, y_ba, y_bb, y_bv):
                   ca=float(y_aa.imag / w), cb=float(rest_b.imag / w), cx=float(cx), cin=float(cin))
 
 
-def code_table(b, r_tap_by_code, r_tap_measured):
-    """f0 at every code, the unit's gm following 1/R_tap from the code it was measured at."""
-    return {code: figures(b.scaled(gm_factor=r_tap_measured / r))["f0_hz"]
-            for code, r in r_tap_by_code.items()}
+# Groups whose outputs and inputs sit on A and B, as the design intends
+OUTPUTS = {"a": ("gm1",), "b": ("gm2", "gm3", "gm5")}
+INPUTS = {"a": ("gm2",), "b": ("gm1", "gm3")}
+
+
+def from_laws(unit, fixed_a, fixed_b, cx=0.0):
+    """Biquad from one unit's block figures and the fixed part of each node.
+
+    unit holds g (the unit's slope at zero input), tau, g_out, c_out and c_in,
+    all per unit and half circuit. fixed_a and fixed_b hold c (MIM, wiring and
+    other gates) and g (other conductance) on A and B.
+    """
+    for name in ("g", "tau", "g_out", "c_out", "c_in"):
+        value = unit.get(name)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"the unit block gave no {name}")
+    if unit["g"] <= 0:
+        raise ValueError("the unit's g is not positive")
+    nodes = {}
+    for node, fixed in (("a", fixed_a), ("b", fixed_b)):
+        if not all(math.isfinite(fixed.get(k, math.nan)) for k in ("c", "g")):
+            raise ValueError(f"node {node.upper()} lacks its fixed capacitance or conductance")
+        outputs = sum(UNITS[k] for k in OUTPUTS[node])
+        inputs = sum(UNITS[k] for k in INPUTS[node])
+        nodes[node] = (fixed["c"] + outputs * unit["c_out"] + inputs * unit["c_in"],
+                       fixed["g"] + outputs * unit["g_out"])
+    return Biquad(gm=unit["g"], tau=unit["tau"], go_a=nodes["a"][1], go_b=nodes["b"][1],
+                  ca=nodes["a"][0], cb=nodes["b"][0], cx=cx)
+
+
+def error_pct(model_hz, channel_hz):
+    return abs(model_hz / channel_hz - 1) * 100
 
 
 def nearest_code(f0_by_code, target_hz):

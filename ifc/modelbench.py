@@ -31,7 +31,7 @@ DET_STEP = 0.625e-9
 SLICER_SPAN = 0.02
 SLICER_RAMP = 20e-6
 
-NOISE_BAND = (10e6, 40e6)
+CHANNEL_NOISE = measure.Sweep("lin", 121, 10e6, 40e6)
 OOK_VPP = 20e-3
 BER_TARGET = 1e-3
 
@@ -142,13 +142,13 @@ def block_string(env):
     return r_tap, r_total, fits, width, geometry
 
 
-def block_mim(env):
+def block_mim(env, temp):
     lines = header(env, "MIM units alone")
     for k, (w, l) in enumerate(MIM_SIZES):
         lines += [f"Vc{k} c{k} 0 dc 0 ac 1", f"Xc{k} c{k} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"]
-    session = session_for(env, "block_mim", lines)
+    session = session_for(env, f"block_mim_{temp:g}", lines)
     try:
-        session.run([f"option temp={env['temp']:g}"])
+        session.run([f"option temp={temp:g}"])
         names = [f"imag(i(vc{k}))" for k in range(len(MIM_SIZES))]
         v = scalars(session, names, "ac lin 1 1e6 1e6")
     finally:
@@ -157,30 +157,259 @@ def block_mim(env):
     return model.fit_mim(MIM_SIZES, caps)
 
 
-def block_tune(env, code):
-    """ifc_tune with its bias, the master and slave nodes held at VCM; gives the
-    injected current per side and the string current."""
+def block_tune(env, code, temp, vdd):
+    """ifc_tune and the gain stage with their bias, the master and slave nodes
+    held at VCM: the injected current, the string current, the bias lines, and
+    the admittance of every gate that ifc_tune and ifc_amp hang on A and B."""
     held = ["ap", "an", "bpp", "bpn", "mp", "mn"]
-    lines = header(env, "tuning block with its nodes held") + [f"Vdd vdd 0 {env['vdd']:g}"] \
-        + bias_lines() + sel_lines(code) + [
+    lines = header(env, "tuning block and gain stage with their nodes held") \
+        + [f"Vdd vdd 0 {vdd:g}"] + bias_lines() + sel_lines(code) + [
         "Xtune ap an bpp bpn tp tn mp mn vc ncas pfix pcma pcmb pcmm "
         + " ".join(f"sel{k}" for k in CODES) + " iref iptat vcm nbias pbias pd vdd 0 ifc_tune",
+        "Xamp bpp bpn ampp ampn vdet iptat pd vdd 0 ifc_amp",
         "Ehold held 0 vcm 0 1",
-    ] + [f"Vh_{n} {n} held 0" for n in held]
+    ] + [f"Vh_{n} {n} held dc 0 ac 0" for n in held]
     session = session_for(env, "block_tune", lines)
+    names = ["i(vh_mp)", "i(vh_mn)", "v(xtune.rt)", "v(xtune.rb)", "v(tn)", "v(tp)", "v(vcm)",
+             "v(nbias)", "v(pfix)", "v(ncas)", "v(pcmm)"]
     try:
-        session.run(conditions(env["temp"], env["vdd"]) + sel_commands(code, env["vdd"]))
-        v = scalars(session, ["i(vh_mp)", "i(vh_mn)", "v(xtune.rt)", "v(xtune.rb)", "v(tn)", "v(tp)",
-                              "v(vcm)"])
+        session.run(conditions(temp, vdd) + sel_commands(code, vdd))
+        values = scalars(session, names)
+        for plus, minus in (("ap", "an"), ("bpp", "bpn")):
+            session.run([f"alter @vh_{plus}[acmag] = 0.5", f"alter @vh_{minus}[acmag] = 0.5",
+                         f"alter @vh_{minus}[acphase] = 180"])
+            currents = [f"real(i(vh_{plus}))", f"imag(i(vh_{plus}))",
+                        f"real(i(vh_{minus}))", f"imag(i(vh_{minus}))"]
+            ac = scalars(session, currents, f"ac lin 1 {EVAL_HZ:g} {EVAL_HZ:g}")
+            # current into the gates per volt on the node, both sides averaged
+            into = (complex(-ac[currents[0]], -ac[currents[1]])
+                    - complex(-ac[currents[2]], -ac[currents[3]])) / 2 / 0.5
+            values[f"y_other_{plus}"] = into
+            session.run([f"alter @vh_{plus}[acmag] = 0", f"alter @vh_{minus}[acmag] = 0",
+                         f"alter @vh_{minus}[acphase] = 0"])
     finally:
         session.close()
-    return v
+    return values
+
+
+# The master group carved from the array: the unit's own block
+GROUP_PORTS = {"tp": "inp", "tn": "inn", "mp": "outp", "mn": "outn", "vc": "vc", "ncas": "ncas",
+               "pfix": "pfix", "pcmm": "pcm", "nbias": "nbias", "vdd": "vdd", "vss": "vss"}
+
+
+def flatten(text, cell="ifc_gmc"):
+    """Elements of `cell` with every level below it expanded: (name, nodes, kind, params).
+
+    Kit devices are X lines whose cell the netlist does not define; capacitors
+    are C lines with a value. Local nets of a level get its path as prefix.
+    """
+    cells, current = {}, None
+    for line in bench.spice_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = {"ports": [w for w in words[2:] if "=" not in w], "elements": []}
+            cells[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xc":
+            current["elements"].append(words)
+    if cell not in cells:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    flat = []
+
+    def walk(name, prefix, nets):
+        for words in cells[name]["elements"]:
+            plain = [w for w in words if "=" not in w]
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            local = lambda node: nets.get(node, prefix + node)
+            if words[0][0] == "c":
+                if len(plain) < 4:
+                    raise BenchError(f"capacitor {words[0]} in {name} has no value")
+                flat.append((prefix + plain[0], [local(n) for n in plain[1:3]], "c",
+                             {"c": float(bench_value(plain[3]))}))
+                continue
+            kind, nodes = plain[-1], plain[1:-1]
+            if kind in cells:
+                inner = cells[kind]["ports"]
+                if len(inner) != len(nodes):
+                    raise BenchError(f"{plain[0]} in {name}: {len(nodes)} nodes for {len(inner)} ports")
+                walk(kind, prefix + plain[0] + ".", {p: local(n) for p, n in zip(inner, nodes)})
+            else:
+                flat.append((prefix + plain[0], [local(n) for n in nodes], kind, params))
+
+    walk(cell, "", {port: port for port in cells[cell]["ports"]})
+    return flat, cells[cell]["ports"]
+
+
+def bench_value(text):
+    """A SPICE number with an engineering suffix."""
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?\w*", text)
+    if not match:
+        raise BenchError(f"cannot read the value {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def master_group(flat, ports):
+    """The master's units as drawn: every device reached from tp, tn, mp and mn
+    through nets that are not ports of the array, with their own wiring.
+
+    Wiring from the group's inner nets to its signal ports, or to nets outside
+    the group, is kept on the inner net and moved to ground, so that the
+    ports' own wiring stays with the array's nets where the model counts it.
+    """
+    seeds = {"tp", "tn", "mp", "mn"}
+    devices = [e for e in flat if e[2] != "c" and "cap_mim" not in e[2]]
+    chosen, inner = set(), set()
+    frontier = set(seeds)
+    while frontier:
+        found = set()
+        for element in devices:
+            if element[0] in chosen or not frontier & set(element[1]):
+                continue
+            chosen.add(element[0])
+            found |= {n for n in element[1] if n not in ports and n not in inner}
+        inner |= found
+        frontier = found
+    group = [e for e in devices if e[0] in chosen]
+    stray = {n for e in group for n in e[1] if n in ports and n not in GROUP_PORTS}
+    if stray:
+        raise BenchError("the master group reaches " + ", ".join(sorted(stray)))
+    gates = {side: sum(1 for e in group if "fet" in e[2] and e[1][1] == side) for side in ("tp", "tn")}
+    if not gates["tp"] or gates["tp"] != gates["tn"]:
+        raise BenchError(f"the master group has {gates['tp']} and {gates['tn']} gates on tp and tn")
+    wiring = []
+    for name, (a, b), _, params in (e for e in flat if e[2] == "c"):
+        if a in inner or b in inner:
+            a, b = (n if n in inner or n in ("vss", "vdd", "nbias", "vc", "ncas", "pfix", "pcmm")
+                    else "vss" for n in (a, b))
+            if a != b:
+                wiring.append((name, [a, b], "c", params))
+    return group, wiring, inner
+
+
+def group_subckt(group, wiring, name="ifc_master_group"):
+    rename = lambda n: GROUP_PORTS.get(n, "n_" + re.sub(r"[^a-z0-9_]", "_", n))
+    ports = ["inp", "inn", "outp", "outn", "vc", "ncas", "pfix", "pcm", "nbias", "vdd", "vss"]
+    lines = [f".subckt {name} " + " ".join(ports)]
+    for index, (_, nodes, kind, params) in enumerate(group):
+        lines.append(f"xg{index} " + " ".join(rename(n) for n in nodes) + f" {kind} "
+                     + " ".join(f"{k}={v}" for k, v in params.items()))
+    for index, (_, (a, b), _, params) in enumerate(wiring):
+        lines.append(f"cg{index} {rename(a)} {rename(b)} {params['c']:.6g}")
+    return lines + [f".ends {name}"]
+
+
+# master's units alone: VC swept, then AC at each code's tuned VC
+VC_STEP = 0.005
+SLOPE_DRIVE = 2e-3
+
+
+def sweep_grid(low, high, step):
+    count = int(round((high - low) / step)) + 1
+    return np.linspace(low, low + (count - 1) * step, count)
+
+
+def side_current(session, env, name, drive, grid, units):
+    """Current into one output per unit, (I(outp) - I(outn)) / 2, against VC,
+    with +drive / 2 and -drive / 2 on the two inputs."""
+    half = drive / 2
+    session.run([f"alter @vip[dc] = {half:.9g}", f"alter @vin[dc] = {half:.9g}",
+                 f"dc vvc {grid[0]:.6g} {grid[-1]:.6g} {VC_STEP:g}",
+                 f"wrdata {name} i(vop) i(von)", "destroy all"])
+    data = bench.read_columns(env["dir"] / name, 3)
+    if len(data) != len(grid) or not np.allclose(data[:, 0], grid, atol=1e-6):
+        raise BenchError(f"{name}: the VC sweep does not hold the {len(grid)} points requested")
+    return (data[:, 1] - data[:, 2]) / 2 / units
+
+
+def tuned_vc(grid, chord, target):
+    """VC at which the chord reaches target; the top of the sweep when it never does."""
+    if np.any(np.diff(chord) <= 0):
+        raise BenchError("the unit's chord does not rise with VC")
+    if target <= chord[0]:
+        raise BenchError(f"the law asks for {target * 1e6:.2f} uS, below the unit's range")
+    if target >= chord[-1]:
+        return float(grid[-1]), False
+    return float(np.interp(target, chord, grid)), True
+
+
+def block_unit(env, group, units, bias, temp, vdd, drives, targets):
+    """The master's units driven alone, outputs and inputs held about VCM.
+
+    drives maps code to the master's differential input and targets to the
+    law's g. Returns per code: VC, chord, slope at zero input, and the AC
+    figures at 20 MHz (transadmittance, output and input admittance), per unit.
+    """
+    lines = header(env, "master units alone") + group + [
+        f"Vdd vdd 0 {vdd:g}",
+        f"Vnbias nbias 0 {bias['v(nbias)']:.9g}",
+        f"Vpfix pfix 0 {bias['v(pfix)']:.9g}",
+        f"Vncas ncas 0 {bias['v(ncas)']:.9g}",
+        f"Vpcm pcm 0 {bias['v(pcmm)']:.9g}",
+        f"Vcm cm 0 {bias['v(vcm)']:.9g}",
+        f"Vvc vc 0 {vdd:g}",
+        "Vip inp cm dc 0 ac 0",
+        "Vin cm inn dc 0 ac 0",
+        "Vop outp cm dc 0 ac 0",
+        "Von outn cm dc 0 ac 0",
+        "Xunits inp inn outp outn vc ncas pfix pcm nbias vdd 0 ifc_master_group",
+    ]
+    grid = sweep_grid(0.5, vdd, VC_STEP)
+    session = session_for(env, f"block_unit_{temp:g}", lines)
+    tag = f"{temp:g}_{vdd:g}"
+    results = {}
+    try:
+        session.run(conditions(temp, vdd))
+        rise = side_current(session, env, f"unit_{tag}_up.txt", SLOPE_DRIVE, grid, units)
+        fall = side_current(session, env, f"unit_{tag}_down.txt", -SLOPE_DRIVE, grid, units)
+        slope = (rise - fall) / SLOPE_DRIVE
+        for code, drive in drives.items():
+            up = side_current(session, env, f"unit_{tag}_{code:02d}p.txt", drive, grid, units)
+            down = side_current(session, env, f"unit_{tag}_{code:02d}n.txt", -drive, grid, units)
+            chord = (up - down) / drive
+            vc, inside = tuned_vc(grid, chord, targets[code])
+            results[code] = {"vc": vc, "inside": inside,
+                             "chord": float(np.interp(vc, grid, chord)),
+                             "slope": float(np.interp(vc, grid, slope))}
+        session.run(["alter @vip[dc] = 0", "alter @vin[dc] = 0"])
+        for code in drives:
+            results[code].update(unit_admittances(session, results[code]["vc"], units))
+    finally:
+        session.close()
+    return results
+
+
+def unit_admittances(session, vc, units):
+    w = 2 * math.pi * EVAL_HZ
+    figures = {}
+    for drive, (plus, minus) in {"in": ("vip", "vin"), "out": ("vop", "von")}.items():
+        phase = 0 if drive == "in" else 180
+        session.run([f"alter @vvc[dc] = {vc:.9g}", f"alter @{plus}[acmag] = 0.5",
+                     f"alter @{minus}[acmag] = 0.5", f"alter @{minus}[acphase] = {phase}"])
+        names = [f"{part}(i({source}))" for source in ("vip", "vin", "vop", "von")
+                 for part in ("real", "imag")]
+        v = scalars(session, names, f"ac lin 1 {EVAL_HZ:g} {EVAL_HZ:g}")
+        i = {s: complex(v[f"real(i({s}))"], v[f"imag(i({s}))"]) for s in ("vip", "vin", "vop", "von")}
+        if drive == "in":
+            # outputs shorted: current out of outp less out of outn, per side volt
+            y21 = (i["vop"] - i["von"]) / units
+            # into inp is -i(vip), into inn is i(vin); inp at +0.5, inn at -0.5
+            y_in = (-i["vip"] - i["vin"]) / 2 / 0.5 / units
+            figures.update(gm_ac=abs(y21), tau=-math.atan2(y21.imag, y21.real) / w,
+                           c_in=y_in.imag / w)
+        else:
+            y_out = (-i["vop"] + i["von"]) / 2 / 0.5 / units
+            figures.update(g_out=y_out.real, c_out=y_out.imag / w)
+        session.run([f"alter @{plus}[acmag] = 0", f"alter @{minus}[acmag] = 0",
+                     f"alter @{minus}[acphase] = 0"])
+    return figures
 
 
 def core_lines(env, code):
-    """The extracted array and its tuning as in ifc_core, with A, B and the
-    input forced through large capacitors, so that an AC run measures the
-    nodal admittances at the operating point the loops set."""
+    """The array and its tuning as in ifc_core, with A, B and the input forced
+    through large capacitors, so that an AC run measures the nodal admittances
+    at the operating point the loops set. A diagnostic only."""
     lines = header(env, "core with its nodes forced in AC") + [f"Vdd vdd 0 {env['vdd']:g}"] \
         + bias_lines() + sel_lines(code) + [
         "Vsp src_p 0 0.9", "Vsn src_n 0 0.9", "Rsp src_p inp 100", "Rsn src_n inn 100",
@@ -290,41 +519,39 @@ def block_slicer(env, level):
     return trip_up, trip_down
 
 
-def extracted_node_caps(text, fits_mim):
-    """MIM and wiring capacitance on A and B of the extracted array, per half."""
-    lines = bench.spice_lines(text)
-    inside, mims, wires = False, {}, {}
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", "ifc_gmc"]:
-            inside = True
-            continue
-        if inside and words[0] == ".ends":
-            break
-        if not inside:
-            continue
-        if "cap_mim_m3_1" in line:
-            params = dict(w.split("=") for w in words if "=" in w)
+def node_caps(flat, fits_mim):
+    """MIM units and wiring on A and B of the array, per half: the MIM count
+    and size come from the netlist, their value from the fitted terms."""
+    mims, wires = {}, {}
+    for _, nodes, kind, params in flat:
+        if "cap_mim" in kind:
             c = model.mim(float(params["w"]), float(params["l"]), *fits_mim)
-            for node in words[1:3]:
+            for node in nodes[:2]:
                 if node != "vss":
                     mims[node] = mims.get(node, 0.0) + c
-        elif words[0].startswith("c") and len(words) >= 4:
-            a, b, value = words[1], words[2], float(words[3])
-            wires[(a, b)] = wires.get((a, b), 0.0) + value
-    if not mims:
-        raise BenchError("the extracted array holds no MIM capacitor")
+        elif kind == "c":
+            key = tuple(nodes)
+            wires[key] = wires.get(key, 0.0) + params["c"]
+    if not mims.get("ap") or not mims.get("bpp"):
+        raise BenchError("the array holds no MIM capacitor on A or B")
+
+    def between(a, b):
+        return wires.get((a, b), 0.0) + wires.get((b, a), 0.0)
 
     def wiring(node, mirror):
         total = 0.0
         for (a, b), c in wires.items():
-            if node in (a, b):
+            if node in (a, b) and a != b:
                 other = b if a == node else a
                 total += 2 * c if other == mirror else c
         return total
 
-    return {"ca_mim": mims.get("ap", 0.0), "cb_mim": mims.get("bpp", 0.0),
-            "ca_wire": wiring("ap", "an"), "cb_wire": wiring("bpp", "bpn")}
+    return {"ca_mim": (mims.get("ap", 0.0) + mims.get("an", 0.0)) / 2,
+            "cb_mim": (mims.get("bpp", 0.0) + mims.get("bpn", 0.0)) / 2,
+            "ca_wire": (wiring("ap", "an") + wiring("an", "ap")) / 2,
+            "cb_wire": (wiring("bpp", "bpn") + wiring("bpn", "bpp")) / 2,
+            "cx": (between("ap", "bpp") + between("an", "bpn")
+                   - between("ap", "bpn") - between("an", "bpp")) / 2}
 
 
 def channel(env, start_code):
@@ -340,89 +567,139 @@ def channel(env, start_code):
         if not match:
             raise BenchError("no gain to the gain stage output")
         gain = float(match.group(1))
-        low, high = NOISE_BAND
-        session.run([f"noise v(xdut.ampp, xdut.ampn) vsp lin 121 {low:g} {high:g}",
+        session.run([f"noise v(xdut.ampp, xdut.ampn) vsp {CHANNEL_NOISE.command()}",
                      "setplot noise1", "wrdata channel_noise.txt onoise_spectrum", "destroy all"])
     finally:
         session.close()
-    figures = measure.bandpass(*measure.read_ac(env["dir"] / "channel_ac.txt"))
-    noise = measure.integrated_noise(*measure.read_noise(env["dir"] / "channel_noise.txt"))
+    figures = measure.bandpass(*measure.read_ac(env["dir"] / "channel_ac.txt", bench.AC_SWEEP))
+    noise = measure.integrated_noise(*measure.read_noise(env["dir"] / "channel_noise.txt", CHANNEL_NOISE))
     return code, figures, gain, noise
+
+
+def law_table(env, flat, group_lines, r_tap, r_total, temp, vdd):
+    """f0 from the laws at every code, with each parameter from its own block
+    at this temperature and supply."""
+    area, fringe = block_mim(env, temp)
+    caps = node_caps(flat, (area, fringe))
+    tune = block_tune(env, MIDDLE_CODE, temp, vdd)
+    i_inj = (tune["i(vh_mp)"] - tune["i(vh_mn)"]) / 2
+    i_string = (tune["v(xtune.rt)"] - tune["v(xtune.rb)"]) / r_total[temp]
+    k_inj = abs(i_inj) / i_string
+    drives = {code: 2 * i_string * r_tap[temp][code] for code in CODES}
+    laws = {code: model.master_unit_gm(k_inj, r_tap[temp][code]) for code in CODES}
+    units = block_unit(env, group_lines, model.UNITS["master"], tune, temp, vdd, drives, laws)
+
+    w = 2 * math.pi * EVAL_HZ
+    other_a, other_b = tune["y_other_ap"], tune["y_other_bpp"]
+    fixed_a = {"c": caps["ca_mim"] + caps["ca_wire"] + other_a.imag / w, "g": other_a.real}
+    fixed_b = {"c": caps["cb_mim"] + caps["cb_wire"] + other_b.imag / w, "g": other_b.real}
+    rows = {}
+    for code in CODES:
+        unit = dict(units[code])
+        # the law holds for the chord at the master's drive; the slaves work
+        # about zero input, where the unit's slope applies
+        unit["ratio"] = unit["slope"] / unit["chord"]
+        unit["law"] = laws[code]
+        unit["g"] = laws[code] * unit["ratio"] if unit["inside"] else unit["slope"]
+        biquad = model.from_laws(unit, fixed_a, fixed_b, caps["cx"])
+        rows[code] = {"unit": unit, "biquad": biquad, "figures": model.figures(biquad)}
+    return {"rows": rows, "k_inj": k_inj, "i_string": i_string, "caps": caps, "mim": (area, fringe),
+            "other": (other_a, other_b), "tune": tune}
+
+
+def print_terms(table, code, temp):
+    row = table["rows"][code]
+    unit, b, caps = row["unit"], row["biquad"], table["caps"]
+    w = 2 * math.pi * EVAL_HZ
+    other_a, other_b = table["other"]
+    print(f"k_inj = {table['k_inj']:.4f}")
+    print(f"i_string_ua = {table['i_string'] * 1e6:.3f}")
+    print(f"mim_area_ff_um2 = {table['mim'][0] * 1e15:.4f}")
+    print(f"mim_fringe_ff_um = {table['mim'][1] * 1e15:.4f}")
+    print(f"gm_law_us = {unit['law'] * 1e6:.3f}")
+    print(f"slope_chord_ratio = {unit['ratio']:.4f}")
+    print(f"gm_us = {b.gm * 1e6:.3f}")
+    print(f"vc_model_v = {unit['vc']:.4f}")
+    if not unit["inside"]:
+        print(f"model: at code {code} and {temp:g} C the law asks more than the unit gives at VC = VDD")
+    print(f"tau_ps = {b.tau * 1e12:.1f}")
+    print(f"excess_phase_deg = {math.degrees(w * b.tau):.3f}")
+    print(f"g_out_unit_us = {unit['g_out'] * 1e6:.4f}")
+    print(f"go_a_us = {b.go_a * 1e6:.4f}")
+    print(f"go_b_us = {b.go_b * 1e6:.4f}")
+    for node, other, outputs, inputs in (("a", other_a, 5, 5), ("b", other_b, 7, 6)):
+        print(f"c{node}_mim_pf = {caps[f'c{node}_mim'] * 1e12:.4f}")
+        print(f"c{node}_wire_pf = {caps[f'c{node}_wire'] * 1e12:.4f}")
+        device = (sum(model.UNITS[k] for k in model.OUTPUTS[node]) * unit["c_out"]
+                  + sum(model.UNITS[k] for k in model.INPUTS[node]) * unit["c_in"])
+        print(f"c{node}_device_pf = {device * 1e12:.4f}")
+        print(f"c{node}_other_pf = {other.imag / w * 1e12:.4f}")
+    print(f"ca_pf = {b.ca * 1e12:.4f}")
+    print(f"cb_pf = {b.cb * 1e12:.4f}")
+    print(f"cx_ff = {b.cx * 1e15:.2f}")
 
 
 def run(env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    temp = env["temp"]
+    temp, vdd = env["temp"], env["vdd"]
 
-    # passives and tuning
+    # passives
     r_tap, r_total, sheet_fits, width, _ = block_string(env)
     sheet27, tc1, tc2 = model.temperature_terms(STRING_TEMPS, [sheet_fits[t][0] for t in STRING_TEMPS])
     print(f"sheet_ohm_sq = {sheet_fits[temp][0]:.2f}")
     print(f"head_ohm_um = {sheet_fits[temp][1]:.1f}")
     print(f"sheet_tc1_ppm = {tc1 * 1e6:.1f}")
     print(f"sheet_tc2_ppm = {tc2 * 1e6:.3f}")
-    area, fringe = block_mim(env)
-    print(f"mim_area_ff_um2 = {area * 1e15:.4f}")
-    print(f"mim_fringe_ff_um = {fringe * 1e15:.4f}")
-    caps = extracted_node_caps(env["netlist"].read_text(), (area, fringe))
 
-    core = session_for(env, "block_core", core_lines(env, MIDDLE_CODE))
+    # the master's units as the netlist holds them
+    flat, ports = flatten(env["netlist"].read_text())
+    group, wiring, _ = master_group(flat, ports)
+    group_lines = group_subckt(group, wiring)
+    print(f"model: master group of {len(group)} devices and {len(wiring)} wiring capacitors "
+          "taken from the array")
+
+    # the model's own trim at 27 C and 1.8 V, then the laws at the corner
+    trim_table = law_table(env, flat, group_lines, r_tap, r_total, model.REFERENCE_TEMP, 1.8)
+    table = {c: trim_table["rows"][c]["figures"]["f0_hz"] for c in CODES}
+    model_code = model.nearest_code(table, TARGET_HZ)
+    print("model: f0 by code at 27 C (MHz) " + " ".join(f"{c}:{table[c] / 1e6:.3f}" for c in CODES))
+    print(f"code = {model_code}")
+    if (temp, vdd) == (model.REFERENCE_TEMP, 1.8):
+        corner = trim_table
+    else:
+        corner = law_table(env, flat, group_lines, r_tap, r_total, temp, vdd)
+
+    # transistors, from the model's code
+    code, ac, gain, noise = channel(env, model_code)
+    core = session_for(env, "block_core", core_lines(env, code))
     try:
-        # the model's own trim, at 27 C and 1.8 V
-        env27 = dict(env, vdd=1.8)
-        _, _, b27 = core_admittances(core, env27, MIDDLE_CODE, model.REFERENCE_TEMP)
-        table = model.code_table(b27, r_tap[27.0], r_tap[27.0][MIDDLE_CODE])
-        model_code = model.nearest_code(table, TARGET_HZ)
-        print("model: f0 by code at 27 C (MHz) "
-              + " ".join(f"{c}:{table[c] / 1e6:.3f}" for c in CODES))
-        print(f"code = {model_code}")
-
-        # transistors, then the model at the transistors' code and the corner
-        code, ac, gain, noise = channel(env, model_code)
-        op, y, b = core_admittances(core, env, code, temp)
+        op, _, front = core_admittances(core, env, code, temp)
     finally:
         core.close()
-    tune = block_tune(env, code)
     rises, threshold, idle = block_detector(env)
     trip_up, trip_down = block_slicer(env, idle)
     bench.print_cpu(before)
 
-    # the master's law at the code against the unit the core block shows
-    i_inj = (tune["i(vh_mp)"] - tune["i(vh_mn)"]) / 2
-    i_string = (tune["v(xtune.rt)"] - tune["v(xtune.rb)"]) / r_total[temp]
-    k_inj = abs(i_inj) / i_string
-    gm_law = model.master_unit_gm(k_inj, r_tap[temp][code])
-    print(f"k_inj = {k_inj:.4f}")
+    print_terms(corner, code, temp)
+    row = corner["rows"][code]
+    mine, ideal = row["figures"], model.ideal(row["biquad"])
     print(f"r_tap_ohm = {r_tap[temp][code]:.1f}")
-    print(f"gm_law_us = {gm_law * 1e6:.3f}")
-    print(f"gm_us = {b.gm * 1e6:.3f}")
-    print(f"gm_law_error_pct = {(b.gm / gm_law - 1) * 100:.2f}")
-    print(f"tau_ps = {b.tau * 1e12:.1f}")
-    print(f"excess_phase_deg = {math.degrees(2 * math.pi * EVAL_HZ * b.tau):.3f}")
-    print(f"go_a_us = {b.go_a * 1e6:.4f}")
-    print(f"go_b_us = {b.go_b * 1e6:.4f}")
-    print(f"ca_pf = {b.ca * 1e12:.4f}")
-    print(f"cb_pf = {b.cb * 1e12:.4f}")
-    print(f"cx_ff = {b.cx * 1e15:.2f}")
-    for node in ("ca", "cb"):
-        print(f"{node}_mim_pf = {caps[node + '_mim'] * 1e12:.4f}")
-        print(f"{node}_wire_pf = {caps[node + '_wire'] * 1e12:.4f}")
-        rest = getattr(b, node) - caps[node + "_mim"] - caps[node + "_wire"]
-        print(f"{node}_device_pf = {rest * 1e12:.4f}")
-    print(f"vc_v = {op['v(vc)']:.4f}")
-
-    # f0 at the corner, and after the model's own trim
-    mine = model.figures(b)
-    ideal = model.ideal(b)
     print(f"f0_mhz = {mine['f0_hz'] / 1e6:.4f}")
     print(f"f0_lossless_mhz = {ideal['f0_hz'] / 1e6:.4f}")
     print(f"q = {mine['q']:.4f}")
     print(f"gain_db = {mine['gain_db']:.4f}")
     print(f"f0_channel_mhz = {ac['f0_hz'] / 1e6:.4f}")
     print(f"q_channel = {ac['q']:.4f}")
-    print(f"f0_error_pct = {abs(mine['f0_hz'] / ac['f0_hz'] - 1) * 100:.3f}")
-    trimmed = model.figures(b.scaled(gm_factor=r_tap[temp][code] / r_tap[temp][model_code]))
+    print(f"f0_error_pct = {model.error_pct(mine['f0_hz'], ac['f0_hz']):.3f}")
+    trimmed = corner["rows"][model_code]["figures"]
     print(f"f0_trimmed_mhz = {trimmed['f0_hz'] / 1e6:.4f}")
+
+    # the front end's own linearisation, printed beside the laws and judged by no row
+    diagnostic = model.figures(front)
+    print(f"model: diagnostic, the front end's admittance matrix at code {code}: "
+          f"g {front.gm * 1e6:.3f} uS, tau {front.tau * 1e12:.1f} ps, C_A {front.ca * 1e12:.4f} pF, "
+          f"C_B {front.cb * 1e12:.4f} pF, G_A {front.go_a * 1e6:.3f} uS, G_B {front.go_b * 1e6:.3f} uS, "
+          f"f0 {diagnostic['f0_hz'] / 1e6:.4f} MHz, Q {diagnostic['q']:.4f}, VC {op['v(vc)']:.4f} V")
 
     # BER estimate from the envelope, threshold, hysteresis and noise
     a_on = model.detector_amplitude(DET_AMPLITUDES, rises, threshold + trip_up)

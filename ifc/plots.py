@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ifc import measure  # noqa: E402
+from ifc import bench, measure  # noqa: E402
 
 CORNERS = ("slow_cold", "tt", "fast_hot")
 
@@ -48,7 +48,7 @@ def plot_ac(root, out):
     """Trimmed bandpass response at the three corners, 27 C."""
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner in CORNERS:
-        freq, response = measure.read_ac(run_folder(root, "ac", corner) / "ac.txt")
+        freq, response = measure.read_ac(run_folder(root, "ac", corner) / "ac.txt", bench.AC_SWEEP)
         figures = measure.bandpass(freq, response)
         ax.semilogx(freq / 1e6, 20 * np.log10(np.abs(response)),
                     label=f"{corner}: f0 {figures['f0_hz'] / 1e6:.2f} MHz, Q {figures['q']:.2f}")
@@ -67,7 +67,7 @@ def plot_trim(root, out):
         codes, f0 = [], []
         for path in sorted(folder.glob("trim_*.txt")):
             codes.append(int(path.stem.split("_")[1]))
-            f0.append(measure.bandpass(*measure.read_ac(path))["f0_hz"] / 1e6)
+            f0.append(measure.bandpass(*measure.read_ac(path, bench.AC_SWEEP))["f0_hz"] / 1e6)
         if len(codes) != 16:
             raise ValueError(f"{folder}: {len(codes)} trim codes, expected 16")
         ax.plot(codes, f0, "o-", ms=3, label=corner)

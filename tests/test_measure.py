@@ -8,6 +8,9 @@ from ifc import measure
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(6, 8, 801)
+# the sweeps of the files in tests/cases
+CASE_AC = measure.Sweep("dec", 200, 1e6, 1e8)
+CASE_NOISE = measure.Sweep("lin", 301, 10e6, 40e6)
 
 
 def biquad(freq, f0=20e6, q=5.0, gain=1.0, pole=None):
@@ -58,7 +61,7 @@ def test_skewed_response_keeps_sides_apart():
 
 
 def test_clean_file_reads():
-    freq, response = measure.read_ac(CASES / "ac_clean.txt")
+    freq, response = measure.read_ac(CASES / "ac_clean.txt", CASE_AC)
     figures = measure.bandpass(freq, response)
     assert figures["f0_hz"] == pytest.approx(20e6, rel=0.003)
     assert figures["q"] == pytest.approx(5.0, rel=0.02)
@@ -66,19 +69,21 @@ def test_clean_file_reads():
 
 def test_truncated_file_fails():
     with pytest.raises(measure.MeasureError):
-        measure.read_ac(CASES / "ac_truncated.txt")
+        measure.read_ac(CASES / "ac_truncated.txt", CASE_AC)
 
 
 def test_garbled_file_fails():
     with pytest.raises(measure.MeasureError):
-        measure.read_ac(CASES / "ac_garbled.txt")
+        measure.read_ac(CASES / "ac_garbled.txt", CASE_AC)
 
 
 def test_short_sweep_fails(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text("1e6 0.1 0.0\n2e6 0.2 0.0\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_ac(path)
+        measure.read_ac(path, measure.Sweep("lin", 2, 1e6, 3e6))
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(path, CASE_AC)
 
 
 def test_sweep_cut_before_peak_fails():
@@ -89,7 +94,7 @@ def test_sweep_cut_before_peak_fails():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        measure.read_ac(tmp_path / "none.txt")
+        measure.read_ac(tmp_path / "none.txt", CASE_AC)
 
 
 def test_white_noise_known_answer():
@@ -119,4 +124,35 @@ def test_noise_file_with_three_columns_fails(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text("".join(f"{1e7 + k * 1e6:g} 1e-7 0\n" for k in range(20)))
     with pytest.raises(measure.MeasureError):
-        measure.read_noise(path)
+        measure.read_noise(path, measure.Sweep("lin", 20, 10e6, 29e6))
+
+
+def test_ngspice_decade_grid():
+    # the ac bench's sweep: 171 points from 7 MHz, the last at 49.56 MHz
+    freq = measure.Sweep("dec", 200, 7e6, 50e6).frequencies()
+    assert len(freq) == 171
+    assert freq[-1] == pytest.approx(4.9556204907e7, rel=1e-9)
+    assert len(CASE_AC.frequencies()) == 401
+
+
+@pytest.mark.parametrize("name", ["ac_cut_at_row.txt", "ac_bad_first_row.txt"])
+def test_damaged_ac_case_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(CASES / name, CASE_AC)
+
+
+def test_clean_noise_case_reads():
+    total = measure.integrated_noise(*measure.read_noise(CASES / "noise_clean.txt", CASE_NOISE))
+    assert total == pytest.approx(547.7e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["noise_cut_at_row.txt", "noise_bad_first_row.txt"])
+def test_damaged_noise_case_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise(CASES / name, CASE_NOISE)
+
+
+def test_file_of_another_sweep_fails():
+    # right count, wrong frequencies
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(CASES / "ac_clean.txt", measure.Sweep("dec", 200, 1.1e6, 1.1e8))

@@ -1,10 +1,11 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from ifc import model, modelbench
-from ifc.bench import BenchError
+from ifc.bench import ROOT, BenchError
 
 # 5 x 50.27 uS on 2 pF gives 20.0 MHz; Gm3 = Gm5 = 50.27 uS gives Q = 5 and unity gain
 NOMINAL = model.Biquad(gm=50.27e-6, tau=0.0, go_a=0.0, go_b=0.0, ca=2e-12, cb=2e-12)
@@ -126,21 +127,132 @@ def test_a_missing_or_garbled_block_result_fails(text):
         modelbench.scalars(Printed(text), ["v(vc)"])
 
 
-def test_extracted_capacitance_counts_the_differential_coupling_twice():
+def test_array_capacitance_counts_the_differential_coupling_twice():
     text = "\n".join([
         ".subckt ifc_gmc ap an bpp bpn vss",
         "X1 ap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "X1b an vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "X2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        "X3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "X3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "C1 ap an 10e-15",
         "C2 ap vss 5e-15",
-        "C3 bpp ap 1e-15",
+        "C3 an vss 5e-15",
+        "C4 bpp ap 1e-15",
+        "C5 bpn an 1e-15",
         ".ends",
     ])
-    caps = modelbench.extracted_node_caps(text, (2e-15, 0.0))
+    flat, _ = modelbench.flatten(text)
+    caps = modelbench.node_caps(flat, (2e-15, 0.0))
     assert caps["ca_mim"] == pytest.approx(200e-15)
-    assert caps["cb_mim"] == pytest.approx(400e-15)
+    assert caps["cb_mim"] == pytest.approx(200e-15)
     assert caps["ca_wire"] == pytest.approx(26e-15)
     assert caps["cb_wire"] == pytest.approx(1e-15)
+    assert caps["cx"] == pytest.approx(1e-15)
+    flat, _ = modelbench.flatten(".subckt ifc_gmc ap vss\nC1 ap vss 1e-15\n.ends")
     with pytest.raises(BenchError):
-        modelbench.extracted_node_caps(".subckt ifc_gmc ap vss\nC1 ap vss 1e-15\n.ends", (2e-15, 0.0))
+        modelbench.node_caps(flat, (2e-15, 0.0))
+
+
+# Synthetic block results: a unit of 50.27 uS with no losses or parasitics,
+# and 2 pF on each node, give the design's 20 MHz and Q = 5
+UNIT = {"g": 50.27e-6, "tau": 0.0, "g_out": 0.0, "c_out": 0.0, "c_in": 0.0}
+NODE = {"c": 2e-12, "g": 0.0}
+
+
+def test_laws_give_the_design_figures():
+    b = model.from_laws(UNIT, NODE, NODE)
+    figures = model.figures(b)
+    assert model.ideal(b)["f0_hz"] == pytest.approx(20.0e6, rel=1e-3)
+    assert figures["f0_hz"] == pytest.approx(20.0e6, rel=2e-3)
+    assert figures["q"] == pytest.approx(5.0, rel=1e-2)
+
+
+def test_laws_count_the_units_on_each_node():
+    # A carries Gm1's outputs and Gm2's inputs, B the outputs of Gm2, Gm3 and
+    # Gm5 and the inputs of Gm1 and Gm3
+    unit = dict(UNIT, c_out=10e-15, c_in=4e-15, g_out=0.2e-6)
+    b = model.from_laws(unit, NODE, dict(NODE, g=0.1e-6))
+    assert b.ca == pytest.approx(2e-12 + 5 * 10e-15 + 5 * 4e-15)
+    assert b.cb == pytest.approx(2e-12 + 7 * 10e-15 + 6 * 4e-15)
+    assert b.go_a == pytest.approx(5 * 0.2e-6)
+    assert b.go_b == pytest.approx(0.1e-6 + 7 * 0.2e-6)
+
+
+def test_laws_show_a_factor_of_two_in_q():
+    b = model.from_laws(UNIT, dict(NODE, c=4e-12), dict(NODE, c=1e-12))
+    figures = model.figures(b)
+    assert figures["f0_hz"] == pytest.approx(20.0e6, rel=2e-3)
+    assert figures["q"] == pytest.approx(2.5, rel=2e-2)
+
+
+def test_a_gm1_group_of_four_disagrees_with_the_laws():
+    laws = model.figures(model.from_laws(UNIT, NODE, NODE))
+    four = replace(model.from_laws(UNIT, NODE, NODE), counts=(4, 5, 1, 1))
+    channel = model.figures(four)
+    assert model.error_pct(laws["f0_hz"], channel["f0_hz"]) > 2.0
+    assert model.error_pct(laws["f0_hz"], laws["f0_hz"]) == 0.0
+
+
+def test_swapped_groups_disagree_with_the_laws():
+    # Gm1 of one unit and Gm3 of five: f0 falls by sqrt(5) and Q by about 11,
+    # below the model's sweep, so the lossless figures compare
+    laws = model.ideal(model.from_laws(UNIT, NODE, NODE))
+    swapped = model.ideal(replace(model.from_laws(UNIT, NODE, NODE), counts=(1, 5, 5, 1)))
+    assert swapped["f0_hz"] == pytest.approx(laws["f0_hz"] / math.sqrt(5), rel=1e-9)
+    assert model.error_pct(laws["f0_hz"], swapped["f0_hz"]) > 2.0
+    assert swapped["q"] < laws["q"] / 2
+
+
+@pytest.mark.parametrize("missing", ["g", "tau", "g_out", "c_out", "c_in"])
+def test_a_missing_or_garbled_unit_result_fails(missing):
+    unit = {k: v for k, v in UNIT.items() if k != missing}
+    with pytest.raises(ValueError):
+        model.from_laws(unit, NODE, NODE)
+    with pytest.raises(ValueError):
+        model.from_laws(dict(UNIT, **{missing: math.nan}), NODE, NODE)
+
+
+def test_a_missing_node_result_fails():
+    with pytest.raises(ValueError):
+        model.from_laws(UNIT, {"c": 2e-12}, NODE)
+    with pytest.raises(ValueError):
+        model.from_laws(UNIT, NODE, {"c": math.inf, "g": 0.0})
+
+
+def test_tuned_vc_follows_the_chord():
+    grid = np.linspace(0.5, 1.8, 14)
+    chord = 40e-6 + 10e-6 * (grid - 0.5)
+    vc, inside = modelbench.tuned_vc(grid, chord, 45e-6)
+    assert inside and vc == pytest.approx(1.0)
+    assert modelbench.tuned_vc(grid, chord, 60e-6) == (1.8, False)
+    with pytest.raises(BenchError):
+        modelbench.tuned_vc(grid, chord, 30e-6)
+    with pytest.raises(BenchError):
+        modelbench.tuned_vc(grid, chord[::-1], 45e-6)
+
+
+def test_master_group_is_carved_from_the_array():
+    text = (ROOT / "cells/ifc_gmc.spice").read_text()
+    flat, ports = modelbench.flatten(text)
+    group, wiring, inner = modelbench.master_group(flat, ports)
+    unit, _ = modelbench.flatten(text, "ifc_gm")
+    assert len(group) == model.UNITS["master"] * len(unit)
+    assert all(node in inner or node in modelbench.GROUP_PORTS for e in group for node in e[1])
+    assert not any("cap_mim" in kind for _, _, kind, _ in group)
+    lines = modelbench.group_subckt(group, wiring)
+    assert lines[0].split()[1:] == ["ifc_master_group", "inp", "inn", "outp", "outn", "vc", "ncas",
+                                    "pfix", "pcm", "nbias", "vdd", "vss"]
+
+
+def test_a_group_that_reaches_a_slave_node_fails():
+    text = "\n".join([
+        ".subckt ifc_gmc tp tn mp mn ap vc vss",
+        "X1 mp tp s1 vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X2 mn tn s2 vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X3 s1 vc s2 vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "X4 s2 ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+        ".ends",
+    ])
+    flat, ports = modelbench.flatten(text)
+    with pytest.raises(BenchError):
+        modelbench.master_group(flat, ports)

@@ -1,114 +1,172 @@
 # Channel model
 
-The model (`ifc/model.py`) describes the biquad by the nodal equations of
-its half circuit, with B as the output and A the internal node. A group of
-n units is n·g·e^(−sτ), where g is one unit's transconductance and τ its
-excess delay. With the conductances G_A and G_B, the node capacitances C_A
-and C_B (each with the other node held) and the coupling C_X from A to B,
+The model (`ifc/model.py`) predicts the biquad's f0 and Q from the design's
+laws, with every parameter measured on a block simulated on its own. It never
+looks at the assembled front end, so it can disagree with the transistors,
+and row `model_f0` judges how far it does.
+
+## The laws
+
+The biquad is described by the nodal equations of its half circuit, with B as
+the output and A the internal node. A group of n units is n·g·e^(−sτ), where g
+is one unit's transconductance and τ its excess delay. With the conductances
+G_A and G_B, the node capacitances C_A and C_B (each with the other node held)
+and the coupling C_X from A to B,
 
     Y_AA = sC_A + G_A           Y_AB = 5g·e^(−sτ) − sC_X
     Y_BA = −5g·e^(−sτ) − sC_X    Y_BB = sC_B + G_B + g·e^(−sτ)
-    Y_BV = −g·e^(−sτ) − sC_in
+    Y_BV = −g·e^(−sτ)
 
 and v_B/v_in = −Y_BV·Y_AA / (Y_AA·Y_BB − Y_AB·Y_BA). Without losses and delay
-this is the textbook bandpass, ω0² = Gm1·Gm2/(C_A·C_B), ω0/Q = Gm3/C_B and a
-centre gain of Gm5/Gm3. The model's f0, Q and gain come from the same
+this is ω0² = Gm1·Gm2/(C_A·C_B), ω0/Q = Gm3/C_B and a centre gain of
+Gm5/Gm3. The group counts are the design's (5, 5, 1, 1), never the ones the
+netlist happens to hold. The model's f0, Q and gain come from the same
 extractor as the transistor benches (`ifc/measure.py`), run on a 2000-point
 sweep of this response.
 
-The master's law sets g. Five units balance the injected current against
-half the tap voltage, 5g·V_R/2 = I_inj, and V_R/2 = I_string·R_tap, so
-g = k_inj/(5·R_tap) with k_inj = I_inj/I_string. R_tap follows the code.
-The model trims as the product does, at 27 °C and 1.8 V, by taking the code
-whose f0 is nearest 20 MHz, with g at each code scaled by 1/R_tap from the
-code at which it was measured.
+The unit's g comes from the master's law and one correction. Five units
+balance the injected current against half the tap voltage, 5g·V_R/2 = I_inj,
+and V_R/2 = I_string·R_tap, so
 
-The passives have their own laws. A res_high_po device is
-(ρ·L + h)/W, with sheet ρ and both heads together h, and the sheet has a
-tc1 and tc2 about 27 °C. A MIM unit is C_area·W·L + C_fringe·2(W + L).
+    g_law = k_inj / (5·R_tap),   k_inj = I_inj / I_string (per side).
+
+That law fixes the unit's chord at the master's own drive, about ±57 mV on its
+inputs with 24 % current imbalance in the pair. The slaves work about zero
+differential input, where the unit's small-signal slope applies, so the model
+takes g = g_law · slope/chord, both measured on one unit at the tuned VC.
+
+C_A and C_B are summed from their parts:
+
+| Part | Source |
+| --- | --- |
+| MIM | unit count and size read from the array's netlist, each C_area·W·L + C_fringe·2(W + L) with the terms fitted to MIM units alone |
+| Wiring | every capacitor on ap/an and bpp/bpn in the array's netlist (the extracted wiring, none in the schematic), the one to the mirror node counted twice |
+| Units | the unit's own output and input capacitance, times 5 outputs and 5 inputs on A, 7 outputs and 6 inputs on B |
+| Other gates | CMFB sense pairs and power-down clamps in `ifc_tune`, and the gain stage's input on B |
+
+G_A and G_B are the units' output conductance (5 on A, 7 on B) and the real
+part of what the other gates load each node with. The model's own trim takes
+the code whose f0 from these laws at 27 °C and 1.8 V lies nearest 20 MHz, as
+the product's trim does, and `f0_trimmed_mhz` is that code's f0 from the
+same laws at the corner.
 
 ## Block simulations
 
 `python3 -m ifc.modelbench` is one command bench (`model` in
-`signoff/ifchannel.toml`). At each corner it simulates these blocks through
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core's array is the
-extracted one.
+`signoff/ifchannel.toml`). Every block is simulated through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, once at 27 °C and 1.8 V for the
+trim table and again at the corner's temperature and supply (once in all at
+tt).
 
 | Block | Deck | Gives |
 | --- | --- | --- |
-| String | `ifc_rstring` alone, 30 µA, at −20, 27 and 85 °C and the corner | R_tap at every code, ρ and h fitted to its 17 segments, tc1 and tc2 |
-| MIM | three units of the kit's MIM, AC at 1 MHz | C_area and C_fringe at the corner |
-| Tuning | `ifc_tune` and `ifc_bias`, the master and slave nodes held at VCM | I_inj per side and I_string, so k_inj |
-| Core | extracted `ifc_gmc`, `ifc_tune`, `ifc_bias`, `ifc_input` and the gain stage as B's load, A, B and the input forced through 1 F at the operating point the loops set | the nodal matrix at 20 MHz, so g, τ, G_A, G_B, C_A, C_B, C_X and C_in, and VC |
+| String | `ifc_rstring` alone, 30 µA, at −20, 27 and 85 °C and the corner | R_tap at every code, the sheet and head terms fitted to its segments, tc1 and tc2 |
+| MIM | three MIM units of different shape, AC at 1 MHz | C_area and C_fringe |
+| Tuning | `ifc_tune`, `ifc_bias` and `ifc_amp`, with ap, an, bpp, bpn, mp and mn held at VCM, then each pair driven differentially at 20 MHz | I_inj and I_string (so k_inj), the bias lines, and the admittance of the other gates on A and B |
+| Unit | the master's five units taken from the array (below), biased from the tuning block, inputs and outputs held about VCM; VC swept from 0.5 V to VDD, then AC at 20 MHz at each code's tuned VC | chord and slope against VC, the tuned VC, τ, output conductance and input and output capacitance, per unit |
 | Detector | `ifc_det` with the slicer as its load, a 20 MHz carrier stepped from 0 to 250 mV peak | the envelope rise against amplitude and the replica threshold |
 | Slicer | `ifc_slicer` alone, its input ramped ±20 mV up and down | both trip points |
-| Channel | the whole macro, trim search from the model's code, AC at the corner, `.noise` to the gain stage output | the transistors' f0 and Q, the gain to the detector at 20 MHz, and the noise at the detector from 10 to 40 MHz |
+| Channel | the whole macro, trim search from the model's code, AC at the corner, `.noise` to the gain stage output | the transistors' f0 and Q, the gain to the detector at 20 MHz, the noise at the detector from 10 to 40 MHz |
 
-The core block is run at 27 °C at code 8 for the model's trim, and again at
-the corner's temperature and supply at the code the transistor search
-chose, so that the model and the channel are compared at one code. The
-bench prints `f0_error_pct`, the size of the difference, for row
-`model_f0`. The extracted netlist gives the MIM and wiring part of C_A and
-C_B (the wiring to the mirror node counts twice), and the bench prints the
-rest of the measured capacitance as the device part.
+The unit block needs a unit as the netlist holds it. The extraction of
+`ifc_gmc` is flat, so the bench flattens whatever netlist it is given and
+takes the master group out of it: every device reached from tp, tn, mp and mn
+through nets that are not ports of the array, with the wiring of those inner
+nets. Wiring from an inner net to a port or to a net outside the group is
+kept as a capacitor to ground, so the port nets' own wiring is counted once,
+with the array. MIM capacitors are left out. The bench fails if the group
+reaches a slave node or another CMFB line, or holds unequal gate counts on
+tp and tn, and it divides the group's currents by the design's five units.
+The tuned VC is where the unit's chord at the code's drive
+(±I_string·R_tap) equals g_law; a code whose law asks more than the unit
+gives at VC = VDD is printed as such and takes the slope at VDD.
 
 A block result that is missing, not a number or not finite fails the run,
-and so does a detector curve that does not rise or a slicer sweep without
-hysteresis. Each block simulation is its own ngspice process, so in a
+and so do a VC sweep that does not hold the points requested, a chord that
+does not rise with VC, a detector curve that does not rise and a slicer sweep
+without hysteresis. Each block simulation is its own ngspice process, so in a
 mismatch sample each block draws its own devices and the blocks of one
 sample are not one die.
 
+The front end's own admittance matrix (the extracted array with its tuning,
+input and gain stage, A, B and the input forced through 1 F) is still
+measured at the channel's code and printed as one diagnostic line. No row
+reads it. It is the circuit's own linearisation and agrees with the channel
+by construction, so it only helps to find which term of the laws is off.
+
 ## Results
 
-Three design runs of `signoff sim signoff/ifchannel.toml model --corner X`
-(extracted array, other leaves schematic) gave:
+Design runs of `signoff sim signoff/ifchannel.toml model --corner X`,
+extracted array, other leaves schematic:
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
+| Run | `work/model_tt` | `work/model_sc` | `work/model_fh` |
 | Code (model, channel) | 8, 8 | 14, 14 | 1, 1 |
-| Model f0 (MHz) | 19.886 | 20.240 | 19.875 |
+| f0 from the laws (MHz) | 19.894 | 19.918 | 20.066 |
 | Channel f0 (MHz) | 19.866 | 20.231 | 19.863 |
-| Model against channel | 0.10 % | 0.04 % | 0.06 % |
-| Model Q, channel Q | 5.015, 5.014 | 5.009, 5.004 | 5.048, 5.046 |
-| g from the block, from the law (µS) | 52.08, 52.91 | 58.92, 58.65 | 47.24, 48.55 |
-| k_inj | 0.502 | 0.483 | 0.531 |
-| Excess delay τ (ps) | 13.2 | 25.5 | 12.6 |
-| C_A, C_B (pF) | 2.011, 2.163 | 2.242, 2.398 | 1.819, 1.969 |
-| Device part of C_A, C_B (pF) | 0.187, 0.284 | 0.225, 0.325 | 0.175, 0.269 |
-| res_high_po sheet (Ω/sq), heads (Ω·µm) | 324.6, 417 | 361.0, 467 | 286.5, 366 |
-| MIM area (fF/µm²), fringe (fF/µm) | 2.000, 0.151 | 2.230, 0.277 | 1.780, 0.049 |
-| CPU time of the bench | 80 s | 84 s | 77 s |
+| `f0_error_pct` (limit 2 %) | 0.139 | 1.549 | 1.022 |
+| Q from the laws, channel Q | 4.991, 5.014 | 4.969, 5.004 | 5.028, 5.046 |
+| k_inj | 0.5022 | 0.4829 | 0.5312 |
+| g_law, slope/chord, g (µS) | 52.91, 0.9863, 52.18 | 58.65, 0.9897, 58.05 | 48.55, 0.9837, 47.76 |
+| g of the diagnostic matrix (µS) | 52.08 | 58.92 | 47.24 |
+| Tuned VC, model and front end (V) | 1.197, 1.196 | 1.227, 1.229 | 1.176, 1.174 |
+| τ (ps) | 9.7 | 20.7 | 10.0 |
+| C_A: MIM, wiring, units, other (pF) | 1.394, 0.429, 0.137, 0.054 | 1.588, 0.429, 0.151, 0.077 | 1.214, 0.429, 0.126, 0.052 |
+| C_B: MIM, wiring, units, other (pF) | 1.394, 0.485, 0.184, 0.104 | 1.588, 0.485, 0.203, 0.125 | 1.214, 0.485, 0.169, 0.103 |
+| C_A, C_B from the laws (pF) | 2.013, 2.166 | 2.244, 2.401 | 1.821, 1.972 |
+| C_A, C_B of the diagnostic matrix (pF) | 2.011, 2.163 | 2.242, 2.398 | 1.819, 1.969 |
+| `f0_trimmed_mhz` | 19.894 | 19.918 | 20.066 |
 
-The model runs of the `.ci/run` on a clean clone of commit 3c73c67 printed
-the same figures. The sheet's tc1 and tc2 come out at 507.5 ppm/K and 1.22 ppm/K² about
-27 °C at every corner. The law and the block differ by −1.6 to +0.5 % in g,
-which is the tuning loop's finite gain and the common-mode difference
-between the master's inputs and the slaves' nodes. The model's centre gain
-(about −0.3 dB) leaves out the input coupling, which the channel's figure
-includes.
+The capacitances from the laws land within 0.15 % of what the front end
+shows, so the gates on A and B that the first plan left out (0.05 to 0.08 pF
+on A and 0.10 to 0.13 pF on B, counting the gain stage's input) are the ones
+that were missing. The remaining error is in g. The law alone is +1.6 %,
+−0.5 % and +2.8 % off the front end's g at tt, slow_cold and fast_hot. The
+slope-to-chord ratio (0.984 to 0.990) takes that to +0.2 %, −1.5 % and
++1.1 %, so at slow_cold the ratio overshoots. What is left is not traced. One candidate is
+the common-mode difference between the master's inputs and the slaves' nodes,
+which the unit block does not have (it holds both at VCM). The ac bench now
+prints it (`cm_a_mv`, `cm_b_mv`), about −0.94 mV on both A and B at tt
+(`work/ac_new`), and at 0.35 to 0.7 % per millivolt it could account for a
+residue of this size. A smaller differential drive on the master would shrink the ratio's
+share, and the tracking budget covers the rest. Every corner meets
+`model_f0`, with the least margin at slow_cold (1.55 % against 2 %).
 
-The planted fault `tune_injection_count` (four injection fingers a side)
-moved k_inj from 0.502 to 0.419 at tt and from 0.483 to 0.399 at
-slow_cold, where the model's trim then ran out at code 15 and its trimmed
-f0 fell to 17.40 MHz, so row `model_f0_trimmed` fails. The model still
-agreed with the patched channel within 0.09 %.
+## A Gm1 group of four units
+
+To show that the model can disagree with the transistors, a scratch copy of
+the project (`work/gm1four`) had `xgm1e` deleted from `cells/ifc_gmc.spice`
+and ran `signoff sim signoff/ifchannel.toml model --corner tt --schematic`
+(out folder `work/gm1four/work/gm1_four`). The schematic of the unchanged
+design ran the same way for comparison (`work/model_tt_sch`).
+
+GM1FOUR_TABLE
 
 ## Failures met
 
+### A model that could not fail
+
+The first version of the bench took the unit's g, τ, C_A and C_B from the
+admittance matrix of the front end at the channel's own code and corner. That
+is the circuit's own linearisation: it agreed with the channel within 0.15 %
+over samples whose f0 spread from 18.5 to 21.1 MHz, and within 0.7 % with a
+Gm1 group of four units. The laws now set every figure that a row reads, with
+the matrix kept as a printed diagnostic.
+
 ### Figures printed under the wrong name
 
-The first run of the bench printed every figure as `model.NAME`, and
-signoff found no `f0_error_pct` and no `f0_trimmed_mhz`, so both rows had no
-value. signoff adds the bench's name to what a bench prints. The bench now
-prints bare names, and signoff reads them as `model.f0_error_pct` and so on.
+The first run of the bench printed every figure as `model.NAME`, and signoff
+found no `f0_error_pct` and no `f0_trimmed_mhz`, so both rows had no value.
+signoff adds the bench's name to what a bench prints. The bench now prints
+bare names.
 
 ### The channel's trim search written twice
 
-The bench first carried its own copy of the trim search for the channel
-run, beside the one in `ifc/bench.py`, with only the start code different.
-`bench.trim_search` now takes a start code and the name its code is
-printed under (`code_channel` here, so that it does not clash with the
-model's own `code`), and the model bench calls it.
+The bench first carried its own copy of the trim search for the channel run.
+`bench.trim_search` now takes a start code and the name its code is printed
+under (`code_channel` here, so that it does not clash with the model's own
+`code`), and the model bench calls it.
 
 ## BER estimate
 
@@ -138,22 +196,19 @@ envelope filter's share of that band.
 | BER at 20 mVpp (estimate) | 8.8e-12 | 2.2e-16 | 1.1e-7 |
 | Input at a BER of 1e-3 (estimate) | 15.4 mVpp | 14.8 mVpp | 16.8 mVpp |
 
+The runs above (`work/model_tt`, `work/model_sc`, `work/model_fh`) print
+the same BER figures as this table, which came from the design runs of the
+previous bench.
+
 ## Spread outside CI
 
 `make model-spread` runs the model bench over the kit's nine RC corners at
 27 °C and 1.8 V (`make model-corners`) and over 16 mismatch samples at tt
 (`make model-mismatch`), and `python3 -m ifc.spread report` writes the
 table and the histogram from what those runs printed, failed runs
-included. The last report is committed as the design note "f0 spread from
-the model bench" and the plot `doc/img/f0_spread.png`. In that run the
-untrimmed f0 at code 8 spanned 15.33 to 26.63 MHz over the RC corners
-(1.74), every corner reached 20 MHz within the codes and trimmed to 19.64
-to 20.33 MHz, and the model agreed with the channel within 0.13 % at all
-nine corners and within 0.15 % in every mismatch sample.
-
-The report also draws 10,000 dies from the model, each code's f0 scaled
-by one lognormal factor whose sigma (4.5 %) is the spread of the mismatch
-samples at code 8, and trims each as the product does. Untrimmed, the
-population spans 17.15 to 22.49 MHz at ±3 sigma, and trimmed 19.59 to
-20.41 MHz at 27 °C. That population is a model of the samples' spread,
-not a further simulation.
+included. The last report (the design note "f0 spread from the model bench"
+and the plot `doc/img/f0_spread.png`) was made with the previous bench,
+whose f0 came from the front end's admittance matrix, so its "model against
+channel" column says nothing about the laws. It has not been run again with
+the laws. Its untrimmed and trimmed f0 figures are the channel's trim
+tables and stand.
