@@ -1,11 +1,9 @@
 """Model bench: block simulations at the corner, the model, and a full AC run of the channel."""
 
 import math
-import os
 import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 

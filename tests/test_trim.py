@@ -1,6 +1,6 @@
 import pytest
 
-from ifc import trim
+from ifc import bench, trim
 
 
 def test_nearest_known_answer():
@@ -68,3 +68,42 @@ def test_step_search_codes_in_any_order():
 def test_step_search_rejects_a_falling_ladder():
     with pytest.raises(ValueError):
         trim.step_search(lambda code: 30e6 - code * 1e6, range(16), 10e6)
+
+
+class Listing:
+    """Stands in for an ngspice session: answers `setplot` with `plots` and
+    anything else with `text`."""
+
+    def __init__(self, plots, text):
+        self.plots, self.text = plots, text
+
+    def run(self, commands):
+        return self.plots if commands == ["setplot"] else self.text
+
+
+PLOTS = "List of plots available:\n\nCurrent ac1\t* bench (AC Analysis)\n\top1\t* bench (AC Operating Point)\n"
+
+
+def test_kept_operating_point_is_read_by_name():
+    text = "xdut.vc = 1.1957e+00\nm.xdut.x1.m#body = 0.0\nxdut.xcore.ap = 1.08\n"
+    op = bench.operating_point(Listing(PLOTS, text))
+    assert op == {"xdut.vc": 1.1957, "xdut.xcore.ap": 1.08}
+
+
+@pytest.mark.parametrize("plots, text", [
+    ("List of plots available:\n\nCurrent ac1\t* bench (AC Analysis)\n", "xdut.vc = 1.2\n"),
+    (PLOTS, "xdut.vc = 1.2x\n"),
+])
+def test_a_missing_or_garbled_operating_point_fails(plots, text):
+    with pytest.raises(bench.BenchError):
+        bench.operating_point(Listing(plots, text))
+
+
+def test_nodesets_leave_out_the_sequencer_and_deep_nets():
+    op = {f"xdut.n{k}": 1.0 for k in range(10)}
+    op.update({"xdut.xseq.a": 1.8, "xdut.sel3": 1.8, "trim0": 0.0, "xdut.xcore.xtune.xerr.o1": 1.0,
+               "xdut.xcore.vc": 1.2, "inp": 0.9})
+    nets = bench.upper_nets(op)
+    assert set(nets) == {f"xdut.n{k}" for k in range(10)} | {"xdut.xcore.vc"}
+    with pytest.raises(bench.BenchError):
+        bench.upper_nets({"xdut.vc": 1.2})

@@ -59,6 +59,28 @@ two triodes share a net, or if a triode touches a port of `ifc_gmc`. The
 capacitors are written into the bench's copy of the netlist
 (`cells_wired.spice`) at zero and set with `alter` for the last sweep.
 
+The sweep at the corner's temperature keeps its operating point
+(`.options keepopinfo`), and the bench reads three figures from it: the
+headroom `vc_headroom_v` (VDD − VC) and the common-mode error of each slave
+node against the master's inputs,
+
+    cm_a_mv = (v(ap) + v(an))/2 − (v(tp) + v(tn))/2,
+
+with `cm_b_mv` the same for bpp and bpn. tp and tn are the string taps as
+the mux passes them to the master (`xdut.xcore.tp`), ap and an are inside
+the core (`xdut.xcore.ap`), and bpp and bpn are the core's output ports
+(`xdut.bpp`). At tt they are −0.94 and −0.95 mV at −20 °C (`work/ac_new`).
+
+## Sweep files
+
+Every AC and noise file that a bench reads is checked against the sweep that
+wrote it (`measure.Sweep`: kind, points, start and stop). The file must hold
+exactly that many rows, each at the frequency that ngspice's sweep gives,
+each with its columns as finite numbers. wrdata writes no header, so a
+first row that does not read as numbers fails like any other. A file cut at
+a row boundary, which used to read as a shorter sweep, now fails on its row
+count; `tests/cases` holds such files for the AC and the noise reader.
+
 ## Design failures
 
 ### Parsing the whole macro for every analysis
@@ -178,9 +200,10 @@ overstate CPU time a little. The times after are each run's own CPU time
 | stab | trim search, ten AC sweeps | 100 s | as ac | 94 s | `work/rt/stab_tt` |
 | noise | trim search, one .noise sweep | 31 s | as ac | 39 s | `work/rt/noise_tt` |
 
-Every AC analysis begins with an operating point, and at present each one
-takes about 9 s of CPU: Newton's method does not converge from ngspice's
-initial guess, and dynamic gmin stepping needs about 1000 iterations.
+Every AC analysis begins with an operating point, and before the nodesets
+below each one took about 9 s of CPU: Newton's method does not converge from
+ngspice's initial guess, and dynamic gmin stepping needs about 1000
+iterations.
 The 200 frequency points a decade cost well under a second. So an ac run
 costs about one operating point per sweep, and a corner run, with sixteen
 trim codes, the headroom point and four sweeps after the trim, takes
@@ -203,6 +226,51 @@ the 10,000 s budget leaves little for the parts still to come. The ook
 samples and corners other than tt, and the wake and ac runs other than
 those named above, were not run here.
 
+
+### Operating points from nodesets
+
+ngspice has no command that starts an operating point from the last
+solution: each `ac` begins again from its junction guesses. A nodeset does
+start it near a solution, but nodesets are read only when a deck is
+parsed. The tuned benches (ac, stab, noise and the model's channel run)
+therefore measure their first code as before, with gmin stepping, read the
+operating point kept with that sweep, and load the deck again with a
+nodeset on each of the macro's nets one or two levels down (55 nets, the
+sequencer's and the trim lines left out). Every later operating point of the
+run starts there and needs about 30 to 60 Newton iterations. A code far
+from the first one sometimes does not converge from the nodesets, and
+ngspice then falls back to gmin stepping by itself, so the figures never
+depend on the nodesets converging.
+
+Scratch runs on the bench's own deck (`work/opx`) gave these findings:
+
+- Nodesets on fewer nets fail. The tuning loop's nets alone (vc, tp, tn,
+  mp, mn) or everything but them both fall back to gmin stepping, and so do
+  nodesets on the bias block, on ifc_tune or on the sequencer alone.
+- Nodesets on more nets cost more. Each iteration with nodesets held
+  reorders the matrix, so the 344 analog nets took 10 s for 52 iterations,
+  more than gmin stepping.
+- The nodeset solution is not the gmin solution at the default reltol
+  (1e-3). VC came out 0.8 mV apart at code 9, about 0.25 % of f0. With
+  `option reltol=1e-5` for these benches both give VC within 0.1 µV and f0
+  within 2e-6, for three more iterations.
+- Loading the deck again with `source` draws the same mismatch die, because
+  the header sets the seed (VC 1.0951327188 V in both loads of a mismatch
+  deck). The bench measures the first code again after the load and fails
+  if f0 moved by more than 1e-4.
+- `alterparam` on nodeset parameters with `reset` was tried to update the
+  nodesets for each code without a parse. It converged for some updates and
+  fell back to gmin stepping for others (updating iref, nbias, pbias, vcm or
+  vdet to their own converged values was enough), so it is not used.
+- KLU cannot take a nodeset, so the ook and wake benches, which run their
+  transients on KLU, keep their trim search on gmin stepping.
+- Copying only the sixteen kit cells that the sequencer uses, instead of the
+  whole standard-cell library, cuts each parse from 5.9 to 4.1 s. Every
+  bench that includes the macro does this.
+- The headroom op of the ac bench is gone, since the sweep keeps its own
+  operating point.
+
+RUNTIME_TABLE
 
 ### KLU for the transients
 

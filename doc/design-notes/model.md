@@ -141,7 +141,25 @@ and ran `signoff sim signoff/ifchannel.toml model --corner tt --schematic`
 (out folder `work/gm1four/work/gm1_four`). The schematic of the unchanged
 design ran the same way for comparison (`work/model_tt_sch`).
 
-GM1FOUR_TABLE
+| Figure | Gm1 of five (`work/model_tt_sch`) | Gm1 of four (`work/gm1four/work/gm1_four`) |
+| --- | --- | --- |
+| Code (model, channel) | 3, 3 | 3, 5 |
+| f0 from the laws at the channel's code (MHz) | 20.400 | 22.257 |
+| Channel f0 (MHz) | 20.368 | 20.046 |
+| `f0_error_pct` (limit 2 %) | 0.155 | 11.033, missed |
+| Q from the laws, channel Q | 4.973, 4.968 | 5.118, 4.569 |
+| f0 of the diagnostic matrix (MHz) | 20.391 | 20.190 |
+| `f0_trimmed_mhz` | 20.400 | 20.400 |
+
+With four units the channel needs two codes more to reach 20 MHz, and at
+that code the laws, which count five, put f0 11 % higher, about the
+√(5/4) that the missing unit takes away. The diagnostic matrix still agrees
+with the channel within 0.7 %, which is why it judges nothing. The model's
+own trim table does not change, because nothing that the laws read counts
+the Gm1 units, so `model_f0_trimmed` still passes and `model_f0` is the row
+that catches this slip. The schematic array gives a higher f0 at each code
+than the extraction (code 3 against 8 at tt), because it carries no wiring
+on A and B.
 
 ## Failures met
 
