@@ -767,7 +767,8 @@ def command_noise(env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "noise", fixture(env, "", "", "", source))
     try:
-        trim_search(session, env)
+        # two or three operating points, too few to pay for loading the deck again
+        trim_search(session, env, nodesets=False)
         session.run([f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
                      "setplot noise1", "wrdata noise.txt inoise_spectrum"])
     finally:

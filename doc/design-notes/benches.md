@@ -232,10 +232,9 @@ those named above, were not run here.
 ngspice has no command that starts an operating point from the last
 solution: each `ac` begins again from its junction guesses. A nodeset does
 start it near a solution, but nodesets are read only when a deck is
-parsed. The tuned benches (ac, stab, noise and the model's channel run)
-therefore measure their first code as before, with gmin stepping, read the
-operating point kept with that sweep, and load the deck again with a
-nodeset on each of the macro's nets one or two levels down (55 nets, the
+parsed. The ac and stab benches therefore measure their first code as
+before, with gmin stepping, read the operating point kept with that sweep,
+and load the deck again with a nodeset on each of the macro's nets one or two levels down (55 nets, the
 sequencer's and the trim lines left out). Every later operating point of the
 run starts there and needs about 30 to 60 Newton iterations. A code far
 from the first one sometimes does not converge from the nodesets, and
@@ -270,7 +269,44 @@ Scratch runs on the bench's own deck (`work/opx`) gave these findings:
 - The headroom op of the ac bench is gone, since the sweep keeps its own
   operating point.
 
-RUNTIME_TABLE
+Each pair below ran the bench command on the same header and netlist
+(copied from the tt runs of `work/ac_base`, extracted array) at the same
+time, the code before the change from a copy of commit 00daf84
+(`work/oldcode`), so that both saw the same load. The machine was shared
+with other work (load about 6 on 8 cores). The old code's corner run took
+201.9 s earlier in the day (`work/ac_base`) and 153 to 189 s in the last
+clean-clone run, so the times here run 1.3 to 1.7 times high, and the ratio
+is the figure to read.
+
+| Bench | Before | After | Run (after, before) |
+| --- | --- | --- | --- |
+| ac, corner (tt, 27 °C, sixteen codes) | 258.5 s | 176.0 s | `work/rt_new_c27`, `work/rt_old_c27` |
+| ac, mismatch sample 1 (tt, three codes) | 121.3 s | 73.4 s | `work/rt_new_s1`, `work/rt_old_s1` |
+| stab (tt, 27 °C) | 158.4 s | 89.9 s | `work/rt_new_stab`, `work/rt_old_stab` |
+| noise (tt, 27 °C), with nodesets | 55.8 s | 83.7 s | `work/rt_new_noise`, `work/rt_old_noise` |
+
+Every f0 of the corner run (sixteen trim codes and the sweeps after the
+trim) agreed with the run before within 3e-5, and the sample's within
+3.2e-6, with the same codes chosen. The stab margins and the noise figure
+came out the same to the printed digit. In the corner run three of the 22
+operating points fell back to gmin stepping, in the sample one (the
+first).
+
+The noise bench measures only two or three operating points, and there the
+second parse and the check sweep cost more than they save (its `.noise`
+operating point also fell back to gmin stepping), so it keeps its search on
+gmin stepping, and so does the model bench's channel run for the same
+reason. Both still parse the shorter cell library.
+
+Against the caps the change is not enough. Scaled by these ratios, the
+clean-clone run's 153 to 189 s for a corner ac run become about 105 to
+130 s (cap 60 s), and its 54 to 99 s for a mismatch sample about 33 to 60 s
+(cap 40 s). The operating points from nodesets take 30 to 60 iterations,
+but each iteration with nodesets held reorders the matrix,
+so one costs about a third of a gmin-stepped one rather than a tenth. The
+rest of a corner run is the two parses (about 10 s), the first gmin-stepped
+point, the fallbacks, and 171 frequency points in each of 22 sweeps.
+
 
 ### KLU for the transients
 

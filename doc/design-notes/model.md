@@ -133,6 +133,14 @@ residue of this size. A smaller differential drive on the master would shrink th
 share, and the tracking budget covers the rest. Every corner meets
 `model_f0`, with the least margin at slow_cold (1.55 % against 2 %).
 
+The planted fault `tune_injection_count` (four injection fingers a side)
+still fails `model_f0_trimmed` through the tuning block alone. In a scratch
+copy with the patch applied (`work/faultinj`, out folder
+`work/faultinj/work/inj_sc`, extracted array) k_inj fell from 0.4829 to
+0.3994 at slow_cold, the model's trim ran out at code 15, and its trimmed f0
+came to 17.01 MHz. The channel, whose master carries the same slip, also
+ended at code 15 with 17.40 MHz, and the laws were 2.17 % off it there.
+
 ## A Gm1 group of four units
 
 To show that the model can disagree with the transistors, a scratch copy of
