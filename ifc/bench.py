@@ -265,11 +265,9 @@ class Session:
 AC_SWEEP = measure.Sweep("dec", 200, 7e6, 50e6)
 NOISE_SWEEP = measure.Sweep("lin", 301, 10e6, 40e6)
 
-# Each sweep's operating point starts from nodesets on the macro's upper
-# nets, taken from the first solution of the run. ngspice stops Newton when a
-# step is under reltol, and from a nodeset that leaves VC up to 0.8 mV (0.25 %
-# of f0) from the gmin-stepped solution at the default 1e-3, so the tuned
-# benches tighten it for their operating points.
+# With nodesets, Newton starts near the solution and stops once a step is
+# under reltol, which at the default 1e-3 left VC 0.8 mV (0.25 % of f0) from
+# the gmin-stepped solution, so the search tightens it for its operating points.
 OP_RELTOL = 1e-5
 
 

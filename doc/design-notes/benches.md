@@ -69,7 +69,17 @@ node against the master's inputs,
 with `cm_b_mv` the same for bpp and bpn. tp and tn are the string taps as
 the mux passes them to the master (`xdut.xcore.tp`), ap and an are inside
 the core (`xdut.xcore.ap`), and bpp and bpn are the core's output ports
-(`xdut.bpp`). At tt they are −0.94 and −0.95 mV at −20 °C (`work/ac_new`).
+(`xdut.bpp`). At tt, without mismatch (`work/ac_new`, extracted array):
+
+| Run | cm_a_mv | cm_b_mv |
+| --- | --- | --- |
+| −20 °C | −0.94 | −0.95 |
+| 27 °C | −0.81 | −0.83 |
+| 85 °C | −0.36 | −0.37 |
+| 27 °C, 1.62 V | −5.67 | −5.75 |
+
+The offset at 1.62 V is systematic, the same on A and B, and about six
+times the tracking budget of 1 mV (one sigma).
 
 ## Sweep files
 

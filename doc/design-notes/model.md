@@ -119,27 +119,26 @@ extracted array, other leaves schematic:
 | `f0_trimmed_mhz` | 19.894 | 19.918 | 20.066 |
 
 The capacitances from the laws land within 0.15 % of what the front end
-shows, so the gates on A and B that the first plan left out (0.05 to 0.08 pF
-on A and 0.10 to 0.13 pF on B, counting the gain stage's input) are the ones
-that were missing. The remaining error is in g. The law alone is +1.6 %,
-−0.5 % and +2.8 % off the front end's g at tt, slow_cold and fast_hot. The
-slope-to-chord ratio (0.984 to 0.990) takes that to +0.2 %, −1.5 % and
-+1.1 %, so at slow_cold the ratio overshoots. What is left is not traced. One candidate is
-the common-mode difference between the master's inputs and the slaves' nodes,
-which the unit block does not have (it holds both at VCM). The ac bench now
-prints it (`cm_a_mv`, `cm_b_mv`), about −0.94 mV on both A and B at tt
-(`work/ac_new`), and at 0.35 to 0.7 % per millivolt it could account for a
-residue of this size. A smaller differential drive on the master would shrink the ratio's
-share, and the tracking budget covers the rest. Every corner meets
-`model_f0`, with the least margin at slow_cold (1.55 % against 2 %).
+shows, so the gates on A and B that the bench's first version of the laws
+left out (0.05 to 0.08 pF on A and 0.10 to 0.13 pF on B, counting the gain
+stage's input) are the ones that were missing. The remaining error is in g.
+The law alone is +1.6 %, −0.5 % and +2.8 % off the front end's g at tt,
+slow_cold and fast_hot. The slope-to-chord ratio (0.984 to 0.990) takes that
+to +0.2 %, −1.5 % and +1.1 %, so at slow_cold the ratio overshoots. What is
+left is not traced. One candidate is the common-mode difference between the
+master's inputs and the slaves' nodes, which the unit block does not have
+(it holds both at VCM). The ac bench now prints it (`cm_a_mv`, `cm_b_mv`),
+about −0.8 mV on both A and B at tt and 27 °C (`work/ac_new`), and at 0.35
+to 0.7 % per millivolt it could account for a residue of this size. A
+smaller differential drive on the master would shrink the ratio's share.
+Every corner meets `model_f0`, with the least margin at slow_cold (1.55 %
+against 2 %).
 
-The planted fault `tune_injection_count` (four injection fingers a side)
-still fails `model_f0_trimmed` through the tuning block alone. In a scratch
-copy with the patch applied (`work/faultinj`, out folder
-`work/faultinj/work/inj_sc`, extracted array) k_inj fell from 0.4829 to
-0.3994 at slow_cold, the model's trim ran out at code 15, and its trimmed f0
-came to 17.01 MHz. The channel, whose master carries the same slip, also
-ended at code 15 with 17.40 MHz, and the laws were 2.17 % off it there.
+The bench took 158, 338 and 224 s of CPU at tt, slow_cold and fast_hot on a
+machine shared with other work (the last clean-clone run took 78 to 87 s
+with the previous bench). The unit block adds 34 VC sweeps of about 260
+points and 32 AC points per condition, and away from tt every block runs at
+two conditions.
 
 ## A Gm1 group of four units
 
