@@ -6,16 +6,25 @@ from pathlib import Path
 
 import gdstk
 
-# device sizes, as in cells/ifc_gmc.spice
-PAIR_W, PAIR_L = 2.25, 0.5
-CASCODE_W, CASCODE_L = 2.25, 0.5
-TRIODE_W, TRIODE_L = 0.42, 1.0
-TAIL_W, TAIL_L, TAILS = 0.5, 2.0, 5
-FIXED_W, FIXED_L = 8.0, 4.0
-TRIM_W, TRIM_L = 1.45, 1.0
-MIM_SIDE = 8.65
-CA_UNITS = 9
-MASTER_UNITS = 5
+# Half-unit devices, as in cells/ifc_gmc.spice. Side 1 (inp to outn) is the
+# left half of the cell and side 2 its mirror image; fingers count one side.
+UNIT = {
+    "tail": {"w": 0.5, "l": 2.0, "fingers": 5, "drain": ("s1", "s2"), "gate": "nbias", "rail": "vss"},
+    "pair": {"w": 2.25, "l": 0.5, "gate": ("inp", "inn")},
+    "cascode": {"w": 2.25, "l": 0.5, "gate": "ncas"},
+    "triode": {"w": 0.42, "l": 1.0, "gate": "vc"},
+    "load": {"w": 8.0, "l": 4.0, "fingers": 2, "drain": ("outn", "outp"), "gate": "pfix", "rail": "vdd"},
+    "trim": {"w": 1.45, "l": 1.0, "fingers": 1, "drain": ("outn", "outp"), "gate": "pcm", "rail": "vdd"},
+}
+
+# capacitors
+MIM_SIDE = 10.1
+MIM_CLEARANCE = 6.0
+# met4 plates over the bottom plate that give A the wiring capacitance that
+# B's six extra connections carry, so that the two nodes match
+BALANCE = {"ap": 45.0, "an": 43.6}
+CA_UNITS = 8
+MASTER_UNITS = 4
 
 # sky130 layers
 NWELL = (64, 20)
@@ -38,14 +47,16 @@ CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+# fill blockage of the kit's fill flow, diffusion and met1 to met5
+FILL_BLOCK = [(22, 24), (62, 24), (105, 52), (107, 24), (112, 4), (117, 4)]
 
 GRID = 0.005
 REGION = 0.36          # source/drain region, one contact wide
 TRACK = 0.3            # met1 track height
 M2_WIDTH = 0.3
-BUS_PITCH = 0.9
-BUS_WIDTH = 0.5
+BUS_PITCH = 1.5
+BUS_WIDTH = 0.4
 
 
 def snap(value):
@@ -134,11 +145,13 @@ class Strip:
             rows = contacts(y0, self.width)
             for y in rows:
                 square(cell, LICON, x, y, 0.17)
-            track = region_track[net]
-            low, high = min(rows[0] - 0.165, track - 0.1), max(rows[-1] + 0.165, track + 0.1)
+            tracks = region_track[net]
+            tracks = tracks if isinstance(tracks, tuple) else (tracks,)
+            low, high = min(rows[0] - 0.165, min(tracks) - 0.1), max(rows[-1] + 0.165, max(tracks) + 0.1)
             rect(cell, LI, x - 0.085, low, x + 0.085, high)
-            if track not in merged:
-                square(cell, MCON, x, track, 0.17)
+            for track in tracks:
+                if track not in merged:
+                    square(cell, MCON, x, track, 0.17)
 
         pad = y0 - 0.45
         for (gx0, gx1), (net, _) in zip(self.gate_x, self.gates):
@@ -152,83 +165,134 @@ class Strip:
         rect(cell, NPC, self.x0, pad - 0.185, self.x1, pad + 0.185)
 
 
+def folded(device, side=None):
+    """Regions of a folded device about a rail region at its centre, side 1
+    to the left. With side 1 or 2, only that side's half, drain inward."""
+    drains, rail = device["drain"], device["rail"]
+    outward = [drains[0] if k % 2 == 0 else rail for k in range(device["fingers"])]
+    if side == 1:
+        return [drains[0] if k % 2 == 0 else rail for k in range(device["fingers"] + 1)][::-1]
+    if side == 2:
+        return [drains[1] if k % 2 == 0 else rail for k in range(device["fingers"] + 1)]
+    mirrored = [drains[1] if net == drains[0] else net for net in outward]
+    return outward[::-1] + [rail] + mirrored
+
+
+def width(regions, length):
+    return len(regions) * REGION + (len(regions) - 1) * length
+
+
 # Half-unit
 
-CELL_W = 25.2
-CELL_H = 26.1
+MARGIN = 0.62
+TAIL_REGIONS = folded(UNIT["tail"])
+LOAD_REGIONS = folded(UNIT["load"])
+TRIM_REGIONS = (folded(UNIT["trim"], 1), folded(UNIT["trim"], 2))
+TRIM_GAP = 0.4
+STRIP_GAP = 0.3
+PAIR_SIDE = width([None] * 3, (UNIT["pair"]["l"] + UNIT["cascode"]["l"]) / 2)
+TRIODE_WIDTH = width([None] * 2, UNIT["triode"]["l"])
+PAIR_ROW = 2 * PAIR_SIDE + 2 * STRIP_GAP + TRIODE_WIDTH
+LOAD_ROW = (width(LOAD_REGIONS, UNIT["load"]["l"])
+            + 2 * (TRIM_GAP + width(TRIM_REGIONS[0], UNIT["trim"]["l"])))
+CELL_W = snap(2 * MARGIN + max(width(TAIL_REGIONS, UNIT["tail"]["l"]), PAIR_ROW, LOAD_ROW))
+XC = CELL_W / 2
 
-# track heights in the half-unit, bottom to top
+# track heights, bottom to top
 Y_RAIL_VSS = 0.45
 Y_NBIAS = 1.3
 Y_TAIL = 2.3
-Z1 = {"s1": 3.3, "vss": 3.7, "s2": 4.1}
-G2 = {"ncas": 5.25, "vc": 5.8, "inn": 6.35, "inp": 6.9}
-Y_PAIR = 7.9
-Z2 = {"vss": 10.75, "outn": 11.85, "outp": 12.95}
-G3 = {"pcm": 13.5, "pfix": 14.05, "vdd": 14.6}
-Y_LOAD = 15.6
-Z3 = {"outn": 24.15, "outp": 24.7}
-Y_RAIL_VDD = 25.5
-NWELL_Y = 15.2
+Y_SRC = Y_TAIL + UNIT["tail"]["w"] + 0.5
+Y_VC = Y_SRC + 1.2
+Y_NCAS = Y_VC + 0.55
+Y_IN = Y_NCAS + 0.55
+Y_PAIR = Y_IN + 1.0
+Y_OUT = Y_PAIR + max(UNIT["pair"]["w"], UNIT["cascode"]["w"]) + 0.55
+Y_PCM = Y_OUT + 0.55
+Y_PFIX = Y_PCM + 0.55
+Y_DUMMY_VDD = Y_PFIX + 0.55
+Y_LOAD = Y_DUMMY_VDD + 1.0
+NWELL_Y = Y_LOAD - 0.4
+Y_TOP = Y_LOAD + max(UNIT["load"]["w"], UNIT["trim"]["w"]) + 0.55
+Y_RAIL_VDD = Y_TOP + 1.2
+CELL_H = snap(Y_RAIL_VDD + 0.6)
 
-GLOBAL = {"vss": [Y_RAIL_VSS, Z1["vss"], Z2["vss"]], "nbias": [Y_NBIAS], "ncas": [G2["ncas"]],
-          "vc": [G2["vc"]], "pfix": [G3["pfix"]], "vdd": [G3["vdd"], Y_RAIL_VDD]}
+GLOBAL = {"vss": [Y_RAIL_VSS], "nbias": [Y_NBIAS], "vc": [Y_VC], "ncas": [Y_NCAS],
+          "pfix": [Y_PFIX], "vdd": [Y_RAIL_VDD]}
 PORTS = ["inp", "inn", "outp", "outn", "pcm"]
 
-# Pins leave the top edge on met2, all in the left half so that the rotated
-# copies of the upper row never share an x with them.
-PIN_X = {"inp": 1.0, "inn": 3.0, "pcm": 5.0, "outp": 7.0, "outn": 9.0}
-PIN_TRACKS = {"inp": [G2], "inn": [G2], "outp": [Z2, Z3], "outn": [Z2, Z3], "pcm": [G3]}
-STRAP_X = CELL_W - 0.6
+# Pins leave the top edge on met2, mirrored about the centre
+LOAD_DRAIN_X = (XC - width(LOAD_REGIONS, UNIT["load"]["l"]) / 2 + REGION / 2
+                + LOAD_REGIONS.index("outn") * (REGION + UNIT["load"]["l"]))
+PIN_X = {"inp": XC - 1.2, "inn": XC + 1.2, "pcm": XC, "outn": LOAD_DRAIN_X, "outp": 2 * XC - LOAD_DRAIN_X}
+PIN_TRACKS = {"inp": [Y_IN], "inn": [Y_IN], "outn": [Y_TOP], "outp": [Y_TOP],
+              "pcm": [Y_PCM]}
+STRAP_X = (0.6, CELL_W - 0.6)
 
 
 def half_unit_strips(dummy):
-    n = (lambda net: "vss") if dummy else (lambda net: net)
+    n = (lambda net: "vss" if net else net) if dummy else (lambda net: net)
     p = (lambda net: "vdd") if dummy else (lambda net: net)
+    tail, pair, cascode, triode = UNIT["tail"], UNIT["pair"], UNIT["cascode"], UNIT["triode"]
+    load, trim = UNIT["load"], UNIT["trim"]
 
-    # tails: 5 a side, each side in one group under its own half of the pair,
-    # which halves the source tracks
-    tail_regions = ["s1", "vss"] * 3 + ["s2", "vss"] * 2 + ["s2"]
-    tails = Strip(0.62, Y_TAIL, TAIL_W, [n(r) for r in tail_regions],
-                  [(n("nbias"), TAIL_L)] * (2 * TAILS), "n")
+    # tails folded about a ground region, each side under its own half of the pair
+    tails = Strip(XC - width(TAIL_REGIONS, tail["l"]) / 2, Y_TAIL, tail["w"],
+                  [n(r) for r in TAIL_REGIONS], [(n(tail["gate"]), tail["l"])] * (len(TAIL_REGIONS) - 1), "n")
 
-    # cascode and pair of side 1, triode, side 2, sources facing the triode
+    # cascode and input device of side 1, triode, side 2, sources facing the triode
+    x = XC - PAIR_ROW / 2
     inner = "vss" if dummy else None
-    side1 = Strip(9.1, Y_PAIR, PAIR_W, [n("outn"), inner, n("s1")],
-                  [(n("ncas"), CASCODE_L), (n("inp"), PAIR_L)], "n")
-    triode = Strip(side1.x1 + 0.3, Y_PAIR, TRIODE_W, [n("s1"), n("s2")],
-                   [(n("vc"), TRIODE_L)], "n")
-    side2 = Strip(triode.x1 + 0.3, Y_PAIR, PAIR_W, [n("s2"), inner, n("outp")],
-                  [(n("inn"), PAIR_L), (n("ncas"), CASCODE_L)], "n")
+    side1 = Strip(x, Y_PAIR, pair["w"], [n("outn"), inner, n("s1")],
+                  [(n(cascode["gate"]), cascode["l"]), (n(pair["gate"][0]), pair["l"])], "n")
+    middle = Strip(side1.x1 + STRIP_GAP, Y_PAIR, triode["w"], [n("s1"), n("s2")],
+                   [(n(triode["gate"]), triode["l"])], "n")
+    side2 = Strip(middle.x1 + STRIP_GAP, Y_PAIR, pair["w"], [n("s2"), inner, n("outp")],
+                  [(n(pair["gate"][1]), pair["l"]), (n(cascode["gate"]), cascode["l"])], "n")
 
-    # fixed loads in ABBA order, then the CMFB share
-    loads = Strip(1.5, Y_LOAD, FIXED_W, [p(r) for r in ["outn", "vdd", "outp", "vdd", "outn"]],
-                  [(p("pfix"), FIXED_L)] * 4, "p")
-    trims = Strip(loads.x1 + 0.4, Y_LOAD, TRIM_W, [p(r) for r in ["outn", "vdd", "outp"]],
-                  [(p("pcm"), TRIM_L)] * 2, "p")
-    return tails, side1, triode, side2, loads, trims
+    # fixed loads as vdd-outn-vdd-outp-vdd, the CMFB share at both ends
+    loads = Strip(XC - width(LOAD_REGIONS, load["l"]) / 2, Y_LOAD, load["w"],
+                  [p(r) for r in LOAD_REGIONS], [(p(load["gate"]), load["l"])] * (len(LOAD_REGIONS) - 1), "p")
+    trim_width = width(TRIM_REGIONS[0], trim["l"])
+    trim_gates = [(p(trim["gate"]), trim["l"])] * (len(TRIM_REGIONS[0]) - 1)
+    # CMFB share aligned to the top, so its drains are short to the output track
+    trim_y = Y_LOAD + max(load["w"] - trim["w"], 0)
+    trims = (Strip(loads.x0 - TRIM_GAP - trim_width, trim_y, trim["w"],
+                   [p(r) for r in TRIM_REGIONS[0]], trim_gates, "p"),
+             Strip(loads.x1 + TRIM_GAP, trim_y, trim["w"], [p(r) for r in TRIM_REGIONS[1]], trim_gates, "p"))
+    return tails, (side1, middle, side2), loads, trims
 
 
 def half_unit(name, dummy=False):
     cell = gdstk.Cell(name)
-    tails, side1, triode, side2, loads, trims = half_unit_strips(dummy)
-    rail = {"vss": Y_RAIL_VSS, "vdd": Y_RAIL_VDD}
-
-    # stripes that end on a rail join its li without a contact of their own
+    tails, pair_row, loads, trims = half_unit_strips(dummy)
     rails = (Y_RAIL_VSS, Y_RAIL_VDD)
-    # the tails' sources drop to the substrate rail, so that no ground track
-    # runs beside the source tracks
-    tails.draw(cell, {**Z1, "vss": Y_RAIL_VSS}, {"nbias": Y_NBIAS, "vss": Y_RAIL_VSS}, rails)
-    # the pair's and the triode's sources go straight down to the tails' tracks
-    for strip in (side1, triode, side2):
-        strip.draw(cell, {**Z2, "s1": Z1["s1"], "s2": Z1["s2"]}, {**G2, "vss": Z1["vss"]})
-    for strip in (loads, trims):
-        strip.draw(cell, {**Z3, "vdd": Y_RAIL_VDD}, G3, rails)
+
+    # Stripes that end on a rail join its li without a contact of their own.
+    # A dummy ties its n devices to local ground tracks and its p gates to a
+    # local vdd track, both strapped to the rails.
+    if dummy:
+        tails.draw(cell, {"vss": Y_RAIL_VSS}, {"vss": Y_RAIL_VSS}, rails)
+        for strip in pair_row:
+            strip.draw(cell, {"vss": Y_OUT}, {"vss": Y_SRC})
+        for strip in (loads,) + trims:
+            strip.draw(cell, {"vdd": Y_RAIL_VDD}, {"vdd": Y_DUMMY_VDD}, rails)
+    else:
+        tails.draw(cell, {"s1": Y_SRC, "s2": Y_SRC, "vss": Y_RAIL_VSS}, {"nbias": Y_NBIAS}, rails)
+        for strip in pair_row:
+            strip.draw(cell, {"outn": Y_OUT, "outp": Y_OUT, "s1": Y_SRC, "s2": Y_SRC},
+                       {"ncas": Y_NCAS, "vc": Y_VC, "inp": Y_IN, "inn": Y_IN})
+        # The load's drain stripes run down to the pair's output track in li,
+        # so the output pin need not cross the load's gates.
+        loads.draw(cell, {"outn": (Y_OUT, Y_TOP), "outp": (Y_OUT, Y_TOP), "vdd": Y_RAIL_VDD},
+                   {"pfix": Y_PFIX}, rails)
+        for strip in trims:
+            strip.draw(cell, {"outn": Y_TOP, "outp": Y_TOP, "vdd": Y_RAIL_VDD}, {"pcm": Y_PCM}, rails)
 
     # one implant over each group, so that no gap is left between its strips
-    for first, last, layer in ((side1, side2, NSDM), (loads, trims, PSDM)):
-        rect(cell, layer, first.x0 - 0.125, first.y0 - 0.125, last.x1 + 0.125,
-             first.y0 + max(first.width, last.width) + 0.125)
+    for group, layer in ((pair_row, NSDM), ((loads,) + trims, PSDM)):
+        rect(cell, layer, min(s.x0 for s in group) - 0.125, min(s.y0 for s in group) - 0.125,
+             max(s.x1 for s in group) + 0.125, max(s.y0 + s.width for s in group) + 0.125)
 
     # rails with their substrate and well taps
     for y, kind in ((Y_RAIL_VSS, "p"), (Y_RAIL_VDD, "n")):
@@ -243,70 +307,79 @@ def half_unit(name, dummy=False):
             x += 0.5
     rect(cell, NWELL, 0, NWELL_Y, CELL_W, CELL_H)
 
-    # Global tracks run the whole width and abut the neighbours. The ground
-    # track between the source tracks is drawn in the dummies only.
+    # global tracks run the whole width and abut the neighbours
     for net, heights in GLOBAL.items():
         for y in heights:
-            if y in rail.values() or (y == Z1["vss"] and not dummy):
-                continue
-            rect(cell, MET1, 0, y - TRACK / 2, CELL_W, y + TRACK / 2)
-
-    # supply tracks strapped to their rails
-    for low, high in ((Y_RAIL_VSS, Z2["vss"]), (G3["vdd"], Y_RAIL_VDD)):
-        rect(cell, MET2, STRAP_X - M2_WIDTH / 2, low - 0.2, STRAP_X + M2_WIDTH / 2, high + 0.2)
-    for y in (Y_RAIL_VSS, Z1["vss"], Z2["vss"], G3["vdd"], Y_RAIL_VDD):
-        if y != Z1["vss"] or dummy:
-            via1(cell, STRAP_X, y)
+            if y not in rails:
+                rect(cell, MET1, 0, y - TRACK / 2, CELL_W, y + TRACK / 2)
 
     if dummy:
+        for y in (Y_SRC, Y_OUT, Y_DUMMY_VDD):
+            rect(cell, MET1, STRAP_X[0] - 0.25, y - TRACK / 2, STRAP_X[1] + 0.25, y + TRACK / 2)
+        for x in STRAP_X:
+            for low, high in ((Y_RAIL_VSS, Y_OUT), (Y_DUMMY_VDD, Y_RAIL_VDD)):
+                rect(cell, MET2, x - M2_WIDTH / 2, low - 0.2, x + M2_WIDTH / 2, high + 0.2)
+            for y in (Y_RAIL_VSS, Y_SRC, Y_OUT, Y_DUMMY_VDD, Y_RAIL_VDD):
+                via1(cell, x, y)
         return cell
 
     # local tracks, each spanning the contacts and vias on it
     spans = {}
 
-    def reach(zone, net, x):
-        key = (zone[net], net)
-        low, high = spans.get(key, (x, x))
-        spans[key] = (min(low, x), max(high, x))
+    def reach(y, net, x):
+        low, high = spans.get((y, net), (x, x))
+        spans[y, net] = (min(low, x), max(high, x))
 
     for x, net in zip(tails.region_x, tails.regions):
         if net in ("s1", "s2"):
-            reach(Z1, net, x)
-    for strip in (side1, triode, side2):
+            reach(Y_SRC, net, x)
+    for strip in pair_row:
         for x, net in zip(strip.region_x, strip.regions):
             if net in ("s1", "s2"):
-                reach(Z1, net, x)
+                reach(Y_SRC, net, x)
             elif net in ("outp", "outn"):
-                reach(Z2, net, x)
+                reach(Y_OUT, net, x)
         for (gx0, gx1), (net, _) in zip(strip.gate_x, strip.gates):
             if net in ("inp", "inn"):
-                reach(G2, net, (gx0 + gx1) / 2)
-    for strip in (loads, trims):
+                reach(Y_IN, net, (gx0 + gx1) / 2)
+    for strip in (loads,) + trims:
         for x, net in zip(strip.region_x, strip.regions):
-            if net in Z3:
-                reach(Z3, net, x)
-    for (gx0, gx1), _ in zip(trims.gate_x, trims.gates):
-        reach(G3, "pcm", (gx0 + gx1) / 2)
+            if net in ("outp", "outn"):
+                reach(Y_TOP, net, x)
+                if strip is loads:
+                    reach(Y_OUT, net, x)
+    for strip in trims:
+        for (gx0, gx1), _ in zip(strip.gate_x, strip.gates):
+            reach(Y_PCM, "pcm", (gx0 + gx1) / 2)
 
     # pins up to the top edge
     for net in PORTS:
         x = PIN_X[net]
-        for zone in PIN_TRACKS[net]:
-            reach(zone, net, x)
-            via1(cell, x, zone[net])
-        rect(cell, MET2, x - M2_WIDTH / 2, PIN_TRACKS[net][0][net] - 0.2, x + M2_WIDTH / 2, CELL_H)
+        for y in PIN_TRACKS[net]:
+            reach(y, net, x)
+            via1(cell, x, y)
+        rect(cell, MET2, x - M2_WIDTH / 2, PIN_TRACKS[net][0] - 0.2, x + M2_WIDTH / 2, CELL_H)
 
     for (y, _), (low, high) in spans.items():
         rect(cell, MET1, low - 0.25, y - TRACK / 2, high + 0.25, y + TRACK / 2)
     return cell
 
 
+def device_centres():
+    """Centre of each side of a half-unit, in its own coordinates."""
+    tails, pair_row, loads, trims = half_unit_strips(False)
+    side1 = [(pair_row[0].x0 + pair_row[0].x1) / 2, Y_PAIR]
+    return {"side1": tuple(side1), "side2": (2 * XC - side1[0], side1[1])}
+
+
 # Array of half-units
 
-# Row order of the lower row. The upper row holds the other half of every
-# unit, rotated about the array's centre.
-ROW = ["m", "gm2", "gm1", "m", "gm2", "gm1", "gm3", "m", "gm2", "gm1",
-       "gm5", "m", "gm2", "gm1", "m", "gm2", "gm1"]
+# Row order of the lower row: the biquad in the middle and the master at both
+# ends. The upper row holds the other half of every unit, turned about the
+# array's centre, so each unit's two halves, and both sides of each, centre there.
+ROW = ["m", "m", "gm1", "gm2", "gm1", "gm2", "gm1", "gm3", "gm5", "gm2", "gm1", "gm2", "gm1",
+       "gm2", "m", "m", "m"]
+GROUPS = ("m", "gm1", "gm2", "gm3", "gm5")
 GROUP_NETS = {
     "m": {"inp": "tp", "inn": "tn", "outp": "mp", "outn": "mn", "pcm": "pcmm"},
     "gm2": {"inp": "ap", "inn": "an", "outp": "bpp", "outn": "bpn", "pcm": "pcmb"},
@@ -314,27 +387,63 @@ GROUP_NETS = {
     "gm5": {"inp": "vinp", "inn": "vinn", "outp": "bpp", "outn": "bpn", "pcm": "pcmb"},
     "gm3": {"inp": "bpn", "inn": "bpp", "outp": "bpp", "outn": "bpn", "pcm": "pcmb"},
 }
-SWAPPED = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp", "pcm": "pcm"}
-# Every signal bus has a quiet neighbour on each side, either a CMFB gate
-# line or a ground shield, so that A and B never couple to each other.
-BUSES = ["vss", "ap", "pcma", "an", "vss", "bpp", "pcmb", "bpn", "vss", "mp", "pcmm", "mn", "vss",
-         "tp", "vss", "tn", "vss", "vinp", "vss", "vinn", "vss"]
-BUS_ZONE = 0.8 * 2 + BUS_PITCH * (len(BUSES) - 1)
+assert [ROW.count(group) for group in GROUPS] == [5, 5, 5, 1, 1]
 SLOTS = len(ROW) + 2
-assert [ROW.count(group) for group in ("m", "gm2", "gm1", "gm3", "gm5")] == [5, 5, 5, 1, 1]
-SPINES = {"vss": -1.0, "vdd": -2.0, "nbias": -3.0, "ncas": -4.0, "vc": -5.0, "pfix": -6.0}
+
+# Buses in the channel between the rows, bottom to top. A and B are never
+# neighbours, and each has a quiet line (master input or CMFB gate) on each side.
+BUSES = ["vinp", "vinn", "tp", "ap", "pcma", "an", "tn", "mp", "bpp", "pcmb", "bpn", "mn", "pcmm"]
+STACK_GAP = 1.0
+CHANNEL = 0.8 + BUS_PITCH * (len(BUSES) - 1) + STACK_GAP + 0.6
+ROW_WIDTH = SLOTS * CELL_W
+TOTAL_H = 2 * CELL_H + CHANNEL
+CENTRE = (ROW_WIDTH / 2, TOTAL_H / 2)
+SPINES = ["vss", "vdd", "nbias", "ncas", "vc", "pfix"]
+# in the order of their risers, leftwards from the capacitor array
+MIM_NETS = ["ap", "bpp", "bpn", "mp", "mn", "an"]
+LEFT_PORTS = ["vinp", "vinn"]
 
 
 def bus_y(net):
     return CELL_H + 0.8 + BUS_PITCH * BUSES.index(net)
 
 
+def bus_nets():
+    return [net for net in BUSES if net]
+
+
 def upper(y):
-    return 2 * CELL_H + BUS_ZONE - y
+    return TOTAL_H - y
+
+
+def spine_x(net):
+    return ROW_WIDTH + 1.0 + 1.0 * SPINES.index(net)
+
+
+def placements():
+    """Every real half-unit as (group, slot, transform), both rows."""
+    result = []
+    for slot in range(1, SLOTS - 1):
+        group = ROW[slot - 1]
+        result.append((group, slot, lambda x, y, s=slot: (s * CELL_W + x, y)))
+        result.append((group, slot, lambda x, y, s=slot: ((SLOTS - s) * CELL_W - x, upper(y))))
+    return result
+
+
+def check_centroids():
+    """Both sides of every group must centre on the array's centre."""
+    centres = device_centres()
+    for group in GROUPS:
+        for side in ("side1", "side2"):
+            points = [transform(*centres[side]) for name, _, transform in placements() if name == group]
+            x = sum(p[0] for p in points) / len(points)
+            y = sum(p[1] for p in points) / len(points)
+            assert abs(x - CENTRE[0]) < 1e-6 and abs(y - CENTRE[1]) < 1e-6, (group, side, x, y)
 
 
 def transistor_rows(top, unit, dummy):
-    row_width = SLOTS * CELL_W
+    stubs = {}
+    stack_y = upper(CELL_H) - 0.6
     for slot in range(SLOTS):
         real = 0 < slot < SLOTS - 1
         source = unit if real else dummy
@@ -343,56 +452,63 @@ def transistor_rows(top, unit, dummy):
         if not real:
             continue
         nets = GROUP_NETS[ROW[slot - 1]]
+
+        # lower row: met2 up to the bus
         for port, net in nets.items():
             x = slot * CELL_W + PIN_X[port]
-            y = bus_y(net)
-            rect(top, MET2, x - M2_WIDTH / 2, CELL_H, x + M2_WIDTH / 2, y + 0.2)
-            via2(top, x, y)
+            rect(top, MET2, x - M2_WIDTH / 2, CELL_H - 0.2, x + M2_WIDTH / 2, bus_y(net) + 0.2)
+            via2(top, x, bus_y(net))
+            stubs.setdefault(net, []).append(x)
 
-        # The rotated copy in the upper row, at the mirrored slot, has its two
-        # sides exchanged, so that every unit loads its p and n nets alike.
+        # Upper row: the turned cell's pins share their x with the lower row's,
+        # so they step up to met4 at the row's edge and come down on it.
         for port, net in nets.items():
-            x = row_width - (slot * CELL_W + PIN_X[SWAPPED[port]])
-            y = bus_y(net)
-            rect(top, MET2, x - M2_WIDTH / 2, y - 0.2, x + M2_WIDTH / 2, upper(CELL_H))
-            via2(top, x, y)
+            x = (SLOTS - slot) * CELL_W - PIN_X[port]
+            rect(top, MET2, x - M2_WIDTH / 2, stack_y - 0.2, x + M2_WIDTH / 2, upper(CELL_H) + 0.2)
+            via2(top, x, stack_y)
+            via3(top, x, stack_y)
+            rect(top, MET4, x - 0.2, bus_y(net), x + 0.2, stack_y)
+            via3(top, x, bus_y(net))
+            stubs.setdefault(net, []).append(x)
 
     # well and implants closed round the taps at both ends of each row
-    for low, high in ((0, CELL_H), (upper(CELL_H), upper(0))):
-        for x0, x1 in ((-0.5, 0), (row_width, row_width + 0.5)):
+    for low in (True, False):
+        for x0, x1 in ((-0.5, 0), (ROW_WIDTH, ROW_WIDTH + 0.5)):
             for y, layer in ((Y_RAIL_VSS, PSDM), (Y_RAIL_VDD, NSDM)):
-                y = y if low == 0 else upper(y)
+                y = y if low else upper(y)
                 rect(top, layer, x0, y - 0.325, x1, y + 0.325)
-            y0, y1 = (NWELL_Y, CELL_H) if low == 0 else (upper(CELL_H), upper(NWELL_Y))
+            y0, y1 = (NWELL_Y, CELL_H) if low else (upper(CELL_H), upper(NWELL_Y))
             rect(top, NWELL, x0, y0, x1, y1)
 
-    # global tracks carried past the left end onto met2 spines
-    left = min(SPINES.values()) - 0.5
+    # global tracks carried past the right end onto met2 spines
     for net, heights in GLOBAL.items():
+        x = spine_x(net)
         for y in heights:
             for height in (y, upper(y)):
-                half = 0.35 if y in (Y_RAIL_VSS, Y_RAIL_VDD) else TRACK / 2
-                rect(top, MET1, left, height - half, 0, height + half)
-                via1(top, SPINES[net], height)
+                half = 0.35 if net in ("vss", "vdd") else TRACK / 2
+                rect(top, MET1, ROW_WIDTH, height - half, x + 0.3, height + half)
+                via1(top, x, height)
         low, high = min(heights), max(upper(y) for y in heights)
-        x = SPINES[net]
         rect(top, MET2, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
         label(top, MET2, net, x, (low + high) / 2)
-    return row_width
+    return stubs
 
 
 # MIM array
 
 MIM_GAP = 2.0
-MIM_PITCH = MIM_SIDE + MIM_GAP
-# CA and CB columns: p and n of each node mirror each other about the centre
-CAP_COLUMNS = ["ap", "an", "bpn", "bpp", "bpp", "an", "ap", "bpn", "bpn", "bpp", "ap", "an"]
-MASTER_ROW = [None, "mp", "mn", "mn", "mp", "mp", "mn", "mn", "mp", "mp", "mn", None]
-CAP_ROWS = CA_UNITS // 3
-MIM_NETS = ["mp", "mn", "ap", "an", "bpp", "bpn"]
+PLATE_MARGIN = 3.0
+SPINE = 0.4
+# CA and CB columns, each net on a pair of columns mirrored about the centre
+CAP_COLUMNS = ["ap", "an", "bpp", "bpn", "bpn", "bpp", "an", "ap"]
+CAP_ROWS = CA_UNITS // 2
+# the master's rows below and above them, turned about the centre
+MASTER_ROW = [None, None, "mp", "mn", "mn", "mp", None, None]
+COLUMNS = len(CAP_COLUMNS) + 2
+ROWS = CAP_ROWS + 2 + 2
 VIA3_STEPS = 5
 assert all(CAP_COLUMNS.count(net) * CAP_ROWS == CA_UNITS for net in ("ap", "an", "bpp", "bpn"))
-assert MASTER_ROW.count("mp") == MASTER_ROW.count("mn") == MASTER_UNITS
+assert MASTER_ROW.count("mp") * 2 == MASTER_ROW.count("mn") * 2 == MASTER_UNITS
 
 
 def via3_step():
@@ -401,116 +517,181 @@ def via3_step():
 
 def between_via3(row, gap):
     """Height, within a unit row, of a via4 placed between two rows of via3."""
-    return row * MIM_PITCH + 1.0 + (gap + 0.5) * via3_step()
+    return snap(row * MIM_PITCH + 1.0 + (gap + 0.5) * via3_step())
+
+
+MIM_PITCH = MIM_SIDE + MIM_GAP
 
 
 def mim_unit(cell, x, y, tie=0):
-    """One capm square with its top-plate vias and met4. A dummy (tie -1 or +1)
-    has its top plate tied to the bottom plate through a tab on that side."""
+    """One capm square with its top-plate vias under a met4 spine. A dummy
+    (tie -1 or +1) has its top plate tied to the bottom plate on that side.
+
+    The top plate is reached by a narrow spine, not a full met4 square:
+    Magic counts met4 over a MIM unit as met4-to-met3 capacitance, which the
+    capm shields in the real structure, and a spine keeps that error small.
+    """
+    middle = x + MIM_SIDE / 2
     rect(cell, CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
-    for i in range(VIA3_STEPS):
-        for j in range(VIA3_STEPS):
-            square(cell, VIA3, x + 1.0 + i * via3_step(), y + 1.0 + j * via3_step(), 0.2)
-    rect(cell, MET4, x + 0.5, y + 0.5, x + MIM_SIDE - 0.5, y + MIM_SIDE - 0.5)
+    for j in range(VIA3_STEPS):
+        square(cell, VIA3, middle, y + 1.0 + j * via3_step(), 0.2)
+    rect(cell, MET4, middle - SPINE / 2, y + 0.5, middle + SPINE / 2, y + MIM_SIDE - 0.5)
     if tie:
         edge = x + MIM_SIDE if tie > 0 else x
-        rect(cell, MET4, edge - 0.6 * tie, y + 4.0, edge + 0.8 * tie, y + 6.0)
+        rect(cell, MET4, middle, y + 4.0, edge + 0.8 * tie, y + 6.0)
         for k in range(3):
             square(cell, VIA3, edge + 0.45 * tie, y + 4.4 + 0.6 * k, 0.2)
 
 
-def mim_array(top, x0, y0):
-    columns = len(CAP_COLUMNS) + 2
-    rows = CAP_ROWS + 1 + 2
-    width, height = columns * MIM_PITCH - MIM_GAP, rows * MIM_PITCH - MIM_GAP
-    rect(top, MET3, x0 - 1.0, min(y0 - 1.0, 0.0), x0 + width + 1.0, y0 + height + 1.0)
+def mim_layout():
+    """Net of every interior unit by (column, row), dummies left out."""
+    units = {}
+    for column, net in enumerate(MASTER_ROW):
+        if net:
+            units[column, 0] = net
+            units[COLUMNS - 3 - column, ROWS - 3] = net
+    for column, net in enumerate(CAP_COLUMNS):
+        for row in range(CAP_ROWS):
+            units[column, 1 + row] = net
+    return units
+
+
+def check_mim_centroids():
+    units = mim_layout()
+    middle = ((COLUMNS - 3) / 2, (ROWS - 3) / 2)
+    for group in (("ap", "an"), ("bpp", "bpn"), ("mp", "mn")) + tuple((net,) for net in MIM_NETS):
+        points = [place for place, net in units.items() if net in group]
+        x = sum(p[0] for p in points) / len(points)
+        y = sum(p[1] for p in points) / len(points)
+        assert abs(x - middle[0]) < 1e-9 and abs(y - middle[1]) < 1e-9, (group, x, y)
+
+
+def mim_size():
+    return COLUMNS * MIM_PITCH - MIM_GAP, ROWS * MIM_PITCH - MIM_GAP
+
+
+def mim_array(top, x0, y0, risers):
+    width, height = mim_size()
+    rect(top, MET3, x0 - PLATE_MARGIN, TOTAL_H - 0.8, x0 + width + PLATE_MARGIN, y0 + height + 1.0)
 
     def origin(column, row):
-        return x0 + column * MIM_PITCH, y0 + row * MIM_PITCH
+        return x0 + (column + 1) * MIM_PITCH, y0 + (row + 1) * MIM_PITCH
 
-    # dummy ring, and the two ends of the master row
-    for column in range(columns):
-        for row in range(rows):
-            ring = column in (0, columns - 1) or row in (0, rows - 1)
-            end = row == 1 and not ring and MASTER_ROW[column - 1] is None
-            if ring or end:
-                side = -1 if column < columns / 2 else 1
+    # dummy ring and the empty places of the master rows
+    units = mim_layout()
+    for column in range(-1, COLUMNS - 1):
+        for row in range(-1, ROWS - 1):
+            if (column, row) not in units:
+                side = -1 if column < (COLUMNS - 2) / 2 else 1
                 mim_unit(top, *origin(column, row), tie=side)
 
     # each via4 sits between two rows of via3 under it
     top_gap = VIA3_STEPS - 2
-    bus = {"mp": between_via3(1, 0), "mn": between_via3(1, top_gap),
-           "ap": between_via3(2, 0), "an": between_via3(2, top_gap),
-           "bpp": between_via3(2 + CAP_ROWS - 1, 0), "bpn": between_via3(2 + CAP_ROWS - 1, top_gap)}
-    bus = {net: y0 + offset for net, offset in bus.items()}
+    level = {"mp": [between_via3(1, 0), between_via3(ROWS - 2, 0)],
+             "mn": [between_via3(1, top_gap), between_via3(ROWS - 2, top_gap)]}
+    for row, net in enumerate(("ap", "an", "bpp", "bpn")):
+        level[net] = [between_via3(2 + row, 0)]
+    level = {net: [y0 + offset for offset in heights] for net, heights in level.items()}
 
-    for index, net in enumerate(MASTER_ROW):
-        if net is None:
-            continue
-        x, y = origin(index + 1, 1)
-        mim_unit(top, x, y)
-        via4(top, x + MIM_SIDE / 2, bus[net])
+    reach = {}
+    for (column, row), net in units.items():
+        if row in (0, ROWS - 3):
+            x, y = origin(column, row)
+            mim_unit(top, x, y)
+            via4(top, x + MIM_SIDE / 2, level[net][0 if row == 0 else 1])
+            reach[net] = max(reach.get(net, x0), x + MIM_SIDE / 2 + 0.8)
 
     for index, net in enumerate(CAP_COLUMNS):
-        x, y = origin(index + 1, 2)
+        x, y = origin(index, 1)
         for row in range(CAP_ROWS):
             mim_unit(top, x, y + row * MIM_PITCH)
-        rect(top, MET4, x + 0.5, y + 0.5, x + MIM_SIDE - 0.5, y + CAP_ROWS * MIM_PITCH - MIM_GAP - 0.5)
-        via4(top, x + MIM_SIDE / 2, bus[net])
+        middle = x + MIM_SIDE / 2
+        rect(top, MET4, middle - SPINE / 2, y + 0.5, middle + SPINE / 2,
+             y + CAP_ROWS * MIM_PITCH - MIM_GAP - 0.5)
+        via4(top, middle, level[net][0])
+        reach[net] = max(reach.get(net, x0), middle + 0.8)
 
-    # met5 buses leave the array on the left, then drop onto the met3 buses
-    last = {}
-    for index, net in enumerate(MASTER_ROW):
-        if net:
-            last[net] = origin(index + 1, 1)[0] + MIM_SIDE / 2
-    for index, net in enumerate(CAP_COLUMNS):
-        last[net] = origin(index + 1, 2)[0] + MIM_SIDE / 2
-    for k, net in enumerate(MIM_NETS):
-        x = x0 - 4.0 - 2.0 * k
-        rect(top, MET5, x - 0.8, bus[net] - 0.8, last[net] + 0.8, bus[net] + 0.8)
-        via4(top, x, bus[net])
-        low, high = sorted((bus[net], bus_y(net)))
-        rect(top, MET4, x - 0.2, low, x + 0.2, high)
+    # The bottom plate reaches under every riser in a band below the array,
+    # where the innermost (ap) and outermost (an) risers carry their plates.
+    band = (TOTAL_H + 0.5, y0 - 1.0)
+    outer = risers[MIM_NETS[-1]] - BALANCE["an"] - 1.0
+    rect(top, MET3, outer, TOTAL_H - 0.8, x0, band[1] + 0.5)
+    rect(top, MET4, risers["ap"] - 0.2, band[0], risers["ap"] + BALANCE["ap"], band[1])
+    rect(top, MET4, risers["an"] - BALANCE["an"], band[0], risers["an"] + 0.2, band[1])
+
+    # met5 buses from the risers on the left, each as far as its last column
+    for net in MIM_NETS:
+        x = risers[net]
+        for y in level[net]:
+            rect(top, MET5, x - 0.8, y - 0.8, reach[net], y + 0.8)
+            via4(top, x, y)
+        label(top, MET5, net, x, level[net][0])
+        rect(top, MET4, x - 0.2, bus_y(net), x + 0.2, max(level[net]))
         via3(top, x, bus_y(net))
     return width, height
 
 
+def place_risers(stubs, start):
+    """Riser x of every MIM net, leftwards from start, clear of the met4
+    stubs that come down from the upper row."""
+    taken = sorted(x for xs in stubs.values() for x in xs)
+    risers, x = {}, start
+    for net in MIM_NETS:
+        while any(abs(x - other) < 1.0 for other in taken):
+            x -= 0.1
+        risers[net] = snap(x)
+        x -= 2.0
+    return risers
+
+
+def fill_block(bounds):
+    """The kit's fill blockage over the whole array, as a cell of its own."""
+    cell = gdstk.Cell("ifc_gmc_fill_block")
+    (x0, y0), (x1, y1) = bounds
+    for layer in FILL_BLOCK:
+        rect(cell, layer, x0, y0, x1, y1)
+    return cell
+
+
 def build():
+    check_centroids()
+    check_mim_centroids()
     library = gdstk.Library("ifc_gmc", unit=1e-6, precision=1e-9)
     unit = half_unit("ifc_gmh")
     dummy = half_unit("ifc_gmh_dummy", dummy=True)
     top = gdstk.Cell("ifc_gmc")
-    row_width = transistor_rows(top, unit, dummy)
+    stubs = transistor_rows(top, unit, dummy)
 
-    total = 2 * CELL_H + BUS_ZONE
-    array_x = row_width + 18.0
-    array_h = (CAP_ROWS + 3) * MIM_PITCH - MIM_GAP
-    array_y = total / 2 - array_h / 2
-    mim_array(top, array_x, array_y)
+    # MIM array over the upper row, centred on the array
+    array_w, array_h = mim_size()
+    array_x = CENTRE[0] - array_w / 2
+    array_y = TOTAL_H + MIM_CLEARANCE
+    risers = place_risers(stubs, array_x - PLATE_MARGIN - 1.5)
+    mim_array(top, array_x, array_y, risers)
 
-    # met3 buses across both rows, the capacitor nets on into the array
-    for k, net in enumerate(BUSES):
-        y = CELL_H + 0.8 + BUS_PITCH * k
-        if net == "vss":
-            x = SPINES["vss"]
-            rect(top, MET3, x - 0.35, y - BUS_WIDTH / 2, row_width, y + BUS_WIDTH / 2)
-            via2(top, x, y)
-            continue
-        end = row_width
-        if net in MIM_NETS:
-            end = array_x - 4.0 - 2.0 * MIM_NETS.index(net) + 0.25
-        rect(top, MET3, 0, y - BUS_WIDTH / 2, end, y + BUS_WIDTH / 2)
-        label(top, MET3, net, 0.5, y)
+    # met3 buses, each only as long as its stubs and its way out
+    for net in bus_nets():
+        y = bus_y(net)
+        low, high = min(stubs[net]) - 0.3, max(stubs[net]) + 0.3
+        if net in LEFT_PORTS:
+            low = -1.0
+        elif net not in MIM_NETS:
+            high = ROW_WIDTH + 0.6
+        rect(top, MET3, low, y - BUS_WIDTH / 2, high, y + BUS_WIDTH / 2)
+        if net not in MIM_NETS:
+            label(top, MET3, net, low + 0.3 if net in LEFT_PORTS else high - 0.3, y)
 
-    # bottom plate to the substrate rail of the lower row
-    x = row_width + 2.0
-    rect(top, MET1, row_width, Y_RAIL_VSS - 0.35, x + 0.3, Y_RAIL_VSS + 0.35)
-    via1(top, x, Y_RAIL_VSS)
-    via2(top, x, Y_RAIL_VSS)
-    rect(top, MET3, x - 0.25, Y_RAIL_VSS - 0.25, array_x, Y_RAIL_VSS + 0.25)
+    # The bottom plate reaches the upper row's ground rail through via stacks
+    # at both ends of the array, so no single stack carries its return current.
+    rail = upper(Y_RAIL_VSS)
+    for x in (array_x - PLATE_MARGIN + 1.0, array_x + array_w + PLATE_MARGIN - 1.0):
+        for k in (-1, 0, 1):
+            via1(top, x + 0.5 * k, rail)
+            via2(top, x + 0.5 * k, rail)
+        rect(top, MET2, x - 0.7, rail - 0.3, x + 0.7, rail + 0.3)
 
     library.add(top, unit, dummy)
-    return library
+    return library, fill_block(top.bounding_box())
 
 
 def main():
@@ -519,7 +700,16 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(out)
+    library, block = build()
+    library.write_gds(out)
+
+    # The blockage goes in a file of its own, placed over the array when the
+    # macro is assembled. In the array's own GDS, Magic would read it as
+    # obstruction material that shields every wire from the substrate, and
+    # the extraction would lose most of the wiring capacitance.
+    blockage = gdstk.Library("ifc_gmc_fill_block", unit=1e-6, precision=1e-9)
+    blockage.add(block)
+    blockage.write_gds(out.with_name(out.stem + "_fill_block.gds"))
 
 
 if __name__ == "__main__":
