@@ -5,7 +5,7 @@ PDK ?= sky130A
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/seq
 
-.PHONY: all gmid seq gds flow test signoff crossings model-corners model-mismatch model-spread clean
+.PHONY: all gmid seq gds antenna flow test signoff crossings model-corners model-mismatch model-spread clean
 
 all: seq gmid gds
 
@@ -30,11 +30,15 @@ $(SEQ)/ifc_seq.json: rtl/ifc_seq.sv
 $(SEQ)/ifc_seq.spice: $(SEQ)/ifc_seq.json ifc/seqnet.py
 	$(PYTHON) -m ifc.seqnet $(SEQ)/ifc_seq.json $@
 
-# drawn transconductor array of the core
+# drawn transconductor array of the core, and its fill blockage beside it
 gds: build/gds/ifc_gmc.gds
 
 build/gds/ifc_gmc.gds: layout/core.py
 	$(PYTHON) layout/core.py --out $@
+
+# Magic's antenna check on the array, at the kit's ratios and at half of them
+antenna: gds
+	$(PYTHON) layout/antenna.py --gds build/gds/ifc_gmc.gds --out build/antenna --scan
 
 # sequencer through the stock OpenROAD flow, figures on the routed block
 flow:

@@ -401,7 +401,6 @@ CENTRE = (ROW_WIDTH / 2, TOTAL_H / 2)
 SPINES = ["vss", "vdd", "nbias", "ncas", "vc", "pfix"]
 # in the order of their risers, leftwards from the capacitor array
 MIM_NETS = ["ap", "bpp", "bpn", "mp", "mn", "an"]
-LEFT_PORTS = ["vinp", "vinn"]
 
 
 def bus_y(net):
@@ -417,7 +416,10 @@ def upper(y):
 
 
 def spine_x(net):
-    return ROW_WIDTH + 1.0 + 1.0 * SPINES.index(net)
+    return -1.0 - 1.0 * SPINES.index(net)
+
+
+PORT_X = spine_x(SPINES[-1]) - 1.5
 
 
 def placements():
@@ -480,13 +482,13 @@ def transistor_rows(top, unit, dummy):
             y0, y1 = (NWELL_Y, CELL_H) if low else (upper(CELL_H), upper(NWELL_Y))
             rect(top, NWELL, x0, y0, x1, y1)
 
-    # global tracks carried past the right end onto met2 spines
+    # global tracks carried past the left end onto met2 spines
     for net, heights in GLOBAL.items():
         x = spine_x(net)
         for y in heights:
             for height in (y, upper(y)):
                 half = 0.35 if net in ("vss", "vdd") else TRACK / 2
-                rect(top, MET1, ROW_WIDTH, height - half, x + 0.3, height + half)
+                rect(top, MET1, x - 0.3, height - half, 0, height + half)
                 via1(top, x, height)
         low, high = min(heights), max(upper(y) for y in heights)
         rect(top, MET2, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
@@ -669,17 +671,15 @@ def build():
     risers = place_risers(stubs, array_x - PLATE_MARGIN - 1.5)
     mim_array(top, array_x, array_y, risers)
 
-    # met3 buses, each only as long as its stubs and its way out
+    # met3 buses, each only as long as its stubs; all but the capacitor nets
+    # go on to their ports at the left end, past the spines
     for net in bus_nets():
         y = bus_y(net)
         low, high = min(stubs[net]) - 0.3, max(stubs[net]) + 0.3
-        if net in LEFT_PORTS:
-            low = -1.0
-        elif net not in MIM_NETS:
-            high = ROW_WIDTH + 0.6
-        rect(top, MET3, low, y - BUS_WIDTH / 2, high, y + BUS_WIDTH / 2)
         if net not in MIM_NETS:
-            label(top, MET3, net, low + 0.3 if net in LEFT_PORTS else high - 0.3, y)
+            low = PORT_X
+            label(top, MET3, net, PORT_X + 0.3, y)
+        rect(top, MET3, low, y - BUS_WIDTH / 2, high, y + BUS_WIDTH / 2)
 
     # The bottom plate reaches the upper row's ground rail through via stacks
     # at both ends of the array, so no single stack carries its return current.
