@@ -1,8 +1,11 @@
 IF channel core: Q of the biquad on the drawn transconductor array
 
-* The tuning leaf and the bias generator stay schematics around the array.
+* The tuning leaf, the bias generator and the gain stage stay schematics
+* around the array; ifc_core joins the array and its tuning with their routes.
 .include $ROOT/cells/ifc_bias.spice
 .include $ROOT/cells/ifc_tune.spice
+.include $ROOT/cells/ifc_amp.spice
+.include $ROOT/cells/ifc_core.spice
 
 * supply and IBIAS, from a PMOS mirror on its own 1.8 V rail as in the
 * channel's benches
@@ -19,10 +22,11 @@ Xbias vdd 0 ibias pd nbias pbias vcm iref iptat vdet ifc_bias
 Vinp vinp vcm dc 0 ac 0.5
 Vinn vinn vcm dc 0 ac 0.5 180
 
-Xgmc vinp vinn bpp bpn ap an tp tn mp mn vc ncas pfix pcma pcmb pcmm nbias vdd 0 ifc_gmc
-Xtune ap an bpp bpn tp tn mp mn vc ncas pfix pcma pcmb pcmm sel0 sel1 sel2 sel3 sel4 sel5
-+ sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ iref iptat vcm nbias pbias pd vdd 0 ifc_tune
+Xcore vinp vinn bpp bpn vc sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 iref iptat vcm nbias pbias pd vdd 0 ifc_core
+
+* the gain stage loads B as in the channel
+Xamp bpp bpn ampp ampn vdet iptat pd vdd 0 ifc_amp
 
 * one-hot tap select, the code the trim decoder would give
 Vsel0 sel0 0 0

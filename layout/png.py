@@ -52,8 +52,7 @@ def main():
     axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=len(STYLE), fontsize=7,
                 frameon=False)
     axes.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um (axes in um)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.png, dpi=160)
+    figure.savefig(args.png, dpi=160, bbox_inches="tight")
 
 
 if __name__ == "__main__":
