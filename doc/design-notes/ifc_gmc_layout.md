@@ -5,94 +5,171 @@ biquad units (Gm1 and Gm2 of five units each, Gm3 and Gm5 of one), the
 integrating capacitors CA and CB of both sides and the master's output
 capacitors. `layout/core.py` draws it with gdstk from a few small functions of
 its own (a strip of MOS fingers, a MIM unit, vias), and `make gds` writes
-`build/gds/ifc_gmc.gds`. `signoff/core.toml` checks it: DRC in the kit's
-KLayout deck and in Magic, LVS through netgen, capacitance extraction, and one
-row, the Q of the biquad on the extracted array.
+`build/gds/ifc_gmc.gds` and the fill blockage `build/gds/ifc_gmc_fill_block.gds`.
+`signoff/core.toml` checks the array: DRC in the kit's KLayout deck and in
+Magic, LVS through netgen, capacitance extraction, and one row, the Q of the
+biquad on the extracted array. `make antenna` runs Magic's antenna check.
 
 ![ifc_gmc layout](../img/core_layout.png)
 
 The picture is made by `python3 layout/png.py build/gds/ifc_gmc.gds
 doc/img/core_layout.png`.
 
+This is the second version of the array. The first put about 0.4 pF of
+wiring on A and B, 45 fF apart, and offset both sides of every unit the same
+way with a pin swap in the upper row. The second keeps the two rows of
+half-units and the common centroid, and changes the half-unit, the row order,
+the buses and the capacitor array, as described below.
+
 ## Floorplan
 
-The array is 651 um wide and 72 um high. From left to right it holds the
-supply and bias spines, two rows of half-unit cells with a bus channel between
-them, and the MIM array.
+The array is 487 um wide and 167 um high. Two rows of half-unit cells face
+each other across a channel of met3 buses, and the MIM array sits on top of
+the upper row, centred on the array.
 
 | Region | Size (um) | Contents |
 | --- | --- | --- |
-| Spines | 6.5 wide | met2 lines of vss, vdd, nbias, ncas, vc and pfix, joining the global tracks of both rows |
-| Lower row | 19 x 25.2 by 26.1 | 17 half-units and a dummy half-unit at each end |
-| Bus channel | 19.6 high | 21 met3 buses, one for each signal net and ground shields between them |
-| Upper row | as the lower row | the same cell turned by 180 degrees about the array's centre |
-| MIM array | 14 x 6 units at 10.65 pitch | CA, CB and the master's capacitors, ring of dummies |
+| Spines and left ports | 7.5 wide | met2 lines of vss, vdd, nbias, ncas, vc and pfix, and the ends of the master and CMFB buses |
+| Lower row | 19 x 25.2 by 22.4 | 17 half-units and a dummy half-unit at each end |
+| Bus channel | 20.4 high | 13 met3 buses at 1.5 um pitch |
+| Upper row | as the lower row | the same row turned by 180 degrees about the array's centre |
+| MIM array | 119 x 95, x = 180 to 299 | CA, CB and the master's capacitors in a ring of dummies |
+| Risers | x = 161 to 176 | met4 from each capacitor net's bus up to its met5 bus |
+
+The array leaves two free areas on top of the upper row, left and right of
+the MIM array. The floorplan of the core puts `ifc_tune` in the left one
+(x = 0 to 150, y = 66 to 167), with its CMFB sense pairs and the master's
+error amplifier along its right edge, next to the ports of A, B and the
+master outputs. `ifc_amp` sits above `ifc_tune`, its input pair at its lower
+right corner. The master inputs, the CMFB gate lines and the bias lines leave
+at the left end, below `ifc_tune`. `ifc_input` sits left of the array.
+
+`cells/ifc_core.spice` carries the routes of this floorplan as wire loads,
+at 0.14 fF/um. That figure comes from the array's own met3 buses, whose
+extracted capacitance is about 0.14 fF/um with their neighbours at 1.5 um
+pitch.
+
+| Nets | Route | Length (um) | Cw (fF) |
+| --- | --- | --- | --- |
+| ap an mp mn | port to the sense pairs and the error amplifier | 30 | 4 |
+| bpp bpn | port to the sense pair, then on to the gain stage | 30 + 65 | 13 |
+| tp tn pcma pcmb pcmm | left end up into `ifc_tune` | 50 | 7 |
+| vc ncas pfix | spine to `ifc_tune` | 20 | 3 |
 
 ### Half-unit cell
 
-Every unit (`ifc_gm`) is two half-units (`ifc_gmh`), and one cell,
-`ifc_gmh`, is drawn once and placed 36 times. From bottom to top it holds:
+Every unit (`ifc_gm`) is two half-units (`ifc_gmh`), and one cell is drawn
+once and placed 34 times, with a dummy at each end of each row. The cell
+is 25.2 um wide and 22.4 um high, and it is mirror-symmetric about its
+vertical centre line: side 1 (inp to outn) is the left half and side 2 the
+right half. From bottom to top it holds:
 
-1. the substrate tap under the vss rail (met1), and the nbias track;
-2. the ten tails (w 0.5, l 2), five of each side in one group, with their
-   sources dropping to the rail;
-3. the source tracks s1 and s2, then the gate tracks ncas, vc, inn and inp;
+1. the vss rail with its substrate tap, and the nbias track;
+2. the ten tails (w 0.5, l 2), folded about a ground region in the middle,
+   s1 on the left and s2 on the right, their sources dropping to the rail;
+3. the source track (s1 on the left, s2 on the right, at one height), then
+   vc, ncas and the input track (inp on the left, inn on the right), so that
+   vc is kept away from the inputs;
 4. one row with cascode and input device of side 1, the triode, and input
-   device and cascode of side 2, the sources of both input devices facing the
-   triode;
-5. the output tracks, then the PMOS gate tracks pcm, pfix and vdd;
-6. in the n-well, the four fixed loads (w 8, l 4) in ABBA order and the two
-   CMFB shares (w 1.45, l 1);
-7. the output tracks, and the well tap under the vdd rail.
+   device and cascode of side 2, the sources facing the triode;
+5. the output track, then the pcm and pfix tracks;
+6. in the n-well, the four fixed loads (w 8, l 4) as vdd-outn-vdd-outp-vdd,
+   with one CMFB share device (w 1.45, l 1) at each end, aligned to the top;
+7. the load output track, and the vdd rail with its well tap.
 
-Global nets (vss, vdd, nbias, ncas, vc, pfix) run on met1 tracks across the
-whole cell and join their neighbours by abutment. Each cell's own nets (inp,
-inn, pcm, outp, outn) leave through its top edge on met2, at x = 1, 3, 5, 7
-and 9 um, and reach their buses with a via2. All five lie in the left half of
-the cell, so the pins of the turned cells in the other row never share an x
-with them. The device sizes are named constants at the top of `core.py`, so
-that a change in the schematic's sizes is one edit there, and LVS shows any
-difference.
+The loads' drain stripes run down in li to the output track of the pair, so
+the output pins start at the top track and never cross the loads' gates.
+Global nets (vss, vdd, nbias, vc, ncas, pfix) run on met1 tracks across the
+whole cell and join their neighbours by abutment. The cell's own nets leave
+through its top edge on met2, mirrored about the centre:
+
+| Pin | x in the cell (um) |
+| --- | --- |
+| outn | 8.24, over the load's outn drain |
+| inp | 11.40 |
+| pcm | 12.60, the centre |
+| inn | 13.80 |
+| outp | 16.96, over the load's outp drain |
+
+The devices come from the table `UNIT` at the top of `core.py` (size, finger
+count and nets of tails, pair, cascode, triode, loads and CMFB share), and the
+cell's width and track heights follow from it, so a new unit is one edit of
+that table, and LVS shows any difference from the schematic.
 
 ### Order of the half-units
 
-The lower row holds one half of every unit, in this order from left to right
-(m is the master):
+The lower row holds one half of every unit, with the biquad in the middle and
+the master at both ends (m is the master):
 
-    dummy m gm2 gm1 m gm2 gm1 gm3 m gm2 gm1 gm5 m gm2 gm1 m gm2 gm1 dummy
+    dummy m m gm1 gm2 gm1 gm2 gm1 gm3 gm5 gm2 gm1 gm2 gm1 gm2 m m m dummy
 
-The other half of each unit sits in the upper row at the slot that the 180
-degree turn about the array's centre gives, so every unit, and with it every
-group, has its centroid at the array's centre. The master is spread over the
-row like the slaves, so that it sees the same gradients. In the upper row the
-cell's two sides are exchanged at the buses (its pin inp goes to the unit's
-inn, outp to outn), so that each unit loads its p and n nets with the same
-wiring. Before this, bpp carried 436 fF of wiring and bpn 404 fF; now the
-two differ by less than 1 fF.
+The upper row is the same row turned by 180 degrees about the array's
+centre, so the other half of each unit sits at the mirrored slot. Because the
+cell is symmetric, the turn alone puts both sides of every unit, and of every
+group, on the array's centre, and no pins are exchanged. `core.py` computes
+the centroid of each side of every group (master, Gm1, Gm2, Gm3, Gm5) from
+the placements and stops the build if one is off the centre. The master at
+the ends keeps the A and B buses as short as the twelve biquad slots allow,
+and its centroid is still the array's centre.
+
+The turned cells have their pins at the same x as the lower row's. The lower
+row comes up to the buses on met2, and the upper row steps up to met4 at its
+edge and comes down on met4, so the two never meet.
+
+### Buses
+
+Each bus runs only as far as its outermost stub. From bottom to top:
+
+    vinp vinn tp ap pcma an tn mp bpp pcmb bpn mn pcmm
+
+A and B are never neighbours, and each has a master input or a CMFB gate line
+on both sides. vinp and vinn reach only the Gm5 slots in the middle and run
+on to the left end. Moving the buses further apart was tried at 2.0 and
+2.6 um spacing around A and B; the longer stubs across the taller channel ate
+most of the gain (3 to 4 fF a net), so the pitch stayed at 1.5 um.
 
 ### Capacitors
 
-Every capacitor is built from one MIM unit, `cap_mim_m3_1` with w = l = 8.65 um.
-CA and CB are nine units a side in three rows of twelve columns. Each column
-holds one net, and a met4 strap joins its three units. The columns run
+Every capacitor is built from one MIM unit, `cap_mim_m3_1` with
+w = l = 10.05 um. CA and CB are eight units a side in four rows of eight
+columns, each column one net:
 
-    ap an bpn bpp bpp an ap bpn bpn bpp ap an
+    ap an bpp bpn bpn bpp an ap
 
-so that each p column has its n partner mirrored about the centre. Nine units
-in three columns cannot be placed on one centroid, and each net's centroid lies
-one third of a column pitch (3.55 um) from the array's centre. The master's
-row of five units a side (mp mn mn mp mp mn mn mp mp mn) sits under them with
-a dummy at each end, and a ring of dummy units surrounds the whole array. A
-dummy's top plate is tied to the common bottom plate, which is one met3 sheet
-tied to vss. The straps go up to met5 buses over the array, which leave it
-on the left and drop through met4 onto the met3 buses of the channel.
+Each net sits on a pair of columns mirrored about the centre, so every net's
+centroid, not only each node's, is the centre of the array. The master has
+four units a side in a row below and a row above, `mp mn mn mp` in the middle
+of each, turned by 180 degrees from one to the other. A ring of dummy units
+surrounds the array, and a dummy's top plate is tied to the bottom plate.
+`core.py` checks the centroid of every capacitor net and node.
 
-The unit is 8.65 um rather than the 10 um of the schematic's 30 x 30 um
-capacitor split in nine, because the budget is 2 pF a side counted with the
-device and wire capacitance on the node. The extracted wiring on A and B is
-about 375 and 420 fF, so the smaller unit keeps the node total near the
-schematic's 30 x 30 um MIM plus its 20 to 25 fF estimate, and the trim codes
-near the schematic's.
+The top plate of each unit is reached by a met4 spine 0.4 um wide over a
+column of via3, and the spine runs on along the column. Each net has one
+met5 bus between two rows of via3, from its riser on the left to its last
+column. The risers come down on met4 through the upper row to the buses.
+
+The bottom plate is one met3 sheet. It reaches the upper row's vss rail
+through a stack of three via2 and three via1 at each end of the array. Below
+the array the sheet runs on under the risers, and there two met4 plates of
+45 and 43.6 um by 4.5 um on ap and an balance the wiring of A against B,
+which carries six more unit connections (Gm3 and Gm5). The plates are wiring
+capacitance like the rest, so A and B stay matched over the metal corners.
+
+The unit is sized so that tt trims to code 8 at the f0 the first array had
+there, which keeps the trim string's centre (see Node total and trim centre
+below).
+
+### Fill
+
+Fill is blocked over the whole array with the kit's fill blockage layers
+(22/24, 62/24, 105/52, 107/24, 112/4, 117/4), which `core.py` writes to
+`build/gds/ifc_gmc_fill_block.gds`, a cell to be placed on the array's origin
+when the macro is assembled. It is not drawn in the array's own GDS, because
+Magic reads those layers as obstruction material on the metal planes, which
+shields every wire from the substrate in the extraction (see Design failures
+below). With the blockage kept apart, the extraction that every row
+simulates is the array as it will be built, with no fill near A, B or the
+MIM array.
 
 ## Ports
 
@@ -100,136 +177,152 @@ Every port is labelled in the top cell.
 
 | Port | Layer | Place |
 | --- | --- | --- |
-| vinp vinn tp tn ap an bpp bpn mp mn pcma pcmb pcmm | met3 | left end of its bus in the channel |
+| ap an bpp bpn mp mn | met5 | at the risers, left of the MIM array |
+| vinp vinn tp tn pcma pcmb pcmm | met3 | left end of each bus |
 | vss vdd nbias ncas vc pfix | met2 | middle of its spine at the left edge |
 
 ## Results
 
-All figures are from the extracted array (Magic, capacitance only) with
-`ifc_tune` and `ifc_bias` as schematics around it, unless named schematic.
-The schematic reference is the committed `cells/ifc_gmc.spice` of HEAD, with
-its single 30 x 30 um MIMs and its estimated wire loads, and with the present
-device lines of `ifc_gmh` (kept in `work/layout/head/`, not committed).
+All figures come from the extracted array (Magic, capacitance only) unless
+named otherwise. The first array's figures are from the same sign-off run of
+its commit, `work/layout2/base`.
 
 | Item | Figure |
 | --- | --- |
 | DRC, KLayout deck and Magic | no violation |
-| LVS | 760 devices and 19 ports match |
-| Area (`ifc_gmc.area_um2`) | 46705 um2 |
-| Wiring (`ifc_gmc.wiring_fF`) | 4858 fF |
-| Wiring on each unit source node | 2.4 to 2.7 fF |
-| Wiring on A, B, master outputs | 374, 419, 268 fF a side |
+| LVS | 754 devices and 19 ports match |
+| Area (`ifc_gmc.area_um2`) | 81247 um2 (the bounding box, with the two free areas) |
+| Wiring, sum of the extracted capacitors | 3497 fF (first array 4858 fF) |
+| Antenna, kit's ratios and half of them | no error; largest ratio 48.9 (vc on met1) against 400 |
+
+Capacitance of the nets, from `python3 layout/nodecap.py` on the netlist of
+the run `work/layout2/run2`, in fF. The differential total counts the
+coupling to the partner net twice, as a differential node sees it.
+
+| Net | Total | To partner | Differential | First array, differential |
+| --- | --- | --- | --- | --- |
+| ap | 192.1 | 4.8 | 196.8 | 429.5 |
+| an | 191.5 | 4.8 | 196.3 | 428.3 |
+| bpp | 191.7 | 9.4 | 201.1 | 485.4 |
+| bpn | 192.2 | 9.4 | 201.6 | 484.9 |
+| mp | 147.3 | 12.0 | 159.3 | 311.2 |
+| mn | 144.3 | 12.0 | 156.3 | 313.1 |
+| 68 unit source nodes | 2.43 to 2.55 | | | 2.44 to 2.65 |
+
+A and B carry 192 fF each, 9.6 % of 2 pF, and differ by 0.7 fF (0.4 %) in
+total and by 4.8 fF (2.4 %) in the differential figure, because bpp and bpn
+couple to each other more than ap and an do. About 13 fF of each node is
+Magic's count of met4 over the MIM units (see Design failures), which the
+real structure does not have.
 
 The `core_q` bench (`benches/core_q.sp`) trims as the channel's ac bench
-does: it steps the one-hot select at 27 C and 1.8 V, keeps the code whose f0
-lies nearest 20 MHz, and then measures f0 and Q (f0 over the -3 dB bandwidth)
-at the corner's own temperature and supply.
+does and then measures f0 and Q at the corner's own temperature and supply.
+The core now comes in through `ifc_core`, with its wire loads, and the gain
+stage loads B as in the channel. Run `work/layout2/run2` (`signoff run
+signoff/core.toml`, SIGNOFF PASS, 2 min 16 s wall and 374 CPU-s):
 
 | Corner | Code | f0 (MHz) | Q | Centre gain (dB) | VC (V) |
 | --- | --- | --- | --- | --- | --- |
-| tt, extracted | 8 | 20.03 | 4.99 | -0.24 | 1.195 |
-| tt, schematic | 8 | 20.05 | 5.13 | 0.09 | 1.195 |
-| slow_cold, -20 C, extracted | 14 | 20.21 | 4.97 | -0.35 | 1.224 |
-| slow_cold, -20 C, schematic | 14 | 20.20 | 5.11 | -0.02 | 1.229 |
-| fast_hot, 85 C, extracted | 1 | 19.75 | 5.00 | -0.21 | 1.167 |
-| fast_hot, 85 C, schematic | 1 | 20.48 | 5.18 | 0.22 | 1.174 |
+| tt | 8 | 19.83 | 4.96 | -0.29 | 1.196 |
+| slow_cold, -20 C | 14 | 19.94 | 4.95 | -0.39 | 1.228 |
+| fast_hot, 85 C | 1 | 20.13 | 5.00 | -0.21 | 1.173 |
 
-The extracted figures are from `signoff run signoff/core.toml` (run copied to
-`work/layout/run5`, SIGNOFF PASS). The schematic figures are from `signoff sim`
-on a configuration that points at the reference schematic
-(`work/layout/ref_tt`, `ref_slow_cold`, `ref_fast_hot`), with the same
-`ifc_tune` and the triode of l = 1 in both. Extraction lowers Q by 2.7 to 3.5 %
-and the centre gain by 0.3 to 0.4 dB, and leaves the trimmed code unchanged at
-every corner. At fast_hot f0 comes out 3.6 % lower at the same code, because
-the MIM is 11 % below nominal there and the wiring is not, so the wiring is a
-larger share of the node. The trim covers that, but it uses one more code of
-range at the cap-low corner than the schematic does.
+The first array gave codes 8, 13 and 1 at 20.10, 19.56 and 20.13 MHz with
+Q 5.00, 4.92 and 5.02 on the deck as it was then, without the gain stage and
+the wire loads (`work/layout2/base`).
+
+The channel's ac bench at tt (`signoff sim signoff/ifchannel.toml ac
+--corner tt --samples 0`, run `work/layout2/ac_tt`, five runs of 250 to
+306 CPU-s each) trims the extracted array to code 8, as the first array did:
+
+| Figure at tt | Second array | First array (clean-clone run) |
+| --- | --- | --- |
+| Code, f0 (MHz) | 8, 19.83 | 8, 19.87 |
+| f0 at codes 0 and 15 (MHz) | 14.00, 26.97 | 14.02, 27.01 |
+| Q | 4.96 | 5.01 |
+| Centre gain (dB) | -0.87 | -1.36 |
+| Q with 10 fF more on each source node | 4.52 | |
+| f0 at -20 and 85 C after the trim (MHz) | 19.67, 19.85 | |
 
 ## Design failures
 
-### Double contacts on the rails
+### Fill blockage read as material
 
-A stripe that ended on a rail had a contact of its own, and it overlapped the
-rail's row of contacts (ct.1_b, ct.2). Stripes that end on a rail now join the
-tap's li with no contact of their own.
+The first second-version GDS carried the fill blockage in the array. Magic
+reads the blockage layers as obstruction types on the metal planes, and
+these shield the wires from the substrate and from each other in its
+capacitance extraction: A fell from 293 to 115 fF with no other change
+(scratch extractions in `work/exp`). The blockage over diffusion also sits on
+poly's plane in Magic and cut every gate from its contact, so LVS found 570
+n-devices against 238. The blockage now goes to a file of its own, as
+described under Fill, and the diffusion blockage leaves out the poly.
 
-### li spacing in the dummy cells
+### Implant over the loads
 
-In a dummy every net is ground, and the gate stripes of the pair row first
-ended beside the tails' source stripes at the same height (li.3). We first
-joined them on one li bar. Once the tails' sources dropped to the rail, the two
-sets of stripes were far apart and the bar was removed.
+The n-implant over the pair row was first drawn as high as the loads, over
+the p-diffusion, and both DRC (nsdm and psdm over active) and LVS failed.
+Each group's implant now spans only its own strips.
 
-### N-well round the taps at the row ends
+### met5 notches and a stack beside the capacitors
 
-The well tap and the n-well both end at the cell edge, so at the two ends of a
-row the well did not enclose the tap (diff/tap.10). The top cell closes the
-well and both implants 0.5 um past each row end.
+The met5 bus levels were not on the 5 nm grid, so each via4 pad and its bus
+snapped to edges 5 nm apart, and Magic found met5 narrower than 1.6 um. The
+levels are now snapped. The bottom plate's first via stacks sat on the
+sheet's edge next to the ring's capm (capm.8); they now sit 1 um inside a
+3 um margin.
 
-### A via4 narrower than 0.8 um
+### Magic counts met4 over a MIM unit
 
-Edges were snapped to the 5 nm grid one by one, so a via4 at an odd centre came
-out 0.795 um wide. Cuts now have their centre snapped and keep their size.
-
-### A via4 on a via3 of the top plate
-
-The met5 buses were first placed without regard to the via3 grid of the top
-plates, and one via4 touched a via3, which Magic read as one MiM contact too
-narrow. Each via4 now sits midway between two rows of via3.
-
-### Bottom plate left open
-
-When the smaller unit moved the array up, the met3 strap from the substrate
-rail no longer reached the bottom plate, and LVS found the plates on a net of
-their own. The sheet now always reaches down to the strap.
+A full met4 square over a unit adds 9.1 fF between top and bottom plate in
+Magic's extraction of a single 10.1 um unit (its met4-to-met3 overlap
+capacitance, 84 aF/um2), although the capm between them shields it in the
+real structure. The first array had this on every unit, 6.6 fF on each
+8.65 um unit and about 60 fF a node, and it was part of the 0.37 and 0.42 pF. A 0.4 um spine over one column of
+via3 brings it to 1.6 fF a unit.
 
 ### Wiring on A and B
 
-The first extraction put 430 to 500 fF on A and B, against the schematic's
-20 to 25 fF estimate. The total node capacitance rose by about a quarter, and
-the trim ran to code 15 at tt and still stopped at 19.2 MHz (run
-`work/layout/q_ext_tt`). The wiring is spread over 640 um of bus, the stubs,
-and the output tracks across the loads. We added ground shields between the
-buses and spread the pin stubs apart, which took about 30 fF off, and made
-the MIM unit smaller so that the node totals match the schematic's. With
-8.65 um the extracted f0 at tt lies within 0.1 % of the schematic's at the
-same code.
+The first redraw, with the MIM array at the right end of the rows, put
+293 fF on A and 320 fF on B. Extractions with parts left out showed 133 fF of
+it in the capacitor array (the met4 overlap above, the met5 buses over the
+other nets' top plates and the sheet, and the risers), and about 4.5 fF on
+each output and 2.4 fF on each input in the cell. The MIM array moved over
+the upper row, which takes about 100 um off every A and B bus; the met5 buses end
+at their last column; the output pins start above the loads; the CMFB share
+devices moved to the top of the well, next to the output track; and the vdd
+rail and the vc track moved 0.4 and 0.45 um further from the output and
+source tracks. A then carried 166 fF and B 190 fF, and the balance plates
+bring A up to B.
 
-### Wiring on the source nodes
+### Node total and trim centre
 
-With the tails interdigitated across the whole cell, each source track ran
-19 um beside a ground track, and the source nodes carried 5 to 6 fF of wiring.
-That cost most of the Q lost to extraction. Dropping the wiring on the
-source nodes alone from the extracted netlist raised Q at tt from 4.62 to
-5.15 (run `work/layout/exp/q_e1`), while moving every coupling of A and B to
-ground changed nothing (4.61, `work/layout/exp/q_e2`). The tails of each side
-are now grouped under their own half of the pair and their sources drop to the
-substrate rail, so the source tracks are half as long with no ground track
-beside them, and the sources of the pair and the triode run straight down to
-those tracks in li. The wiring fell to 2.5 fF a node, and Q at tt rose from
-4.62 to 4.92 (runs `work/layout/run2` and `work/layout/run4`).
-
-### IBIAS mirror starved at 1.62 V
-
-The first `core_q` deck fed the IBIAS mirror from VDD. At slow_cold and
-1.62 V that mirror starved the bias generator, the tuning loop ran VC to the
-rail at every code, and f0 sat at 27 MHz on the schematic as well as on the
-layout (`work/layout/q_head_sc`). The mirror now has its own 1.8 V rail, as in
-the channel's benches, and the trim runs at 27 C and 1.8 V.
+The first unit size (9.85 um) matched the first array's single-ended node
+totals, and on the `core_q` deck tt trimmed to code 7. The first array's ap
+and an coupled to each other by 55 fF, and bpp and bpn by 66 fF, which a
+differential node sees twice, so its differential totals (1.855 pF mean,
+MIM included) were higher by that much. A unit of 10.01 um matches them, and
+tt went back to code 8, but at 20.28 MHz against the first array's
+20.10 MHz. The remaining 1.8 % of capacitance was not traced to one net. A
+unit of 10.1 um gave 19.99 MHz at code 8 on that deck (`work/layout2/run1`),
+but with the new wire loads of `ifc_core` the channel's ac bench trimmed tt
+to code 8 at 19.68 MHz (`work/layout2/ac_tt_10p1`), 1 % under the first
+array's 19.87 MHz in the clean-clone run. The unit is now 10.05 um (1.868 pF
+differential at tt).
 
 ## Open items
 
+- The fill blockage must be placed over the array when the macro is
+  assembled; nothing checks that yet.
+- The antenna check covers the array alone. The routes of the floorplan add
+  metal to the gate-only nets (vc, ncas, pfix, nbias, pcma, pcmb, pcmm, tp,
+  tn, vinp, vinn), so it has to run again on the assembled macro. No net
+  reaches half the kit's ratio here, so no diode is drawn.
+- With less wiring the MIM is a larger share of each node (89 % against
+  75 %), so f0 follows the MIM's corners a little more. The core alone still
+  trims from code 1 (fast_hot) to code 14 (slow_cold).
+- The master's output nodes have 9 % less capacitance than before (four
+  units of 10.05 um against five of 8.65 um, and less wiring), which moves
+  the pole that sets the master's CMFB loop up.
+- Magic's met4 count over the MIM units is still 13 fF a node.
 - The pair's input devices have one finger each, so they are mirrored about
   the triode rather than interdigitated.
-- The tails of the two sides are no longer interdigitated, and with the sides
-  exchanged in the upper row a gradient along the row does not cancel between
-  the two sides of a unit. The sides sit 4 um apart at the pair and 12 um at the
-  tails. A gradient across the rows still cancels, since each side has one half
-  in each row.
-- The triode was drawn at l = 1.55 um, as the schematic had it at the start.
-  The schematic moved to l = 1 during the work, LVS reported the difference, and
-  `TRIODE_L` was changed to follow it.
-- Each node's share of the MIM array is a third of a column pitch off the
-  centre, as described above.
-- Antenna rules are not run, and the met5 and met4 of the capacitor routing
-  have not been checked for density.
