@@ -190,7 +190,7 @@ LOAD_REGIONS = folded(UNIT["load"])
 TRIM_REGIONS = (folded(UNIT["trim"], 1), folded(UNIT["trim"], 2))
 TRIM_GAP = 0.4
 STRIP_GAP = 0.3
-PAIR_SIDE = width([None] * 3, (UNIT["pair"]["l"] + UNIT["cascode"]["l"]) / 2)
+PAIR_SIDE = 3 * REGION + UNIT["pair"]["l"] + UNIT["cascode"]["l"]
 TRIODE_WIDTH = width([None] * 2, UNIT["triode"]["l"])
 PAIR_ROW = 2 * PAIR_SIDE + 2 * STRIP_GAP + TRIODE_WIDTH
 LOAD_ROW = (width(LOAD_REGIONS, UNIT["load"]["l"])
@@ -363,6 +363,23 @@ def half_unit(name, dummy=False):
     for (y, _), (low, high) in spans.items():
         rect(cell, MET1, low - 0.25, y - TRACK / 2, high + 0.25, y + TRACK / 2)
     return cell
+
+
+SWAP = {"s1": "s2", "outn": "outp", "inp": "inn"}
+SWAP.update({value: key for key, value in SWAP.items()})
+
+
+def check_mirror():
+    """Every region, gate and pin of a side must have its partner mirrored
+    about the cell's centre."""
+    tails, pair_row, loads, trims = half_unit_strips(False)
+    points = set()
+    for strip in (tails, loads) + pair_row + trims:
+        points |= {(round(x, 6), strip.y0, net) for x, net in zip(strip.region_x, strip.regions)}
+        points |= {(round((x0 + x1) / 2, 6), strip.y0, net) for (x0, x1), (net, _) in zip(strip.gate_x, strip.gates)}
+    points |= {(round(x, 6), CELL_H, net) for net, x in PIN_X.items()}
+    mirrored = {(round(2 * XC - x, 6), y, SWAP.get(net, net)) for x, y, net in points}
+    assert mirrored == points, sorted(points ^ mirrored)[:4]
 
 
 def device_centres():
@@ -656,6 +673,7 @@ def fill_block(bounds):
 
 
 def build():
+    check_mirror()
     check_centroids()
     check_mim_centroids()
     library = gdstk.Library("ifc_gmc", unit=1e-6, precision=1e-9)

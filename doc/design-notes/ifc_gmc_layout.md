@@ -255,7 +255,7 @@ capacitance extraction: A fell from 293 to 115 fF with no other change
 (scratch extractions in `work/exp`). The blockage over diffusion also sits on
 poly's plane in Magic and cut every gate from its contact, so LVS found 570
 n-devices against 238. The blockage now goes to a file of its own, as
-described under Fill, and the diffusion blockage leaves out the poly.
+described under Fill.
 
 ### Implant over the loads
 
