@@ -524,11 +524,12 @@ def command_ac(env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "ac", fixture(dict(env, netlist=wired_netlist), "", "", "",
                                               ac_input()))
-    # The whole sweep is for the trim step, a corner figure; a mismatch sample
-    # keeps to the stepping search.
-    corner_run = not os.environ.get("SIGNOFF_SEED")
+    # The whole sweep is for the trim step, a figure of the corner at 27 C (the
+    # trim search itself always runs at 27 C and 1.8 V). Mismatch samples and
+    # the other temperatures keep to the stepping search.
+    step_run = not os.environ.get("SIGNOFF_SEED") and env["temp"] == 27
     try:
-        trim_search(session, env, sweep_all=corner_run)
+        trim_search(session, env, sweep_all=step_run)
         op = sweep(session, "ac.txt", keep_op=True)
         missing = [node for node in CM_NODES if node not in op]
         if missing:
