@@ -125,7 +125,8 @@ def report(out, figure):
         lines.append(f"| {run['folder']} | {run['table'][8]:.3f} | {code} | {f0:.3f} | "
                      f"{fig.get('code_channel', float('nan')):.0f} | {fig['f0_error_pct']:.3f} |")
     good_corners = [r for r in corners if "failed" not in r]
-    good_samples = [r for r in samples if "failed" not in r]
+    # the nominal run that comes with the samples is no draw of the population
+    good_samples = [r for r in samples if "failed" not in r and r["folder"] != "tt"]
     lines += [""]
     if good_corners:
         at8 = [r["table"][8] for r in good_corners]

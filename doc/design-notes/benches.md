@@ -323,7 +323,7 @@ point, the fallbacks, and 171 frequency points in each of 22 sweeps.
 ngspice 45 here solves with Sparse 1.3 unless told otherwise. The ook and
 wake commands add `.options klu` to their decks. On 1.5 µs of the ook
 pattern at tt from the tuned operating point (scratch runs of the bench's
-own fixture on the header and cells of a model run, `/tmp/kluexp`), the
+own fixture on the header and cells of a model run, not kept), the
 transient took 27.6 s with KLU against 41.3 s with Sparse for the same
 2,414 time points, and env and envref at the end agreed to 1 nV. The AC
 sweeps of the trim search gave the same f0 to 1 ppm with either solver and

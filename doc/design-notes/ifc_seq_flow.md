@@ -39,7 +39,7 @@ gate, and the tree builder gives `clk` and the gated clock their own trees.
 | Setting | Value | Reason |
 | --- | --- | --- |
 | `CORNERS` | `slow fast` | the flow repairs every corner it has loaded, not only one |
-| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | slowest kit view near the 1.62 V supply |
+| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | the hot slow kit view near the 1.62 V supply (see below for the cold one) |
 | `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | fastest kit view near the 1.98 V supply |
 | `HOLD_SLACK_MARGIN` | 0.1 ns | hold is repaired with margin, since setup has tens of ns to spare |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | the output budgets count from the mean clock arrival, which exists only once the tree is built |
@@ -108,6 +108,13 @@ spare. The flow's own final report, with both corners in one session, gave
 8.921 ns setup and 0.145 ns hold, within 2 ps of ours. KLayout's DRC deck
 of the platform (`make drc` in the run folder) found no marker in the GDS.
 The flow's `make lvs` fails as installed and is not used.
+
+The slow timing is read on the hot view only. The kit's cold view at the
+same supply, `ss_n40C_1v60`, is 24 to 27 % slower for small cells, so it is
+the slower of the two for this block, and the flow does not time it. No
+static timing of the sequencer at −40 °C is run. The sequencer's counting
+and READY at slow_cold (−20 °C, 1.62 V) are checked on transistors by the
+wake bench (rows `ready_count` and `wake_before_ready`).
 
 ## Failures met
 
