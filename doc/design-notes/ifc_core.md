@@ -157,6 +157,96 @@ At tt the whole channel gave Q 5.16 and, with the added wiring, 4.66 (run
 The unit's layout must keep each source node short, with the tails and the
 triode placed against the pair's sources.
 
+## Noise of the unit
+
+The unit's Gm is only 12.6 µS a side, so every device that turns its noise
+into a differential output current is referred to the input through that
+small figure. The split tails and the fixed PMOS loads run at gm/ID near 10,
+and they set the noise, not the pair. The channel's budget is 1,250 µVrms at
+every corner (project row `input_noise_budget`). We tried to cut the tails'
+and loads' noise in three ways, and none of them holds the Q rows at every
+corner and temperature, so the unit is unchanged and the budget stays on the
+pending list.
+
+### Shares of the noise
+
+The shares come from a .noise run with one output per generator on the deck
+of the noise bench at tt (27 °C, the trimmed code, schematic array), summed
+by device group. The script that split the generators was a scratch tool
+and is not kept. Shares are of the output noise power of the whole channel,
+and the second column of each pair gives the group's power referred to the
+input. "Attempt 3" is the unit of the third attempt below.
+
+| Group | Unit as built: share | (µVrms)² | Attempt 3: share | (µVrms)² |
+| --- | --- | --- | --- | --- |
+| tail transistors | 38 % | 767,000 | 16.4 % | 238,000 |
+| tail resistors | | | 12.6 % | 183,000 |
+| fixed loads | 25 % | 505,000 | 15.7 % | 228,000 |
+| triode | 9.9 % | 200,000 | 14.8 % | 215,000 |
+| pair | 9.5 % | 192,000 | 13.2 % | 192,000 |
+| CMFB share (trim) | 7.6 % | 153,000 | 11.6 % | 169,000 |
+| gain stage | 9.7 % | 196,000 | 13.5 % | 196,000 |
+| total | | 1421² | | 1206² |
+
+In the third attempt tails and loads together fell from 1.27 to 0.65
+(mVrms)², and the other groups stayed where they were, which checks the
+split. The pair, the triode, the CMFB share and the gain stage alone give
+0.95 (mVrms)² at tt and more when hot, so even tails and loads without any
+noise would leave fast_hot near 1,100 µVrms.
+
+### Attempts
+
+1. One shared tail for the pair, with the triode split into halves between
+   each source and the tail, would make the tail's noise common mode. Each
+   half of the triode would then carry half the tail current, about
+   6.25 µA, through a resistance of the order of 150 kΩ at the Gm the
+   master asks for. That drops close to 0.9 V and does not fit between the
+   1.0 V outputs and vss, so it was not simulated.
+2. Degenerated split tails: each tail of a half-unit became ten fingers of
+   w = 0.5, l = 1 on a res_high_po of w = 0.35, l = 11 (11.9 kΩ, about
+   75 mV), with the pfix replica and the CMFB tails rebuilt from the same
+   groups. The noise bench gave 1,287, 1,083 and 1,501 µVrms at tt,
+   slow_cold and fast_hot (schematic array). The ten drains add about
+   1.2 fF to every source node and the degenerated unit is more sensitive to
+   that node, so at fast_hot and −20 °C Q fell to 4.62 and, with the
+   bench's 10 fF on every source node, to 3.60 (unit as built on the same
+   kind of run: 4.85 and 4.23). That fails `q_source_wiring`.
+3. The tails of attempt 2 with LVT loads of w = 2, l = 4 (and the same
+   fingers in the pfix replica), which run at gm/ID 4 to 5.5 instead of 9.5
+   to 11. The noise bench gave 1,206, 1,027 and 1,372 µVrms (schematic
+   array). At slow_cold and 85 °C, though, VCM is 1.141 V, the load keeps
+   only 0.494 V of VSD against a vdsat of 0.399 V, its output conductance
+   is five times its value at tt, node A sits about 17 mV under the
+   master's inputs and Q falls to 3.60, which fails the specification's Q
+   row (ac bench, run `work/ac_core2`, schematic array).
+
+The loads of attempt 3 were then widened, lengthened or degenerated to win
+back the headroom. Each variant below is one operating point, AC sweep and
+.noise at the trimmed code of the run, on scratch copies of the ac bench's
+decks of run `work/ac_core2` (schematic array), with the tails of attempt 2:
+
+| Load (each of two fingers a side) | Q, slow_cold 85 °C | same, 10 fF on sources | Noise tt | Noise fast_hot 85 °C |
+| --- | --- | --- | --- | --- |
+| pfet_01v8 w = 8, l = 4 (as built) | 4.96 | 4.22 | 1,320 µVrms | 1,501 µVrms |
+| LVT w = 2, l = 4 (attempt 3) | 3.60 | | 1,206 µVrms | 1,372 µVrms |
+| LVT w = 3, l = 4 | 4.00 | | | |
+| LVT w = 4, l = 4 | 4.30 | | 1,234 µVrms | 1,400 µVrms |
+| LVT w = 6, l = 6 | 4.57 | 3.94 | 1,236 µVrms | 1,404 µVrms |
+| LVT w = 8, l = 4 on 15 kΩ a side | 4.57 | | 1,252 µVrms | 1,428 µVrms |
+| LVT w = 8, l = 4 on 30 kΩ a side | 4.18 | | 1,238 µVrms | 1,420 µVrms |
+
+Every load that is quieter than the one built costs Q at slow_cold and
+85 °C, where VCM is highest, and none reaches 1,250 µVrms at fast_hot even
+on the schematic. The extracted array adds about 3 % to the noise. The
+lever left is the common mode itself: a lower VCM at the slow, hot end
+would give the loads the headroom that their low gm/ID needs, but VCM also
+sets the tails' headroom at slow_cold and −20 °C (0.195 V against a vdsat
+of 0.10 V in attempt 3) and the bias of the gain stage, which is
+DC-coupled to B.
+
+The floor for this Gm and C is 280 to 340 µVrms with ideal units and 390 to
+440 µVrms with the gain stage, so the 300 µVrms stretch row stays unmet.
+
 ## Trim string
 
 The master holds five units at the conductance of the selected tap pair, so
