@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -55,9 +56,9 @@ OOK_STEP = 1 / (TARGET_HZ * 80)
 OOK_TRTOL = 7
 
 # KLU runs the whole-channel transient about a third faster than Sparse 1.3,
-# with the same waveforms (see the bench notes). .noise stays on Sparse,
-# because KLU breaks it.
-TRANSIENT_SOLVER = [".options klu"]
+# with the same waveforms, and halves the ac bench's operating points (see
+# the bench notes). .noise stays on Sparse, because KLU breaks it.
+KLU = [".options klu"]
 
 
 class BenchError(RuntimeError):
@@ -171,7 +172,8 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         else "Rclk clk_src clk 1k",
     ]
     for bit, level in enumerate(trim_levels(code)):
-        lines += [f"Vtrim{bit} trim{bit}_src 0 dc {level}", f"Rtrim{bit} trim{bit}_src trim{bit} 1k"]
+        lines += [f"Vtrim{bit} trim{bit}_src 0 dc {level} {trim_wave(level, level)}",
+                  f"Rtrim{bit} trim{bit}_src trim{bit} 1k"]
     lines += ["", "* 200 ohm differential source"] + input_lines + [
         "Rsp src_p inp 100",
         "Rsn src_n inn 100",
@@ -209,9 +211,9 @@ class Session:
 
     def __init__(self, deck_path, log_path):
         self.deck = deck_path
-        self.nodesets = {}
         self.log = log_path.open("w")
         self.count = 0
+        self.gmin_steppings = 0
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck_path)], cwd=deck_path.parent, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -220,8 +222,19 @@ class Session:
     def run(self, commands):
         self.count += 1
         mark = f"{self.MARK} {self.count}"
-        self.process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
-        self.process.stdin.flush()
+        text = "\n".join(commands + [f"echo {mark}"]) + "\n"
+
+        # A long list (a guess for every MOSFET) overfills the pipe while
+        # ngspice echoes, so it is written from a thread of its own.
+        def feed():
+            try:
+                self.process.stdin.write(text)
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+
+        writer = threading.Thread(target=feed, daemon=True)
+        writer.start()
         lines = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -230,29 +243,15 @@ class Session:
             lines.append(line)
         else:
             raise BenchError("ngspice ended before the commands finished")
+        writer.join()
         self.log.flush()
+        self.gmin_steppings += sum("starting dynamic gmin stepping" in line.lower() for line in lines)
         errors = [line.strip() for line in lines
-                  if re.search(r"\berror\b|interrupted|not parsed|singular|timestep too small",
-                               line, re.IGNORECASE)]
+                  if re.search(r"\berror\b|interrupted|not parsed|singular|timestep too small"
+                               r"|operating point failed|aborted", line, re.IGNORECASE)]
         if errors:
             raise BenchError("ngspice: " + "; ".join(errors[:3]))
         return "".join(lines)
-
-    def reload_with_nodesets(self, values):
-        """Loads the deck again with a nodeset on each node of `values`.
-
-        ngspice draws a mismatch sample's devices again when it parses the
-        deck, from the seed in the header, so the same seed gives the same die
-        (trim_search checks this on its first code).
-        """
-        text = self.deck.read_text()
-        if not text.rstrip().endswith(".end"):
-            raise BenchError(f"{self.deck} does not end with .end")
-        lines = [f".nodeset v({node})={value:.10g}" for node, value in sorted(values.items())]
-        deck = self.deck.with_name(self.deck.stem + "_nodeset.sp")
-        deck.write_text(text.rstrip()[:-len(".end")] + "\n".join(lines) + "\n.end\n")
-        self.run([f"source {deck}"])
-        self.nodesets = dict(values)
 
     def close(self):
         if self.process.poll() is None:
@@ -265,10 +264,22 @@ class Session:
 AC_SWEEP = measure.Sweep("dec", 200, 7e6, 50e6)
 NOISE_SWEEP = measure.Sweep("lin", 301, 10e6, 40e6)
 
-# With nodesets, Newton starts near the solution and stops once a step is
-# under reltol, which at the default 1e-3 left VC 0.8 mV (0.25 % of f0) from
-# the gmin-stepped solution, so the search tightens it for its operating points.
+# Started from a guess, Newton stops once a step is under reltol, which at the
+# default 1e-3 left VC 0.8 mV (0.25 % of f0) from the gmin-stepped solution, so
+# the search tightens it for its operating points.
 OP_RELTOL = 1e-5
+DEFAULT_RELTOL = 1e-3
+
+# The switch from one trim code to the next: the trim pins ramp in SWITCH_EDGE
+# and the transient runs to SWITCH_STOP, long enough for the decoder and the
+# muxes to settle and too short for the analog loops to move far.
+SWITCH_EDGE = 0.2e-9
+SWITCH_STOP = 2e-9
+SWITCH_STEP = 0.1e-9
+# a device's guess is written again only when one of its voltages moved more
+GUESS_CHANGE = 2e-3
+# vectors per save or wrdata command
+CHUNK = 100
 
 
 def ac_sweep_lines(prefix):
@@ -280,17 +291,20 @@ def ac_sweep_lines(prefix):
     ]
 
 
-def sweep(session, prefix, keep_op=False):
+def sweep(session, prefix, keep_op=False, internal=False):
     """One AC sweep of the channel's response into `prefix`; with keep_op, also
     the DC node voltages of the sweep's own operating point (.options
     keepopinfo), by name."""
     session.run(ac_sweep_lines(prefix)[:-1])
-    values = operating_point(session) if keep_op else {}
+    values = operating_point(session, internal) if keep_op else {}
     session.run(["destroy all"])
     return values
 
 
-def operating_point(session):
+def operating_point(session, internal=False):
+    """Node voltages of the kept operating point. Names with '#' (device
+    internals, branch currents) are left out unless `internal`, which keeps
+    every node but the branch currents."""
     listing = session.run(["setplot"])
     plots = re.findall(r"^\s*(?:Current\s+)?(\S+)\s.*\(AC Operating Point\)", listing, re.MULTILINE)
     if len(plots) != 1:
@@ -298,7 +312,7 @@ def operating_point(session):
     text = session.run([f"setplot {plots[0]}", "print all"])
     values = {}
     for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.MULTILINE):
-        if "#" not in name:
+        if "#" not in name or (internal and not name.endswith("#branch")):
             try:
                 values[name] = float(value)
             except ValueError:
@@ -306,42 +320,139 @@ def operating_point(session):
     return values
 
 
-def upper_nets(op):
-    """The macro's nets one or two levels down, less the sequencer's and the
-    trim lines."""
-    values = {name: value for name, value in op.items()
-              if name.startswith("xdut.") and name.count(".") <= 2
-              and not re.search(r"xseq|sel\d|trim", name)}
-    if len(values) < 10:
-        raise BenchError(f"only {len(values)} nets in the kept operating point")
-    return values
+def mosfets(listing):
+    """(name, drain, gate, source, bulk) of every MOSFET in the output of
+    `listing expand`."""
+    devices = []
+    for line in listing.splitlines():
+        words = line.split(":", 1)[-1].split()
+        if words and words[0].lower().startswith("m."):
+            if len(words) < 6:
+                raise BenchError(f"MOSFET line with {len(words)} fields: {line.strip()}")
+            devices.append(tuple(word.lower() for word in words[:5]))
+    if not devices:
+        raise BenchError("no MOSFET in the expanded deck")
+    return devices
 
 
-def trim_search(session, env, sweep_all=False, start=None, figure="code", nodesets=True):
+def guess_commands(devices, voltages, guesses, change=GUESS_CHANGE):
+    """alter commands that set each MOSFET's initial condition (vds, vgs, vbs)
+    from node voltages, for the devices whose guess moved by more than
+    `change`; `guesses` holds the values written so far and is updated."""
+    commands = []
+    for name, drain, gate, source, bulk in devices:
+        try:
+            vd, vg, vs, vb = (0.0 if node == "0" else voltages[node]
+                              for node in (drain, gate, source, bulk))
+        except KeyError as error:
+            raise BenchError(f"no voltage for node {error} of {name}") from None
+        new = (vd - vs, vg - vs, vb - vs)
+        old = guesses.get(name)
+        if old is None or max(abs(a - b) for a, b in zip(new, old)) > change:
+            commands.append(f"alter @{name}[ic] = [ {new[0]:.10g} {new[1]:.10g} {new[2]:.10g} ]")
+            guesses[name] = new
+    return commands
+
+
+def trim_wave(before, after):
+    return f"pwl(0 {before:g} {SWITCH_EDGE:g} {after:g})"
+
+
+def set_code(code, before=None):
+    """Trim levels for DC and AC, and the transient ramp from code `before`
+    (constant without it)."""
+    levels = trim_levels(code)
+    start = levels if before is None else trim_levels(before)
+    return [command for bit, (old, new) in enumerate(zip(start, levels))
+            for command in (f"alter @vtrim{bit}[dc] = {new}",
+                            f"alter @vtrim{bit}[pwl] = [ 0 {old:g} {SWITCH_EDGE:g} {new:g} ]")]
+
+
+class Guesses:
+    """Starts each operating point from the solution of the code before.
+
+    ngspice starts every operating point again from its junction guesses,
+    which here takes about a thousand gmin-stepping iterations. A MOSFET's
+    initial condition (`ic`) is used as its first guess and never enforced,
+    so it is set from the previous solution. Newton does not converge from
+    the old code's logic levels, though, so a short transient first ramps the
+    trim pins from the old code to the new one with the analog loops nearly
+    still, and its last point is the guess. Disabled, it only sets the code.
+    """
+
+    def __init__(self, session, env, enabled=True):
+        self.session, self.env, self.enabled = session, env, enabled
+        self.devices, self.nodes, self.written = [], [], {}
+        self.code = None
+        if enabled:
+            path = env["dir"] / "expanded.txt"
+            session.run([f"listing expand > {path.name}"])
+            self.devices = mosfets(path.read_text())
+            self.nodes = sorted({node for device in self.devices for node in device[1:]} - {"0"})
+
+    def take(self, voltages):
+        if self.enabled:
+            self.session.run(guess_commands(self.devices, voltages, self.written))
+
+    def switch(self, code):
+        """Sets the trim code; from the second code on, through the ramp."""
+        if not self.enabled or self.code is None or self.code == code:
+            self.session.run(set_code(code))
+            self.code = code
+            return
+        if not self.written:
+            raise BenchError("no solution to start the switch from")
+        saves = [f"save {' '.join(f'v({node})' for node in self.nodes[k:k + CHUNK])}"
+                 for k in range(0, len(self.nodes), CHUNK)]
+        text = self.session.run(
+            set_code(code, before=self.code) + [f"option reltol={DEFAULT_RELTOL:g}", "option noinit"]
+            + saves + [f"tran {SWITCH_STEP:g} {SWITCH_STOP:g}", "delete all",
+                       f"option reltol={OP_RELTOL:g}"])
+        if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
+            raise BenchError(f"the switch from code {self.code} to {code} did not converge")
+        voltages = {}
+        for k in range(0, len(self.nodes), CHUNK):
+            names = self.nodes[k:k + CHUNK]
+            path = self.env["dir"] / f"switch_{k // CHUNK:02d}.txt"
+            self.session.run([f"wrdata {path.name} " + " ".join(f"v({node})" for node in names)])
+            voltages.update(measure.read_final_point(path, names, SWITCH_STOP))
+        self.session.run(["destroy all"] + set_code(code))
+        self.take(voltages)
+        self.code = code
+
+    def release(self):
+        """Clears every guess and returns reltol to its default, so that later
+        analyses start as they would without the search."""
+        self.session.run([f"alter @{name}[ic] = [ 0 0 0 ]" for name in self.written]
+                         + [f"option reltol={DEFAULT_RELTOL:g}"])
+        self.written = {}
+
+
+def trim_search(session, env, sweep_all=False, start=None, figure="code", guesses=True,
+                keep_guesses=True):
     """Steps the code at the corner's process, 27 C and 1.8 V; keeps the nearest f0.
 
     With sweep_all the remaining codes are measured too, for the step and the
     untrimmed spread, after the choice is made. start, when given, is the code
-    to search from; the code kept is printed as `figure`. With nodesets, the
-    deck is loaded again after the first code with nodesets from its solution
-    (no use with KLU, which cannot take a nodeset).
+    to search from; the code kept is printed as `figure`. Each code starts
+    from the solution of the one before unless `guesses` is false (Guesses);
+    without keep_guesses the analyses after the search start afresh, at the
+    default reltol.
     """
-    conditions = ["option temp=27", "alter @vdd[dc] = 1.8"]
-    if nodesets:
-        conditions.append(f"option reltol={OP_RELTOL:g}")
-    session.run(conditions)
-
+    session.run(["option temp=27", "alter @vdd[dc] = 1.8", f"option reltol={OP_RELTOL:g}"])
+    start_points = Guesses(session, env, guesses)
+    steppings = session.gmin_steppings
     measured = {}
 
     def f0_of(code):
         if code not in measured:
             path = env["dir"] / f"trim_{code:02d}.txt"
-            session.run(set_code(code))
-            first = nodesets and not session.nodesets
-            op = sweep(session, path.name, keep_op=first)
+            start_points.switch(code)
+            first = guesses and not start_points.written
+            op = sweep(session, path.name, keep_op=first, internal=True)
             measured[code] = measure.bandpass(*measure.read_ac(path, AC_SWEEP))["f0_hz"]
             if first:
-                reload(session, env, code, measured[code], upper_nets(op), conditions)
+                start_points.take(op)
         return measured[code]
 
     # Unless given a start, the search starts from the code that the middle
@@ -354,7 +465,7 @@ def trim_search(session, env, sweep_all=False, start=None, figure="code", nodese
     code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=start)
     f0 = dict(measured)
     if sweep_all:
-        # outwards from the codes measured, so that each starts near a solution
+        # outwards from the codes measured, so that each switch is one code
         for other in sorted(CODES, key=lambda c: min(abs(c - m) for m in measured)):
             if other not in f0:
                 f0[other] = f0_of(other)
@@ -362,34 +473,14 @@ def trim_search(session, env, sweep_all=False, start=None, figure="code", nodese
         print(f"f0_code0_mhz = {f0[0] / 1e6:.4f}")
         print(f"f0_code15_mhz = {f0[15] / 1e6:.4f}")
     print("trim: f0 by code (MHz) " + " ".join(f"{c}:{f0[c] / 1e6:.3f}" for c in sorted(f0)))
+    start_points.switch(code)
+    print(f"trim: {len(measured)} codes, {session.gmin_steppings - steppings} operating points "
+          f"from gmin stepping, {len(start_points.devices)} MOSFET guesses")
     print(f"{figure} = {code}")
-    session.run(set_code(code) + [f"option temp={env['temp']:g}",
-                                  f"alter @vdd[dc] = {env['vdd']:g}"])
+    if not keep_guesses:
+        start_points.release()
+    session.run([f"option temp={env['temp']:g}", f"alter @vdd[dc] = {env['vdd']:g}"])
     return code
-
-
-# f0 of the first code again after the reload, which must agree this closely
-RELOAD_AGREEMENT = 1e-4
-
-
-def reload(session, env, code, f0, nets, conditions):
-    """Loads the deck with nodesets on `nets`, the operating point of `code`,
-    then measures that code again: a reload that changed the die or the
-    solution fails."""
-    session.reload_with_nodesets(nets)
-    session.run(conditions + set_code(code))
-    path = env["dir"] / f"trim_{code:02d}_reloaded.txt"
-    sweep(session, path.name)
-    again = measure.bandpass(*measure.read_ac(path, AC_SWEEP))["f0_hz"]
-    if abs(again / f0 - 1) > RELOAD_AGREEMENT:
-        raise BenchError(f"code {code} gave {f0 / 1e6:.5f} MHz, and {again / 1e6:.5f} MHz "
-                         "after the reload with nodesets")
-    print(f"trim: deck loaded again with {len(session.nodesets)} nodesets from code {code}, "
-          f"f0 {f0 / 1e6:.5f} then {again / 1e6:.5f} MHz")
-
-
-def set_code(code):
-    return [f"alter @vtrim{bit}[dc] = {level}" for bit, level in enumerate(trim_levels(code))]
 
 
 # Extracted wiring that the design review expects on each source node of a
@@ -523,7 +614,7 @@ def command_ac(env):
     wired_netlist, wiring = source_wiring(env)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "ac", fixture(dict(env, netlist=wired_netlist), "", "", "",
-                                              ac_input()))
+                                              ac_input(), extra=KLU))
     # The whole sweep is for the trim step, a figure of the corner at 27 C (the
     # trim search itself always runs at 27 C and 1.8 V). Mismatch samples and
     # the other temperatures keep to the stepping search.
@@ -652,11 +743,11 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL):
     source = [f"Vkey key 0 {key_waveform()}"] + ac_input(carrier, "-" + carrier)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "ook", fixture(env, "", "", "", source,
-                                               extra=ready_preset() + TRANSIENT_SOLVER))
+                                               extra=ready_preset() + KLU))
     last_sample = FIRST_BIT + (len(PATTERN) - 0.5) * BIT + LATENCY
     stop = last_sample + 10e-9
     try:
-        trim_search(session, env, nodesets=False)
+        trim_search(session, env, keep_guesses=False)
         data = transient(session, env, "ook", stop, ["data", "ready", "xdut.env", "xdut.envref"],
                          step, trtol)
     finally:
@@ -688,9 +779,11 @@ def command_wake(env):
     source = ac_input(f"{amplitude:g} * ({tones})", f"-{amplitude:g} * ({tones})")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True,
-                                                extra=TRANSIENT_SOLVER))
+                                                extra=KLU))
     try:
-        trim_search(session, env, nodesets=False)
+        # PD is high at the start of this deck's transient, so the switch
+        # between codes would start from a sleeping channel
+        trim_search(session, env, guesses=False, keep_guesses=False)
         data = transient(session, env, "wake", WAKE_STOP,
                          ["pd", "ready", "xdut.vinp", "xdut.vinn", "xdut.bpp", "xdut.bpn"],
                          WAKE_STEP, WAKE_TRTOL)
@@ -766,8 +859,7 @@ def command_noise(env):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "noise", fixture(env, "", "", "", source))
     try:
-        # two or three operating points, too few to pay for loading the deck again
-        trim_search(session, env, nodesets=False)
+        trim_search(session, env)
         session.run([f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
                      "setplot noise1", "wrdata noise.txt inoise_spectrum"])
     finally:

@@ -71,6 +71,34 @@ def _read_rows(path, columns, sweep):
     return data
 
 
+def read_final_point(path, names, stop):
+    """Values of `names` at the end of a transient, from a wrdata file with one
+    time column; the record must reach `stop` with every row whole and finite."""
+    text = Path(path).read_text()
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 1 + len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {1 + len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} time points")
+    times = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time does not rise")
+    if abs(times[-1] / stop - 1) > 1e-6:
+        raise MeasureError(f"{path}: ends at {times[-1]:g} s, not at {stop:g} s")
+    return dict(zip(names, rows[-1][1:]))
+
+
 def _crossing(freq, gain_db, level, start, step):
     """Frequency where gain_db falls through level, walking from index start."""
     index = start

@@ -556,7 +556,7 @@ def channel(env, start_code):
     """The whole channel: trim search from the model's code, AC at the corner, .noise."""
     session = bench.open_session(env, "channel", bench.fixture(env, "", "", "", bench.ac_input()))
     try:
-        code = bench.trim_search(session, env, start=start_code, figure="code_channel", nodesets=False)
+        code = bench.trim_search(session, env, start=start_code, figure="code_channel")
         session.run(bench.ac_sweep_lines("channel_ac.txt"))
         text = session.run(["ac lin 1 20e6 20e6",
                             "print mag((v(xdut.ampp) - v(xdut.ampn)) / (v(inp) - v(inn)))",

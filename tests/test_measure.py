@@ -156,3 +156,24 @@ def test_file_of_another_sweep_fails():
     # right count, wrong frequencies
     with pytest.raises(measure.MeasureError):
         measure.read_ac(CASES / "ac_clean.txt", measure.Sweep("dec", 200, 1.1e6, 1.1e8))
+
+
+def test_final_point_of_a_transient(tmp_path):
+    path = tmp_path / "switch.txt"
+    path.write_text("0 1.0 2.0\n1e-9 1.1 2.1\n2e-9 1.2 2.2\n")
+    assert measure.read_final_point(path, ["a", "b"], 2e-9) == {"a": 1.2, "b": 2.2}
+
+
+@pytest.mark.parametrize("text", [
+    "0 1.0 2.0\n1e-9 1.1 2.1\n",          # stops short
+    "0 1.0 2.0\n2e-9 1.1\n",              # a row cut
+    "0 1.0 2.0\n2e-9 1.1 nan\n",          # not finite
+    "2e-9 1.0 2.0\n",                      # one point
+    "1e-9 1.0 2.0\n0 1 1\n2e-9 1.1 2.1\n",  # time going back
+    "0 1.0 2.0\n2e-9 1.1 2.x\n",          # garbled
+])
+def test_a_bad_transient_record_fails(tmp_path, text):
+    path = tmp_path / "switch.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_final_point(path, ["a", "b"], 2e-9)

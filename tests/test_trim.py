@@ -99,11 +99,111 @@ def test_a_missing_or_garbled_operating_point_fails(plots, text):
         bench.operating_point(Listing(plots, text))
 
 
-def test_nodesets_leave_out_the_sequencer_and_deep_nets():
-    op = {f"xdut.n{k}": 1.0 for k in range(10)}
-    op.update({"xdut.xseq.a": 1.8, "xdut.sel3": 1.8, "trim0": 0.0, "xdut.xcore.xtune.xerr.o1": 1.0,
-               "xdut.xcore.vc": 1.2, "inp": 0.9})
-    nets = bench.upper_nets(op)
-    assert set(nets) == {f"xdut.n{k}" for k in range(10)} | {"xdut.xcore.vc"}
+def test_internal_nodes_kept_without_branch_currents():
+    text = "xdut.vc = 1.2\nxdut.xseq.x2.a_206_47# = 1.8\nvdd#branch = -1e-3\n"
+    op = bench.operating_point(Listing(PLOTS, text), internal=True)
+    assert op == {"xdut.vc": 1.2, "xdut.xseq.x2.a_206_47#": 1.8}
+
+
+EXPANDED = """\t* bench
+
+ 10857 : vdd vdd 0 dc 1.8
+  3128 : m.xbg_out.msky130_fd_pr__pfet_01v8 ibias bgd vbg vbg xbg_out:pshort_model l= 2 w= 4
+  3128 : m.xdut.xseq.x2.x1.msky130_fd_pr__nfet_01v8 xdut.xseq.x2.a_206_47# a 0 0 x:nshort l= 0.15
+ 10870 : rtrim0 trim0_src trim0 1k
+"""
+
+
+def test_mosfets_from_the_expanded_listing():
+    assert bench.mosfets(EXPANDED) == [
+        ("m.xbg_out.msky130_fd_pr__pfet_01v8", "ibias", "bgd", "vbg", "vbg"),
+        ("m.xdut.xseq.x2.x1.msky130_fd_pr__nfet_01v8", "xdut.xseq.x2.a_206_47#", "a", "0", "0")]
     with pytest.raises(bench.BenchError):
-        bench.upper_nets({"xdut.vc": 1.2})
+        bench.mosfets(" 10857 : vdd vdd 0 dc 1.8\n")
+
+
+def test_guesses_are_terminal_differences_and_written_when_they_move():
+    devices = bench.mosfets(EXPANDED)
+    voltages = {"ibias": 0.8, "bgd": 0.4, "vbg": 1.8, "xdut.xseq.x2.a_206_47#": 1.8, "a": 0.0}
+    written = {}
+    commands = bench.guess_commands(devices, voltages, written)
+    assert commands == ["alter @m.xbg_out.msky130_fd_pr__pfet_01v8[ic] = [ -1 -1.4 0 ]",
+                        "alter @m.xdut.xseq.x2.x1.msky130_fd_pr__nfet_01v8[ic] = [ 1.8 0 0 ]"]
+    # a move under the threshold is not written again, one over it is
+    assert bench.guess_commands(devices, dict(voltages, ibias=0.801), written) == []
+    moved = bench.guess_commands(devices, dict(voltages, a=1.8), written)
+    assert moved == ["alter @m.xdut.xseq.x2.x1.msky130_fd_pr__nfet_01v8[ic] = [ 1.8 1.8 0 ]"]
+    with pytest.raises(bench.BenchError):
+        bench.guess_commands(devices, {"ibias": 0.8}, {})
+
+
+def test_set_code_ramps_only_from_a_code_before():
+    steady = bench.set_code(5)
+    assert "alter @vtrim0[dc] = 1.8" in steady and "alter @vtrim1[dc] = 0.0" in steady
+    assert f"alter @vtrim0[pwl] = [ 0 1.8 {bench.SWITCH_EDGE:g} 1.8 ]" in steady
+    ramp = bench.set_code(8, before=7)
+    assert f"alter @vtrim0[pwl] = [ 0 1.8 {bench.SWITCH_EDGE:g} 0 ]" in ramp
+    assert f"alter @vtrim3[pwl] = [ 0 0 {bench.SWITCH_EDGE:g} 1.8 ]" in ramp
+    assert "alter @vtrim3[dc] = 1.8" in ramp
+
+
+class Recorder:
+    """Stands in for an ngspice session: keeps the commands, writes the
+    expanded listing and a transient's wrdata files as ngspice would."""
+
+    def __init__(self, folder, final):
+        self.folder, self.final, self.commands = folder, final, []
+        self.gmin_steppings = 0
+
+    def run(self, commands):
+        self.commands += commands
+        for command in commands:
+            words = command.split()
+            if words[:2] == ["listing", "expand"]:
+                (self.folder / words[-1]).write_text(EXPANDED)
+            if words[0] == "wrdata":
+                nodes = [word[2:-1] for word in words[2:]]
+                rows = [[0.0] + [0.0] * len(nodes),
+                        [bench.SWITCH_STOP] + [self.final[node] for node in nodes]]
+                (self.folder / words[1]).write_text(
+                    "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+        return ""
+
+
+def test_switch_ramps_the_code_and_guesses_from_the_last_point(tmp_path):
+    final = {"ibias": 0.8, "bgd": 0.4, "vbg": 1.8, "xdut.xseq.x2.a_206_47#": 0.0, "a": 1.8}
+    session = Recorder(tmp_path, final)
+    guesses = bench.Guesses(session, {"dir": tmp_path})
+    guesses.switch(7)
+    assert not any(command.startswith("tran") for command in session.commands)
+    with pytest.raises(bench.BenchError):
+        guesses.switch(8)
+    guesses.take(dict(final, a=0.0))
+    session.commands.clear()
+    guesses.switch(8)
+    tran = next(i for i, c in enumerate(session.commands) if c.startswith("tran"))
+    assert f"alter @vtrim3[pwl] = [ 0 0 {bench.SWITCH_EDGE:g} 1.8 ]" in session.commands[:tran]
+    after = session.commands[tran:]
+    assert "alter @m.xdut.xseq.x2.x1.msky130_fd_pr__nfet_01v8[ic] = [ 0 1.8 0 ]" in after
+    assert not any("xbg_out" in command for command in after)
+    assert "alter @vtrim3[pwl] = [ 0 1.8 " + f"{bench.SWITCH_EDGE:g} 1.8 ]" in after
+    assert guesses.code == 8
+
+
+def test_switch_fails_on_a_cut_transient(tmp_path):
+    final = {"ibias": 0.8, "bgd": 0.4, "vbg": 1.8, "xdut.xseq.x2.a_206_47#": 0.0, "a": 1.8}
+    session = Recorder(tmp_path, final)
+    guesses = bench.Guesses(session, {"dir": tmp_path})
+    guesses.switch(7)
+    guesses.take(final)
+    session.final = None
+
+    def cut(commands):
+        for command in commands:
+            if command.startswith("wrdata"):
+                (tmp_path / command.split()[1]).write_text("0 0 0 0 0 0\n1e-9 1 1 1 1 1\n")
+        return ""
+
+    session.run = cut
+    with pytest.raises(bench.measure.MeasureError):
+        guesses.switch(8)
