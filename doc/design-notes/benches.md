@@ -318,6 +318,104 @@ rest of a corner run is the two parses (about 10 s), the first gmin-stepped
 point, the fallbacks, and 171 frequency points in each of 22 sweeps.
 
 
+### Operating points from the code before
+
+The nodesets still left a corner ac run at 153 to 189 s of CPU. A profile
+of one run (`work/probe2`, the deck of `work/rt_old` at tt, 27 °C, with
+ngspice's `rusage all`) showed where it went. An operating point from
+ngspice's junction guesses takes 1001 Newton iterations (the direct attempt
+and then dynamic gmin stepping) and 8 to 10 s of CPU on Sparse 1.3. The
+matrix load takes 58 % of that, the factorisations 26 % and the solves 9 %,
+and the reorders under 3 %. The matrix has 9,399 equations, and 5,295 of
+them are the three body nodes that each of the 1,765 MOSFETs brings with
+its body resistor network. The 171 frequency points of a sweep cost about
+1 s on Sparse and 0.5 s on KLU, and parsing the deck 4 to 6 s. The kit's cells of the sequencer are
+a small part of the circuit, but they matter for the convergence (below).
+
+The search now starts every code from the solution of the code before
+without loading the deck again. A BSIM4 instance takes an initial condition
+`ic` (vds, vgs, vbs), which an operating point uses as its first guess and
+never enforces, and `alter` can set it between analyses. The first code is
+solved as before, from scratch, and every MOSFET's `ic` is then set from the
+node voltages of that operating point. Tried on the same code again, Newton
+converged in 4 iterations (0.5 s).
+
+A neighbouring code from those guesses did not converge, and ngspice fell
+back to gmin stepping (1006 iterations). Among the 46 MOSFETs that move by
+more than 0.2 V between codes 8 and 9 are the select inverters and the
+transmission gates of both codes' taps, the logic that the code drives.
+With only those taken
+from code 9's own solution and every other device from code 8, Newton
+converged in 4 iterations, so the analog part may start from the old code
+and only the logic needs the new one. The bench therefore switches codes
+with a short transient. The trim sources carry a PWL that ramps the pins
+from the old levels to the new ones in 0.2 ns, the transient runs for 2 ns
+at reltol 1e-3 from the old code's operating point, and the guesses are set
+from its last point. In 2 ns the decoder and the muxes settle and the
+analog loops hardly move. The AC operating point of the new code then takes
+14 to 17 iterations, and the whole switch and sweep about 2 s.
+
+Every code is still measured by an AC analysis on transistors at 27 °C and
+1.8 V, whose operating point Newton solves at reltol 1e-5 with the code's
+own sources, so the guesses only choose where it starts. When Newton does
+not converge from them, ngspice falls back to gmin stepping by itself, and
+the search prints how many of its operating points did so (the first code
+only, in every run below). A switch transient that falls back to ngspice's
+transient start, a switch file that is cut, garbled or ends early
+(`measure.read_final_point`), and an operating point that fails
+("operating point failed", "aborted") fail the run.
+
+These were tried and not kept:
+
+- A DC sweep of the trim pins between codes (through E sources with a
+  common ramp, steps of 0.1 and 0.02 of the swing). Six of its eleven points
+  fell back to gmin stepping, about 6,000 iterations for one switch.
+- Leaving the logic's guesses at ngspice's defaults, with the analog part
+  from the old code. It fell back to gmin stepping (1006 iterations).
+- A 1 ns switch (ramp in 0.1 ns). Three operating points fell back to gmin
+  stepping, and the corner run took 97.1 s (`work/rt_var1n`).
+- Writing the transient's 551 MOSFET nodes without a `save` list. Each
+  switch spent 2.9 s in `wrdata` against 0.3 s with one.
+- Writing every guess at each switch. Only the devices whose voltages moved
+  by more than 2 mV are written now, 50 to 300 `alter` commands instead of
+  1,765 (0.8 s).
+
+KLU does the same iterations for half the CPU (the first operating point
+4.2 s against 8.4 s on Sparse), and the f0 it gives differs by 5e-6, so the
+ac bench now runs on KLU. KLU cannot take a nodeset, which no longer
+matters. The stab and noise benches stay on Sparse, noise because KLU breaks
+`.noise`. The model bench's channel run, noise and stab keep the last guess
+after the search, at reltol 1e-5. The ook bench uses the guesses for its
+search and then clears them and returns to the default reltol, so that its
+transient starts from the same operating point as before. The wake bench
+keeps the plain search, because PD is high at the start of its transient
+and a switch would start from a sleeping channel.
+
+Each pair below ran on the same header and cells. The ac runs went through
+`signoff sim` with the bench code of commit ef8e938 (`work/rt_old`) and of
+this change (`work/rt_new`, `work/rt_new_ends`). The stab and noise runs
+before the change ran the old bench command directly on the header and
+cells of the run after it. All ran on the extracted array with the cells of
+commit a64d401, because at commit ef8e938 the schematic of ifc_gmc has
+pfet_01v8_lvt loads and the drawn array still has pfet_01v8 ones. That
+extracted array's operating point puts VC at 0 V and the bench fails with
+the peak at the edge of the sweep. The machine was shared, with a load
+of 8 to 18 on 8 cores.
+
+| Bench | Before | After | Run (before, after) |
+| --- | --- | --- | --- |
+| ac, corner (tt, 27 °C, sixteen codes) | 197.0 s | 53.4 s | `work/rt_old`, `work/rt_new` |
+| ac, corner (tt, 27 °C, 1.62 V, sixteen codes) | 249.8 s | 55.0 s | `work/rt_old`, `work/rt_new` |
+| ac, corner (tt, −20 °C and 85 °C, at 1.8 and 1.62 V) | | 14.9 to 18.4 s | `work/rt_new_ends` |
+| ac, mismatch samples 1 and 2 (tt, two codes) | 82.1 s, 91.5 s | 14.2 s, 14.7 s | `work/rt_old`, `work/rt_new` |
+| stab (tt, 27 °C) | 93.1 s | 30.3 s | `work/rt_old_stab`, `work/rt_new_stab` |
+| noise (tt, 27 °C) | 54.1 s | 29.5 s | `work/rt_old_noise`, `work/rt_new_noise` |
+
+Every figure of the ac runs agreed with the run before within 5e-6
+(`f0_mhz` 19.8335 and 19.8334 MHz at tt, 19.8038 MHz both at 1.62 V), and
+the trim codes were the same. The stab margins and the noise figure came out
+the same to the printed digit (1382.18 and 1382.19 µVrms).
+
 ### KLU for the transients
 
 ngspice 45 here solves with Sparse 1.3 unless told otherwise. The ook and
@@ -327,8 +425,8 @@ own fixture on the header and cells of a model run, not kept), the
 transient took 27.6 s with KLU against 41.3 s with Sparse for the same
 2,414 time points, and env and envref at the end agreed to 1 nV. The AC
 sweeps of the trim search gave the same f0 to 1 ppm with either solver and
-cost about the same, because each sweep's time goes into its operating
-point, so ac and stab keep Sparse. The noise bench keeps Sparse too,
+cost about the same. The ac bench has since moved to KLU as well (see the
+operating points from the code before). The noise bench keeps Sparse,
 because KLU breaks `.noise`. With KLU the whole ook run at tt took 347 s
 of CPU (`work/ook_tt`, 16,504 points) and the wake run at tt 337 s
 (`work/wake_tt`, 8,996 points, READY 129.50 cycles after PD falls), with
