@@ -56,8 +56,8 @@ OOK_STEP = 1 / (TARGET_HZ * 80)
 OOK_TRTOL = 7
 
 # KLU runs the whole-channel transient about a third faster than Sparse 1.3,
-# with the same waveforms, and halves the ac bench's operating points (see
-# the bench notes). .noise stays on Sparse, because KLU breaks it.
+# with the same waveforms, and halves the operating points of the ac and stab
+# benches (see the bench notes). .noise stays on Sparse, because KLU breaks it.
 KLU = [".options klu"]
 
 
@@ -276,6 +276,10 @@ DEFAULT_RELTOL = 1e-3
 SWITCH_EDGE = 0.2e-9
 SWITCH_STOP = 2e-9
 SWITCH_STEP = 0.1e-9
+# a longer step than ngspice's default of a fiftieth of the run, because only
+# the last point is kept (0.5 ns gave 43 to 47 s for a corner run against 54
+# to 62 s, with the same figures)
+SWITCH_MAX_STEP = 0.5e-9
 # a device's guess is written again only when one of its voltages moved more
 GUESS_CHANGE = 2e-3
 # vectors per save or wrdata command
@@ -406,7 +410,7 @@ class Guesses:
                  for k in range(0, len(self.nodes), CHUNK)]
         text = self.session.run(
             set_code(code, before=self.code) + [f"option reltol={DEFAULT_RELTOL:g}", "option noinit"]
-            + saves + [f"tran {SWITCH_STEP:g} {SWITCH_STOP:g}", "delete all",
+            + saves + [f"tran {SWITCH_STEP:g} {SWITCH_STOP:g} 0 {SWITCH_MAX_STEP:g}", "delete all",
                        f"option reltol={OP_RELTOL:g}"])
         if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
             raise BenchError(f"the switch from code {self.code} to {code} did not converge")
@@ -912,7 +916,8 @@ def command_stab(env):
     probed = env["dir"] / "cells_probed.spice"
     probed.write_text(probe_netlist(env["netlist"].read_text(), "ifc_tune", LOOPS))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    session = open_session(env, "stab", fixture(dict(env, netlist=probed), "", "", "", ac_input()))
+    session = open_session(env, "stab", fixture(dict(env, netlist=probed), "", "", "", ac_input(),
+                                                extra=KLU))
     path = "xdut.xcore.xtune"
     margins = {}
     try:

@@ -329,8 +329,9 @@ matrix load takes 58 % of that, the factorisations 26 % and the solves 9 %,
 and the reorders under 3 %. The matrix has 9,399 equations, and 5,295 of
 them are the three body nodes that each of the 1,765 MOSFETs brings with
 its body resistor network. The 171 frequency points of a sweep cost about
-1 s on Sparse and 0.5 s on KLU, and parsing the deck 4 to 6 s. The kit's cells of the sequencer are
-a small part of the circuit, but they matter for the convergence (below).
+1 s on Sparse and 0.5 s on KLU, and parsing the deck 4 to 6 s. The kit's
+cells of the sequencer are a small part of the circuit, but they matter for
+the convergence (below).
 
 The search now starts every code from the solution of the code before
 without loading the deck again. A BSIM4 instance takes an initial condition
@@ -372,8 +373,8 @@ These were tried and not kept:
   fell back to gmin stepping, about 6,000 iterations for one switch.
 - Leaving the logic's guesses at ngspice's defaults, with the analog part
   from the old code. It fell back to gmin stepping (1006 iterations).
-- A 1 ns switch (ramp in 0.1 ns). Three operating points fell back to gmin
-  stepping, and the corner run took 97.1 s (`work/rt_var1n`).
+- A 1 ns switch (ramp in 0.1 ns). Three operating points of the corner run
+  fell back to gmin stepping, against one with 2 ns (`work/rt_var1n`).
 - Writing the transient's 551 MOSFET nodes without a `save` list. Each
   switch spent 2.9 s in `wrdata` against 0.3 s with one.
 - Writing every guess at each switch. Only the devices whose voltages moved
@@ -382,10 +383,12 @@ These were tried and not kept:
 
 KLU does the same iterations for half the CPU (the first operating point
 4.2 s against 8.4 s on Sparse), and the f0 it gives differs by 5e-6, so the
-ac bench now runs on KLU. KLU cannot take a nodeset, which no longer
-matters. The stab and noise benches stay on Sparse, noise because KLU breaks
-`.noise`. The model bench's channel run, noise and stab keep the last guess
-after the search, at reltol 1e-5. The ook bench uses the guesses for its
+ac and stab benches now run on KLU. KLU cannot take a nodeset, which no
+longer matters. On KLU the stab run at tt took 20.4 s against 30.3 s on
+Sparse, with the same margins (`work/rt_stab_klu`, the bench command run
+directly on the header and cells of `work/rt_new_stab`). The noise bench
+stays on Sparse, because KLU breaks `.noise`. The model bench's channel
+run, noise and stab keep the last guess after the search, at reltol 1e-5. The ook bench uses the guesses for its
 search and then clears them and returns to the default reltol, so that its
 transient starts from the same operating point as before. The wake bench
 keeps the plain search, because PD is high at the start of its transient
@@ -408,13 +411,34 @@ of 8 to 18 on 8 cores.
 | ac, corner (tt, 27 °C, 1.62 V, sixteen codes) | 249.8 s | 55.0 s | `work/rt_old`, `work/rt_new` |
 | ac, corner (tt, −20 °C and 85 °C, at 1.8 and 1.62 V) | | 14.9 to 18.4 s | `work/rt_new_ends` |
 | ac, mismatch samples 1 and 2 (tt, two codes) | 82.1 s, 91.5 s | 14.2 s, 14.7 s | `work/rt_old`, `work/rt_new` |
-| stab (tt, 27 °C) | 93.1 s | 30.3 s | `work/rt_old_stab`, `work/rt_new_stab` |
-| noise (tt, 27 °C) | 54.1 s | 29.5 s | `work/rt_old_noise`, `work/rt_new_noise` |
+| stab (tt, 27 °C) | 59.0 s | 30.3 s | `work/rt_old_stab`, `work/rt_new_stab` |
+| noise (tt, 27 °C) | 27.4 s | 29.5 s | `work/rt_old_noise`, `work/rt_new_noise` |
+| model (tt, 27 °C) | 143.1 s | 142.2 s | `work/rt_old_model`, `work/rt_new_model` |
+| ook (tt, 27 °C) | | 288.3 s | `work/rt_new_ook` |
 
 Every figure of the ac runs agreed with the run before within 5e-6
 (`f0_mhz` 19.8335 and 19.8334 MHz at tt, 19.8038 MHz both at 1.62 V), and
-the trim codes were the same. The stab margins and the noise figure came out
-the same to the printed digit (1382.18 and 1382.19 µVrms).
+the trim codes were the same. The stab margins, the noise figure (1382.19
+µVrms) and the model bench's figures came out the same to the printed
+digit, except the model's `q_channel` (4.9626 before, 4.9628 after, now at
+reltol 1e-5 like the ac bench). The ook run received the pattern without
+error with READY at 1.792 V or more. The noise and model benches measure
+only two codes and then switch back to the one kept, so they gain nothing.
+The switch's transient first ran with ngspice's default maximum step, a
+fiftieth of the run. Only its last point is kept, so it now takes steps of
+up to 0.5 ns. Run directly on the header and cells of `work/rt_new` at
+the same time, the corner run took 42.8 s against 61.6 s with the
+default step, and 49.6 s with no limit but the run's length
+(`work/rt_var_max05b`, `work/rt_var_max004b`, `work/rt_var_max2`), with the
+same figures. Through `signoff sim` with the 0.5 ns step (`work/rt_new2`),
+the corner run took 51.1 s at 1.8 V and 45.5 s at 1.62 V and the two
+samples 16.5 and 17.3 s, and every figure agreed with `work/rt_old`
+within 6e-6.
+
+The old bench commands for stab, noise and model ran with the same
+`.spiceinit` as under `signoff`. Without it (no `ngbehavior=hsa`) ngspice
+spends about a minute more expanding the subcircuits, which first made the
+old stab run look like 93 s.
 
 ### KLU for the transients
 
@@ -425,7 +449,7 @@ own fixture on the header and cells of a model run, not kept), the
 transient took 27.6 s with KLU against 41.3 s with Sparse for the same
 2,414 time points, and env and envref at the end agreed to 1 nV. The AC
 sweeps of the trim search gave the same f0 to 1 ppm with either solver and
-cost about the same. The ac bench has since moved to KLU as well (see the
+cost about the same. The ac and stab benches have since moved to KLU (see the
 operating points from the code before). The noise bench keeps Sparse,
 because KLU breaks `.noise`. With KLU the whole ook run at tt took 347 s
 of CPU (`work/ook_tt`, 16,504 points) and the wake run at tt 337 s
