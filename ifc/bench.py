@@ -282,7 +282,7 @@ SWITCH_STEP = 0.1e-9
 SWITCH_MAX_STEP = 0.5e-9
 # a device's guess is written again only when one of its voltages moved more
 GUESS_CHANGE = 2e-3
-# vectors per save or wrdata command
+# vectors per save command
 CHUNK = 100
 
 
@@ -414,13 +414,12 @@ class Guesses:
                        f"option reltol={OP_RELTOL:g}"])
         if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
             raise BenchError(f"the switch from code {self.code} to {code} did not converge")
-        voltages = {}
-        for k in range(0, len(self.nodes), CHUNK):
-            names = self.nodes[k:k + CHUNK]
-            path = self.env["dir"] / f"switch_{k // CHUNK:02d}.txt"
-            self.session.run([f"wrdata {path.name} " + " ".join(f"v({node})" for node in names)])
-            voltages.update(measure.read_final_point(path, names, SWITCH_STOP))
-        self.session.run(["destroy all"] + set_code(code))
+        # wrdata parses each v() expression slowly, so the saved vectors are
+        # written whole under their names
+        path = self.env["dir"] / "switch.txt"
+        self.session.run(["set wr_vecnames", f"wrdata {path.name} all", "unset wr_vecnames",
+                          "destroy all"] + set_code(code))
+        voltages = measure.read_final_point(path, self.nodes, SWITCH_STOP)
         self.take(voltages)
         self.code = code
 
@@ -469,10 +468,10 @@ def trim_search(session, env, sweep_all=False, start=None, figure="code", guesse
     code, _ = trim.step_search(f0_of, CODES, TARGET_HZ, start=start)
     f0 = dict(measured)
     if sweep_all:
-        # outwards from the codes measured, so that each switch is one code
-        for other in sorted(CODES, key=lambda c: min(abs(c - m) for m in measured)):
-            if other not in f0:
-                f0[other] = f0_of(other)
+        # Newton takes longer from a guess several codes away, so the codes
+        # are walked in order
+        for other in trim.walk_order(CODES, measured, start_points.code):
+            f0[other] = f0_of(other)
         print(f"trim_step_max_pct = {abs(trim.largest_step(f0)) * 100:.3f}")
         print(f"f0_code0_mhz = {f0[0] / 1e6:.4f}")
         print(f"f0_code15_mhz = {f0[15] / 1e6:.4f}")

@@ -72,16 +72,19 @@ def _read_rows(path, columns, sweep):
 
 
 def read_final_point(path, names, stop):
-    """Values of `names` at the end of a transient, from a wrdata file with one
-    time column; the record must reach `stop` with every row whole and finite."""
-    text = Path(path).read_text()
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 1 + len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {1 + len(names)}")
+    """Values of `names` at the end of a transient, from a wrdata file written
+    with wr_vecnames (a header of vector names, the first the time). The
+    record must reach `stop` with every row whole and finite."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header, rows = lines[0], []
+    missing = sorted(set(names) - set(header[1:]))
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(missing[:3])}")
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
         try:
             values = [float(field) for field in fields]
         except ValueError as error:
@@ -96,7 +99,8 @@ def read_final_point(path, names, stop):
         raise MeasureError(f"{path}: time does not rise")
     if abs(times[-1] / stop - 1) > 1e-6:
         raise MeasureError(f"{path}: ends at {times[-1]:g} s, not at {stop:g} s")
-    return dict(zip(names, rows[-1][1:]))
+    last = dict(zip(header[1:], rows[-1][1:]))
+    return {name: last[name] for name in names}
 
 
 def _crossing(freq, gain_db, level, start, step):

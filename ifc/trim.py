@@ -40,3 +40,12 @@ def step_search(f0_of_code, codes, target_hz, start=None):
         if (measured[codes[index]] - before) * direction <= 0:
             raise ValueError(f"f0 does not rise with the code at code {codes[index]}")
     return nearest_code(measured, target_hz), measured
+
+
+def walk_order(codes, measured, current):
+    """The codes not yet measured, in the order that keeps each step from the
+    code before short: from `current` down and up, the shorter side first."""
+    remaining = [code for code in sorted(codes) if code not in measured]
+    below = [code for code in reversed(remaining) if code < current]
+    above = [code for code in remaining if code > current]
+    return below + above if len(below) <= len(above) else above + below

@@ -160,17 +160,20 @@ def test_file_of_another_sweep_fails():
 
 def test_final_point_of_a_transient(tmp_path):
     path = tmp_path / "switch.txt"
-    path.write_text("0 1.0 2.0\n1e-9 1.1 2.1\n2e-9 1.2 2.2\n")
+    path.write_text("time b a time\n0 2.0 1.0 0\n1e-9 2.1 1.1 1e-9\n2e-9 2.2 1.2 2e-9\n")
     assert measure.read_final_point(path, ["a", "b"], 2e-9) == {"a": 1.2, "b": 2.2}
 
 
 @pytest.mark.parametrize("text", [
-    "0 1.0 2.0\n1e-9 1.1 2.1\n",          # stops short
-    "0 1.0 2.0\n2e-9 1.1\n",              # a row cut
-    "0 1.0 2.0\n2e-9 1.1 nan\n",          # not finite
-    "2e-9 1.0 2.0\n",                      # one point
-    "1e-9 1.0 2.0\n0 1 1\n2e-9 1.1 2.1\n",  # time going back
-    "0 1.0 2.0\n2e-9 1.1 2.x\n",          # garbled
+    "time a b\n0 1.0 2.0\n1e-9 1.1 2.1\n",          # stops short
+    "time a b\n0 1.0 2.0\n2e-9 1.1\n",              # a row cut
+    "time a b\n0 1.0 2.0\n2e-9 1.1 nan\n",          # not finite
+    "time a b\n2e-9 1.0 2.0\n",                      # one point
+    "time a b\n1e-9 1.0 2.0\n0 1 1\n2e-9 1.1 2.1\n",  # time going back
+    "time a b\n0 1.0 2.0\n2e-9 1.1 2.x\n",          # garbled
+    "time a c\n0 1.0 2.0\n2e-9 1.1 2.1\n",          # a column missing
+    "0 1.0 2.0\n2e-9 1.1 2.1\n",                     # no header
+    "",
 ])
 def test_a_bad_transient_record_fails(tmp_path, text):
     path = tmp_path / "switch.txt"

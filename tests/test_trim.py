@@ -65,6 +65,13 @@ def test_step_search_codes_in_any_order():
     assert trim.step_search(ladder, shuffled, 19e6)[0] == trim.step_search(ladder, range(16), 19e6)[0]
 
 
+def test_walk_order_steps_one_code_at_a_time():
+    assert trim.walk_order(range(16), {8, 9}, 9) == [10, 11, 12, 13, 14, 15, 7, 6, 5, 4, 3, 2, 1, 0]
+    assert trim.walk_order(range(16), {1, 2}, 1) == [0, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+    assert trim.walk_order(range(16), {13, 14, 15}, 14) == list(range(12, -1, -1))
+    assert trim.walk_order(range(4), {0, 1, 2, 3}, 2) == []
+
+
 def test_step_search_rejects_a_falling_ladder():
     with pytest.raises(ValueError):
         trim.step_search(lambda code: 30e6 - code * 1e6, range(16), 10e6)
@@ -162,11 +169,12 @@ class Recorder:
             if words[:2] == ["listing", "expand"]:
                 (self.folder / words[-1]).write_text(EXPANDED)
             if words[0] == "wrdata":
-                nodes = [word[2:-1] for word in words[2:]]
+                nodes = sorted(self.final)
                 rows = [[0.0] + [0.0] * len(nodes),
                         [bench.SWITCH_STOP] + [self.final[node] for node in nodes]]
                 (self.folder / words[1]).write_text(
-                    "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+                    " ".join(["time"] + nodes) + "\n"
+                    + "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
         return ""
 
 
@@ -201,7 +209,9 @@ def test_switch_fails_on_a_cut_transient(tmp_path):
     def cut(commands):
         for command in commands:
             if command.startswith("wrdata"):
-                (tmp_path / command.split()[1]).write_text("0 0 0 0 0 0\n1e-9 1 1 1 1 1\n")
+                names = " ".join(sorted(final))
+                (tmp_path / command.split()[1]).write_text(
+                    f"time {names}\n0 0 0 0 0 0\n1e-9 1 1 1 1 1\n")
         return ""
 
     session.run = cut
