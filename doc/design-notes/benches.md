@@ -376,7 +376,14 @@ These were tried and not kept:
 - A 1 ns switch (ramp in 0.1 ns). Three operating points of the corner run
   fell back to gmin stepping, against one with 2 ns (`work/rt_var1n`).
 - Writing the transient's 551 MOSFET nodes without a `save` list. Each
-  switch spent 2.9 s in `wrdata` against 0.3 s with one.
+  switch spent 2.9 s in `wrdata` against 0.3 s with one. Most of the 0.3 s
+  went into parsing the `v()` expressions, so the bench now writes the saved
+  vectors whole (`wrdata all` with `wr_vecnames`, under 0.01 s) and reads
+  them by the names in the header.
+- Carrying the analog nodes one more code ahead (each node that moved less
+  than 0.1 V since the switch before, moved again by the same amount). The
+  fast_hot corner run took 62.6 s against 62.9 s without it
+  (`work/rt_prof_fh2`, `work/rt_prof_fh`).
 - Writing every guess at each switch. Only the devices whose voltages moved
   by more than 2 mV are written now, 50 to 300 `alter` commands instead of
   1,765 (0.8 s).
@@ -434,6 +441,41 @@ same figures. Through `signoff sim` with the 0.5 ns step (`work/rt_new2`),
 the corner run took 51.1 s at 1.8 V and 45.5 s at 1.62 V and the two
 samples 16.5 and 17.3 s, and every figure agreed with `work/rt_old`
 within 6e-6.
+
+A profile of the fast_hot corner run at 27 °C by ngspice command
+(`work/rt_prof_fh`, the bench command run directly with the CPU time of the
+ngspice process read before and after each group of commands, before the
+remaining codes were walked in order and the switch file was written
+whole) gave this split of its 62.9 s:
+
+| Part | CPU |
+| --- | --- |
+| 20 AC sweeps with their operating points, the first from scratch | 33.9 s |
+| 16 switch transients | 15.2 s |
+| reading the switches' last points (`wrdata` of `v()` expressions) | 4.9 s |
+| parsing the deck | 4.8 s |
+| setting the guesses | 3.4 s |
+
+The sweeps after a switch cost about 1.5 s at fast_hot against 0.9 s at tt
+(`work/rt_prof_tt`), because Newton needs more iterations from the old
+code's analog state there. The remaining codes of the sweep are now walked
+in code order from the last one searched, the shorter side first, instead
+of by their distance from the searched codes, so that a switch moves one
+code and not up to seven.
+
+With these settings, through `signoff sim`:
+
+| Run | CPU | Run folder |
+| --- | --- | --- |
+| tt, 27 °C, 1.8 V, sixteen codes | 43.4 s | `work/rt_final` |
+| tt, 27 °C, 1.62 V, sixteen codes | 39.0 s | `work/rt_final` |
+| tt, mismatch samples 1 and 2 | 18.5 s, 14.5 s | `work/rt_final` |
+| fast_hot process, 27 °C, 1.98 V, sixteen codes | 54.6 s | `work/rt_finalx` |
+| fast_hot process, 27 °C, 1.62 V, sixteen codes | 42.0 s | `work/rt_finalx` |
+| slow_cold process, 27 °C, 1.62 V, sixteen codes | 45.9 s | `work/rt_finalx` |
+
+The tt runs agreed with `work/rt_old` within 6e-6 in every figure, with the
+same codes.
 
 The old bench commands for stab, noise and model ran with the same
 `.spiceinit` as under `signoff`. Without it (no `ngbehavior=hsa`) ngspice
