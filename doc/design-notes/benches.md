@@ -422,6 +422,7 @@ of 8 to 18 on 8 cores.
 | noise (tt, 27 °C) | 27.4 s | 29.5 s | `work/rt_old_noise`, `work/rt_new_noise` |
 | model (tt, 27 °C) | 143.1 s | 142.2 s | `work/rt_old_model`, `work/rt_new_model` |
 | ook (tt, 27 °C) | | 288.3 s | `work/rt_new_ook` |
+| wake (tt, 27 °C), search without guesses | | 269.0 s | `work/rt_new_wake` |
 
 Every figure of the ac runs agreed with the run before within 5e-6
 (`f0_mhz` 19.8335 and 19.8334 MHz at tt, 19.8038 MHz both at 1.62 V), and
@@ -429,7 +430,10 @@ the trim codes were the same. The stab margins, the noise figure (1382.19
 µVrms) and the model bench's figures came out the same to the printed
 digit, except the model's `q_channel` (4.9626 before, 4.9628 after, now at
 reltol 1e-5 like the ac bench). The ook run received the pattern without
-error with READY at 1.792 V or more. The noise and model benches measure
+error with READY at 1.792 V or more, and the wake run gave READY 129.500
+cycles after PD falls. Neither was run before the change on the same cells,
+and the last clean-clone run gave 272 to 331 s for ook and 271 to 283 s for
+wake, whose transients dominate. The noise and model benches measure
 only two codes and then switch back to the one kept, so they gain nothing.
 The switch's transient first ran with ngspice's default maximum step, a
 fiftieth of the run. Only its last point is kept, so it now takes steps of
@@ -475,7 +479,12 @@ With these settings, through `signoff sim`:
 | slow_cold process, 27 °C, 1.62 V, sixteen codes | 45.9 s | `work/rt_finalx` |
 
 The tt runs agreed with `work/rt_old` within 6e-6 in every figure, with the
-same codes.
+same codes. The old bench command, run directly on the header and cells of
+the fast_hot and slow_cold runs, took 128.4 s and 218.4 s (`work/rt_old_fh`,
+`work/rt_old_sc`) and chose the same codes (1 and 14). At fast_hot `f0_mhz`
+came out 19.9659 MHz before and 19.9657 MHz after (1e-5), Q 4.8001 and
+4.7999, the gain 0.0003 dB apart, and every other figure within 3e-5. At
+slow_cold `f0_mhz` is 19.8370 MHz in both.
 
 The old bench commands for stab, noise and model ran with the same
 `.spiceinit` as under `signoff`. Without it (no `ngbehavior=hsa`) ngspice
