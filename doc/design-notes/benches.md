@@ -345,8 +345,8 @@ A neighbouring code from those guesses did not converge, and ngspice fell
 back to gmin stepping (1006 iterations). Among the 46 MOSFETs that move by
 more than 0.2 V between codes 8 and 9 are the select inverters and the
 transmission gates of both codes' taps, the logic that the code drives.
-With only those taken
-from code 9's own solution and every other device from code 8, Newton
+With only those taken from code 9's own solution and every other device
+from code 8, Newton
 converged in 4 iterations, so the analog part may start from the old code
 and only the logic needs the new one. The bench therefore switches codes
 with a short transient. The trim sources carry a PWL that ramps the pins
@@ -395,9 +395,10 @@ longer matters. On KLU the stab run at tt took 20.4 s against 30.3 s on
 Sparse, with the same margins (`work/rt_stab_klu`, the bench command run
 directly on the header and cells of `work/rt_new_stab`). The noise bench
 stays on Sparse, because KLU breaks `.noise`. The model bench's channel
-run, noise and stab keep the last guess after the search, at reltol 1e-5. The ook bench uses the guesses for its
-search and then clears them and returns to the default reltol, so that its
-transient starts from the same operating point as before. The wake bench
+run, noise and stab keep the last guess after the search, at reltol 1e-5.
+The ook bench uses the guesses for its search and then clears them and
+returns to the default reltol, so that its transient starts from the same
+operating point as before. The wake bench
 keeps the plain search, because PD is high at the start of its transient
 and a switch would start from a sleeping channel.
 
