@@ -239,8 +239,8 @@ those named above, were not run here.
 
 ### Operating points from nodesets
 
-This was the first remedy, and the next section replaces it. ngspice has no command that starts an operating point from the last
-solution: each `ac` begins again from its junction guesses. A nodeset does
+This was the first remedy, and the next section replaces it. ngspice has
+no command that starts an operating point from the last solution: each `ac` begins again from its junction guesses. A nodeset does
 start it near a solution, but nodesets are read only when a deck is
 parsed. The ac and stab benches therefore measure their first code as
 before, with gmin stepping, read the operating point kept with that sweep,
