@@ -403,14 +403,11 @@ keeps the plain search, because PD is high at the start of its transient
 and a switch would start from a sleeping channel.
 
 Each pair below ran on the same header and cells. The ac runs went through
-`signoff sim` with the bench code of commit ef8e938 (`work/rt_old`) and of
+`signoff sim` with the bench code of commit a64d401 (`work/rt_old`) and of
 this change (`work/rt_new`, `work/rt_new_ends`). The stab and noise runs
 before the change ran the old bench command directly on the header and
-cells of the run after it. All ran on the extracted array with the cells of
-commit a64d401, because at commit ef8e938 the schematic of ifc_gmc has
-pfet_01v8_lvt loads and the drawn array still has pfet_01v8 ones. That
-extracted array's operating point puts VC at 0 V and the bench fails with
-the peak at the edge of the sweep. The machine was shared, with a load
+cells of the run after it. All ran on the extracted array and the cells of
+commit a64d401. The machine was shared, with a load
 of 8 to 18 on 8 cores.
 
 | Bench | Before | After | Run (before, after) |
