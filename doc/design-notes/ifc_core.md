@@ -334,6 +334,54 @@ temperature, which the mismatch runs of the ac bench show as f0 at -20 and
 85 C. The next steps are a larger pcm diode with its CMFB tails scaled to
 match, and more CM loop gain on node B.
 
+### A mirrored CMFB loop, tried and not built
+
+The first-version loop divides every current error at A and B only by its
+DC gain of 25 to 34, so the errors of the pcm diodes, the pfix replica, the
+trims and the tails all reach the node. A share run moved one device group
+at a time by its kit spread and read the error at a DC point of the core
+alone (tt, 27 °C, code 8, on a trial unit with LVT loads and degenerated
+tails, scratch script not kept). It gave 6.3 and 6.1 mV in all on A and B,
+of which the pcm diodes carry 4.7 mV, the pfix replica 2.4 mV, the servo
+1.8 mV and the trims, unit tails and CMFB tails 1.2 to 1.5 mV each.
+
+The second loop mirrors its sense side onto pcm, so pcm is a high-impedance
+node and the DC loop gain rises to 4,400 to 21,600 at tt and fast_hot. The
+mirror is pfet_01v8_lvt 6/20 with res_high_po in its sources, the pairs are
+nfet_01v8 3/12, a lag of 22 kΩ and 12 pF of nfet capacitor sits on pcm with
+its zero near 0.6 MHz, and the slaves' reference comes from the string
+centre through 100 kΩ, so the servo's offset drops out of the tracking. The
+attempts, on the trial unit (schematic):
+
+| Attempt | Sigma A | Sigma B | Worst CMFB margin | Result |
+| --- | --- | --- | --- | --- |
+| Mirror of pfet_01v8 11.6/8, pairs 8/8 | 0.67 mV | 0.69 mV | 48.3° | node A 142 mV high at slow_cold, −20 °C, 1.62 V (mirror out of headroom) |
+| LVT mirror, pairs 8/8 to 4/16 | | | | −5 to −7 mV of systematic error at slow_cold, −20 °C (drains 0.2 V apart) |
+| Source resistors on the mirror, pairs 4/16 | 0.53 mV | 0.48 mV | 44.5° (master loop) | f0 at code 8 fell 9 % from the pairs' gate load |
+| Pairs 3/12, reference through 100 kΩ, master on the new cell | 0.71 mV | 0.79 mV | 56.6° | wake at tt settled in 7.5 µs |
+
+The last loop was then put on the unit as built, with the extracted array,
+its MIM unit cut from 10.05 to 9.77 µm to take back the pairs' gate load.
+Over 16 mismatch samples at tt the error of A and B had a sigma of 0.74
+and 0.91 mV (ac bench), every loop kept 48.3° or more at every corner and
+temperature (stab bench), and tt, slow_cold and fast_hot trimmed to codes
+8, 14 and 1. The source resistors that equalise the sense and reference
+drains depend on the process, though. At slow_cold and 27 °C they left
++7.2 mV of error at l = 150 µm and −1.7 mV at l = 100 µm, and f0 fell 4.7 %
+from the 1.8 V trim to 1.62 V. At l = 125 µm the error stays within about
+2 mV at every corner (DC points of the ac decks).
+
+The wake bench then failed at tt and fast_hot. After power-down release
+the common mode of B swings between 0.21 and 1.76 V with a period of about
+2 µs and never settles, while slow_cold settled in 6.0 µs. pcm starts at vdd
+and the 12 pF lag capacitor must be charged by the pairs' few microamperes,
+so the loop winds up and recovers as a relaxation oscillation. The small-
+signal margins do not show it. The built design therefore keeps the first
+version's loops, and the rows `cm_tracking_a` and `cm_tracking_b` stay on
+the pending list. The loop needs a bound on pcm's swing or a lag capacitor
+that is precharged near its operating point in power-down before it can go
+in.
+
 ## Triode range at slow_cold and 85 °C
 
 In the first whole run (`signoff run`, out folder `work/full`, schematic),
