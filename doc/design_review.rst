@@ -3,11 +3,12 @@ Design review findings
 
 This is the project's own table of the findings of the *Design review of the
 IF channel plan*. Each row names the failing case in our words, its severity,
-what the design does about it, and the row or test that watches it. Where a
-state (met, missed or not yet built) is given in the first two sections,
-it is what the whole ``signoff run`` of 2026-12-24 (out folder
-``work/full``, schematic) printed; the third section names its own runs.
-The pending list in ``signoff/pending`` names every row not yet met.
+what the design does about it, and the row or test that watches it. Every
+state (met, missed or not yet built) is restated against run ``ci-final``,
+the ``.ci/run`` on a clean clone of commit 78125cf (out folder
+``build/signoff/ifchannel`` of that clone, extracted core), unless a row
+names another run. The pending list in ``signoff/pending`` names every row
+not yet met.
 
 First review
 ------------
@@ -30,9 +31,8 @@ First review
        comes from the ΔV\ :sub:`GS`/R reference, against the constant I_REF
        (``ifc_core``, injection section).
      - rows ``f0`` and ``f0_mismatch`` at −20, 27 and 85 °C at every corner
-       (``ac`` bench). ``f0_mismatch`` met; ``f0`` met except at slow_cold
-       and 85 °C (18.50 MHz, pending), where the tuning loop runs out of
-       range (finding 8)
+       (``ac`` bench), met: 19.64 to 20.13 MHz over corners and temperatures,
+       19.62 to 20.42 MHz over the samples
    * - 2
      - Four bits at 3 % span only 1.03\ :sup:`15` = 1.56, while f0 spreads
        about 1.62 to 1.65 over the kit's RC corners; the step and the span
@@ -42,7 +42,8 @@ First review
        corner trims into ±5 %. The 3 % step stands as an unmet project item
        with this arithmetic.
      - ``ac`` prints ``trim_step_max_pct`` and the untrimmed f0 at codes 0
-       and 15; project row ``trim_step``, missed (3.64 to 3.81 %, pending)
+       and 15; project row ``trim_step``, missed (4.54 to 4.86 %, pending, out
+       of reach with three recorded attempts)
    * - 3
      - A trim step of 56 to 93 Ω a side is smaller than one head of a narrow
        res_high_po device, so narrow segments give 11 % steps.
@@ -58,15 +59,15 @@ First review
      - ``ifc_amp`` runs its pairs in weak inversion on PTAT tail current,
        so the gain is a ratio of like resistors; the followers of
        ``ifc_det`` run in weak inversion.
-     - rows ``ook`` (met at every corner) and ``ook_mismatch`` (missed in 3
-       of 8 samples through the slicer's offset, pending)
+     - rows ``ook`` (met at every corner) and ``ook_mismatch`` (met, 0 errors
+       in all 8 samples since the slicer was resized, case 16)
    * - 5
      - With an identical replica the slicer's threshold is zero, so DATA
        sticks high after the first 1.
      - serious
      - The replica followers of ``ifc_det`` run at k times less current, so
        envref sits above the idle envelope and the slicer starts low.
-     - row ``ook_typical`` (met)
+     - row ``ook_typical``, met
    * - 6
      - Benches run with one fixed trim code, so the extreme corners sit
        8 to 9 dB down at the carrier.
@@ -89,18 +90,16 @@ First review
      - serious
      - The triode device is W/L = 0.65/1.2 and the error amplifier's output
        stage reaches VDD − 0.1 V at 5 µA (``ifc_core``, ``ifc_erramp``).
-     - row ``f0`` at slow_cold and 85 °C, missed (18.50 MHz, pending): the
-       loop still leaves its range there, so this finding is open; the
-       crossing runs are not yet made
+     - row ``f0`` at slow_cold and 85 °C, met (19.64 MHz) since the triode was
+       resized (case 14); project row ``vc_headroom``, met (0.154 V there)
    * - 9
      - The tuning loop's gain doubles at ff, −20 °C and code 0, where no
        margin was checked.
      - serious
      - The loop-margin rows run at −20, 27 and 85 °C at every corner; the
        ``stab`` command measures every loop by double injection.
-     - rows ``tuning_loop_margin`` (80 to 86°) and ``cmfb_margin`` (62.6° or
-       more), met except at slow_cold and 85 °C, where the loop has no
-       crossover (pending)
+     - rows ``tuning_loop_margin`` (75.0° or more) and ``cmfb_margin`` (47.0°
+       or more, at fast_hot and −20 °C), met at every corner and temperature
    * - 10
      - With I_REF at 10 µA the master's sources mismatch by about 4 %.
      - minor
@@ -125,8 +124,8 @@ First review
        400 µVrms against the 300 µVrms stretch.
      - minor
      - No power is spent on the stretch; the row is printed as unmet.
-     - row ``input_noise`` (stretch, gates nothing): 1336 µVrms at tt and
-       1546 µVrms at fast_hot, unmet
+     - row ``input_noise`` (stretch, gates nothing): 1382 µVrms at tt and
+       1636 µVrms at fast_hot, unmet; see case 24
 
 Second review
 -------------
@@ -151,17 +150,17 @@ simulation that shows it.
        10 ms with CLK low, and the current is averaged over the last
        10 µs.
      - Fixed. ``ifc_slicer`` ties its gain-stage output to a rail in
-       power-down, and the power bench now measures after activity and a
-       10 ms sleep: 1.54 nA at tt, 1.06 nA at slow_cold and 9.13 nA at
-       fast_hot against 1 µA (row ``powerdown_current``, met).
+       power-down, and the power bench measures after activity and a 10 ms
+       sleep: 1.63 nA at tt, 1.13 nA at slow_cold and 9.05 nA at fast_hot
+       against 1 µA (row ``powerdown_current``, met).
    * - 2
      - READY could rise before f0 is within 5 %, with every row met, since
        ``wake_settle`` allows 10 µs and READY comes after about 8.1 µs.
      - ``wake`` bench at tt, which prints ``t_settle_us``, ``t_ready_us``
        and their difference ``ready_margin_us``.
      - Fixed by a project row, ``wake_before_ready``: READY must come after
-       the settling, at every corner. Met: READY comes 2.60 µs (slow_cold)
-       to 3.60 µs (fast_hot) after f0 has settled.
+       the settling, at every corner. Met: READY comes 4.09 µs (slow_cold) to
+       5.09 µs (fast_hot) after f0 has settled.
    * - 3
      - Capacitance on a unit's source nodes bypasses the triode and gives
        phase lead, which lowers Q; a budget that only counts lag misses it
@@ -170,17 +169,17 @@ simulation that shows it.
        estimate), 12 fF and 22 fF on every source node: Q 4.96, 4.49 and
        4.11, about +0.021 in 1/Q for each 10 fF.
      - Held as a project row, ``q_source_wiring``: the ``ac`` bench adds
-       10 fF to every source node of the trimmed part and Q must stay in
-       4 to 6.5. The Q budget counts this lead with its sign (``ifc_core``
-       design notes).
+       10 fF to every source node of the trimmed part and Q must stay in 4 to
+       6.5. The Q budget counts this lead with its sign (``ifc_core`` design
+       notes). Met on the extracted core, 4.11 or more.
 
 Review of the first whole circuit
 ---------------------------------
 
 Cases found by reading the measured misses of the first whole circuit with
-the revised plan. Unless a row names another run, the state is what the
-first ``.ci/run`` on a clean clone with the extracted core printed (commit
-ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
+the revised plan. The first state of each was what the first ``.ci/run`` on
+a clean clone with the extracted core printed (commit ea834bc); the states
+below are those of run ``ci-final``.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +199,9 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
        extracted core tt, slow_cold and fast_hot trim to codes 8, 14 and 1
        (``work/layout/run5``).
      - ``ac`` prints the code and f0 at codes 0 and 15; rows ``f0``,
-       ``f0_mismatch`` and ``f0_fast_low_supply``, met (19.43 to 20.23 MHz
-       over corners and temperatures). ``trim_step`` stays unmet, 4.53 to
-       4.86 % (pending)
+       ``f0_mismatch`` and ``f0_fast_low_supply``, met (19.64 to 20.15 MHz over
+       corners, temperatures and the low supply). ``trim_step`` stays unmet,
+       4.54 to 4.86 % (pending)
    * - 14
      - At ss, res and cap high, 1.62 V and 85 °C the triode runs out of
        range and f0 falls to 18.50 MHz.
@@ -210,9 +209,8 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
      - The triode is w = 0.42, l = 1 in each half-unit (W/L 0.84 a
        unit).
      - project row ``vc_headroom`` at every corner and temperature, met
-       (0.154 V at slow_cold and 85 °C); rows ``f0``,
-       ``tuning_loop_margin`` (74.4° or more), ``cmfb_margin`` (57.4° or
-       more), met
+       (0.154 V at slow_cold and 85 °C); rows ``f0``, ``tuning_loop_margin``
+       (75.0° or more) and ``cmfb_margin`` (47.0° or more), met
    * - 15
      - At ff and −20 °C f0 moves 0.4 to 0.7 % a millivolt of common-mode
        error between master and slaves, and the servo pair had about 7 mV
@@ -224,7 +222,9 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
        check still gives 3.4 mV on A and 6.0 mV on B (one sigma, 8 draws),
        so the budget line is missed (pending ``cm_tracking``).
      - project rows ``f0_cold_mismatch`` and ``f0_hot_mismatch`` (16
-       samples), met: 19.54 to 20.26 MHz and 19.59 to 20.76 MHz
+       samples), met: 19.54 to 20.25 MHz and 19.54 to 20.53 MHz. The rows
+       ``cm_tracking_a`` and ``cm_tracking_b`` measure the error itself: 8.73
+       and 7.67 mV, missed (case 25)
    * - 16
      - The slicer's offset lets three of eight mismatch samples hold DATA
        high.
@@ -240,13 +240,13 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
        initial condition, only wake counts, CLK through a kit clock buffer,
        power sleeps on a 100 µs step, mismatch samples of ``ac`` step to
        their code, faults aim at a row without temperature points.
-     - every transient prints ``cpu_s`` and ``tran_points``; the bench
-       notes give each bench's time. The run of ea834bc took 26 min 16 s
-       on 8 cores and 11,152 CPU-seconds. After KLU went into the ook and
-       wake transients, the ``.ci/run`` of 3c73c67, with the model, logic
-       and flow benches and all four faults, took 23 min 8 s and 9,295
-       CPU-seconds, inside the aim. The ac runs still miss their own cap
-       (pending ``ac_run_time``)
+     - every transient prints ``cpu_s`` and ``tran_points``; the bench notes
+       give each bench's time. The run of ea834bc took 26 min 16 s on 8 cores
+       and 11,152 CPU-seconds, the run of 3c73c67 with KLU in the transients
+       23 min 8 s and 9,295, and ``ci-final``, with each trim code started from
+       the one before and 13 more ac runs, 25 min 51 s and 7,558 CPU-seconds.
+       The fast_hot corner ac run at 27 °C still takes 66.9 s against its
+       minute (pending ``ac_run_time``)
    * - 18
      - No row checked the count once the counting settings changed.
      - serious
@@ -273,11 +273,10 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
      - ``ac`` finds the 34 triodes of ``ifc_gmc`` (gate on ``vc``) in
        either netlist form and adds its own capacitors on their nets;
        ``stab`` breaks its loops at ``ifc_tune``'s driving pins.
-     - rows ``q`` (4.65 or more) and ``q_source_wiring`` (now at −20, 27
-       and 85 °C, 4.14 or more), met on the extracted core. The stab rows
-       run there too; ``string_servo_margin`` read 44.0° at fast_hot and
-       −20 °C, and 67.4° after the servo's Miller capacitor was enlarged
-       (``work/servo/stab_fast_hot``)
+     - rows ``q`` (4.61 or more) and ``q_source_wiring`` (at −20, 27 and
+       85 °C, 4.11 or more), met on the extracted core. The stab rows run there
+       too; ``string_servo_margin`` read 44.0° at fast_hot and −20 °C, and is
+       68.1° or more since the servo's Miller capacitor was enlarged
    * - 21
      - Five-unit groups cannot share one centroid in two rows.
      - minor
@@ -289,7 +288,7 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
      - minor
      - The deck of ``signoff/core.toml`` includes ``ifc_tune`` and
        ``ifc_bias`` as schematics.
-     - row ``core_q``, met (4.92 to 5.02)
+     - row ``core_q``, met (4.95 to 5.00)
    * - 23
      - The PTAT share was to come from the drawn string, which stays a
        schematic.
@@ -297,3 +296,137 @@ ea834bc, out folder ``build/signoff/ifchannel`` of that clone).
      - The share stays set from the schematic string with the kit's head
        term.
      - rows ``f0`` at −20 and 85 °C
+
+Review of the built specification
+----------------------------------
+
+Cases found by reading the built specification's measured margins with the
+plan's section Beyond the specification. Cases 24 to 30, 37 and 41 belong to
+its first step, the quieter core that tracks its master; cases 29, 31 to 36,
+39, 40 and 42 are left to its second step (sensitivity and gain control),
+and case 38 to its third (the master drawn whole). Unless a row names
+another run, the state is what the final ``.ci/run`` on a clean clone
+printed (run ``ci-final``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - 24
+     - The input noise is 4 to 5 times the floor for the specified Gm and
+       C, set by the split tails (38 % of the power) and the fixed loads
+       (25 %), not by the pair.
+     - serious
+     - Three attempts, recorded in the ``ifc_core`` design notes (section
+       Noise of the unit): a shared tail does not fit the headroom,
+       degenerated tails cost Q with the source wiring at fast_hot and
+       −20 °C (3.60), and LVT loads on top cost Q at slow_cold and 85 °C
+       (3.60), although they reached 1,206, 1,027 and 1,372 µVrms on the
+       schematic. The unit is unchanged.
+     - project row ``input_noise_budget``, missed (1382, 1154 and 1636 µVrms at tt, slow_cold and fast_hot, pending); the
+       stretch row ``input_noise`` unmet, with the floor arithmetic in its
+       pending reason
+   * - 25
+     - The common-mode error between the master's inputs and the slaves'
+       nodes is several millivolts, so untrimmed f0 spreads over the
+       mismatch samples and the extreme corners run out of codes.
+     - serious
+     - A mirrored CMFB loop with a lag, referred to the string centre,
+       reached 0.74 and 0.91 mV on the built array, but winds up into a
+       relaxation oscillation after power-down release, so the first
+       version's loops stay (``ifc_core`` design notes).
+     - project rows ``cm_tracking_a`` and ``cm_tracking_b``, missed
+       (8.73 and 7.67 mV, one sigma of 16 samples, pending); ``f0_extreme_mismatch``,
+       ``f0_extreme_cold_mismatch``, ``f0_extreme_hot_mismatch`` and
+       ``trim_code_extreme_mismatch`` at slow_cold and fast_hot, eight
+       samples each (missed: one fast_hot sample reads 21.09 MHz at 85 °C, four fast_hot
+       samples trim to code 0 and two slow_cold samples to code 15; f0 at
+       −20 °C met, 19.20 MHz or more)
+   * - 26
+     - More DC gain in the CMFB loops moves their crossover onto pcm's own
+       pole.
+     - serious
+     - The mirrored loop put its gain below the crossover with a lag on
+       pcm and kept 48.3° or more at every corner and temperature; its
+       large-signal recovery is what failed (case 25).
+     - rows ``cmfb_margin`` and ``string_servo_margin`` at −20, 27 and
+       85 °C (met, 47.0° and 68.1° or more); wake rows (met: settling 3.0 to 4.0 µs, READY 4.09 µs or more after it)
+   * - 27
+     - The model's f0 was the front end's own admittance matrix, so
+       ``model_f0`` could not fail.
+     - serious
+     - f0 from the laws with parameters from blocks of their own; the
+       matrix only printed as a diagnostic. A copy with a Gm1 group of
+       four units disagrees by 11.0 % (model notes, run
+       ``work/gm1four/work/gm1_four``, schematic).
+     - row ``model_f0`` (met, 0.52 to 1.46 %); the model notes' run
+   * - 28
+     - g from the master's law alone is 0.5 to 2.8 % off the built core,
+       and the C terms left out gates on A and B.
+     - serious
+     - g is the law times one unit's slope-to-chord ratio at the tuned
+       VC; every gate on A and B is counted.
+     - row ``model_f0``, as above
+   * - 29
+     - The BER estimate takes the whole channel's noise and counts a false
+       1 at the release level.
+     - minor
+     - Left to the next step.
+     - not yet built
+   * - 30
+     - A noise or AC file cut at a row boundary, or with a garbled first
+       row, was read without error.
+     - serious
+     - The readers check the requested start, stop and point count and
+       skip no first line.
+     - pytest with the cut and garbled cases in ``tests/cases``, passed
+   * - 31 to 36
+     - Sensitivity, strong inputs, blocking, IBIAS drift after trim and
+       the PD edge rate.
+     - serious to minor
+     - Left to the next step.
+     - not yet built
+   * - 37
+     - The first array's A and B carried about a fifth of their 2 pF as
+       wiring, a pin swap offset both sides of every unit, the MIM bottom
+       plate had one via stack, no antenna or density check ran, and the
+       routes to ``ifc_tune`` and ``ifc_amp`` had no wire load.
+     - serious
+     - The second array: a mirrored half-unit with no swap and centroid
+       asserts, A and B at 192 fF each (9.6 % of 2 pF, 0.4 % apart), via
+       stacks at both ends, fill blocked over the array, Magic's antenna
+       check, and wire loads in ``ifc_core`` from a floorplan.
+     - ``signoff/core.toml`` (PASS: DRC, LVS, extraction, ``core_q`` 4.95 to 5.00 and the layout
+       fault); the antenna check in ``make test``
+       (pending ``tool:`` row); every row on the new extraction
+   * - 38
+     - Only the master's units are drawn.
+     - minor
+     - Left to the plan's third step.
+     - not yet built
+   * - 39, 40
+     - res_high_po widths outside the kit's in ``ifc_bias`` and
+       ``ifc_amp``, and a gain mode set by the sequencer.
+     - minor, serious
+     - Left to the next step.
+     - not yet built
+   * - 41
+     - Documents stated old runs.
+     - minor
+     - Restated against the final run: this table, the pending list, the
+       README and the datasheet. The trim-step reason now quotes the
+       corner ratio from the run's code 0 and code 15 figures, no note
+       names a machine path, the spread note's population counts the
+       sixteen samples without the nominal run, and the flow note says
+       that only the hot slow view is timed.
+     - the documents, read against run ``ci-final``
+   * - 42
+     - envref moves with the signal.
+     - serious
+     - Left to the next step.
+     - not yet built

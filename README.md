@@ -35,45 +35,55 @@ and every row of the channel runs on its C-only extraction; the other
 leaves are schematics. "Extracted" below marks a whole-channel figure with
 the array extracted, and "model" a figure of `ifc/model.py`, whose
 parameters come from block simulations at the same corner. The figures
-come from the last whole run, one `.ci/run` on a clean clone of commit
-3c73c67 (2026-12-24), out folder `build/signoff/ifchannel` of that clone.
-It ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN (every
-failure pending) for `signoff/ifchannel.toml`, and took 23 min 8 s on 8
-cores and 9,295 CPU-seconds. The [datasheet](doc/datasheet.md) gives the
-rest, and `signoff/pending` lists every row not met.
+come from one `.ci/run` on a clean clone of commit 78125cf (2026-12-25),
+out folder `build/signoff/ifchannel` of that clone. It ended SIGNOFF PASS
+for `signoff/core.toml` and SIGNOFF OPEN (every failure pending) for
+`signoff/ifchannel.toml`, and took 25 min 51 s on 8 cores and 7,558
+CPU-seconds. The [datasheet](doc/datasheet.md) gives the rest, and
+`signoff/pending` lists every row not met.
 
 | Row | Limit | Worst figure | State |
 | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.43 MHz (fast_hot, −20 °C) | met, extracted |
-| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 19.87 MHz | met, extracted |
-| Q, −20 to 85 °C | 4 to 6.5 | 4.65 | met, extracted |
-| Centre gain | ±2.5 dB | −2.10 dB | met, extracted |
-| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.6 dB | met, extracted |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.64 MHz (slow_cold, 85 °C) | met, extracted |
+| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 20.15 MHz | met, extracted |
+| Q, −20 to 85 °C | 4 to 6.5 | 4.61 | met, extracted |
+| Centre gain | ±2.5 dB | −1.53 dB | met, extracted |
+| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.7 dB | met, extracted |
 | OOK, typical corner and every corner | 0 errors | 0 | met, extracted |
 | OOK, 8 mismatch samples | 0 errors | 0 | met, extracted |
-| f0, Q, gain, 16 mismatch samples | as above | 20.40 MHz, 4.75, −1.80 dB | met, extracted |
-| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.76 MHz | met, extracted |
+| f0, Q, gain, 16 mismatch samples | as above | 20.42 MHz, 4.67, −2.15 dB | met, extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.53 MHz | met, extracted |
+| f0 with mismatch at slow_cold and fast_hot, 8 samples each, at the corner and at 85 °C (project rows) | 19 to 21 MHz | 21.09 MHz (fast_hot sample 5, code 0) | missed, extracted |
+| the same at −20 °C (project row) | 19 to 21 MHz | 19.20 MHz (fast_hot) | met, extracted |
+| Trim code with mismatch at slow_cold and fast_hot (project row) | 1 to 14 | 0 and 15 | missed, extracted |
 | Wake-up settling | ≤ 10 µs | 4 µs (slow_cold) | met, extracted |
 | READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met, extracted, count on transistors |
 | READY after settling (project row) | margin ≥ 0 | 4.09 µs | met, extracted |
 | Active power, tt | ≤ 2.4 mW | 1.21 mW | met, extracted |
-| Power-down current | ≤ 1 µA | 9.2 nA (fast_hot) | met, extracted |
-| Tuning-loop and CMFB margins | ≥ 45° | 74.3°, 57.5° | met, extracted |
-| String servo margin (project row) | ≥ 45° | 67.4° (fast_hot, −20 °C) | met, extracted |
+| Power-down current | ≤ 1 µA | 9.0 nA (fast_hot) | met, extracted |
+| Tuning-loop and CMFB margins | ≥ 45° | 75.0°, 47.0° (fast_hot, −20 °C) | met, extracted |
+| String servo margin (project row) | ≥ 45° | 68.1° (fast_hot, −20 °C) | met, extracted |
 | VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met, extracted |
-| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.14 (fast_hot, −20 °C) | met, extracted |
+| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.11 (fast_hot, −20 °C) | met, extracted |
 | Reference start-up | ≤ 10 µs | 0.25 µs | met, schematic (ifc_bias alone) |
-| Model f0 against the transistors | ≤ 2 % | 0.10 % (tt) | met, model against extracted |
-| f0 after the model's own trim (project row) | 19 to 21 MHz | 20.24 MHz (slow_cold) | met, model |
+| Model f0 against the transistors | ≤ 2 % | 1.46 % (fast_hot) | met, model against extracted |
+| f0 after the model's own trim (project row) | 19 to 21 MHz | 20.43 MHz (fast_hot) | met, model |
 | Sequencer bench | 0 failures | 0 | met, Icarus, RTL and gate netlist |
 | Sequencer reset test | 0 unknown outputs | 0 | met, Icarus, RTL and gate netlist |
 | Sequencer flow: violations, slack at slow and fast corners | 0, ≥ 0 ns | 0, 0.598 ns, 0.145 ns | met, stock OpenROAD flow |
-| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.92 | met, extracted; DRC, LVS clean |
+| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.95 | met, extracted; DRC, LVS clean |
 | Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept, extracted |
-| Input noise (stretch) | ≤ 300 µVrms | 1740 µVrms (fast_hot) | unmet, gates nothing, extracted |
+| Input noise budget (project row) | ≤ 1250 µVrms | 1636 µVrms (fast_hot), 1382 at tt | missed, extracted |
+| Common-mode error of A and B against the master, one sigma of 16 samples (project rows) | ≤ 1 mV | 8.73 and 7.67 mV | missed, extracted |
+| Input noise (stretch) | ≤ 300 µVrms | 1636 µVrms (fast_hot) | unmet, gates nothing, extracted |
 
-The model estimates a bit-error rate of 8.8e-12 at 20 mVpp at tt and
-1.1e-7 at fast_hot, and reaches 1e-3 at 14.8 to 16.8 mVpp over the
+The drawn array `ifc_gmc` (the second version, 81,052 µm²), from
+`layout/png.py`:
+
+![Layout of ifc_gmc](doc/img/core_layout.png)
+
+The model estimates a bit-error rate of 5.5e-14 at 20 mVpp at tt and
+7.9e-10 at fast_hot, and reaches 1e-3 at 14.0 to 15.8 mVpp over the
 corners. These are estimates from `.noise`, not counted errors.
 
 ## Set up, run, test

@@ -14,9 +14,9 @@ and the master's capacitors) is drawn, and every figure of the channel is
 simulated with its C-only extraction (Magic, through `signoff`). The
 string, tuning loops, bias, gain stage, detector, slicer and sequencer are
 schematics with junction areas. Unless a line names another run, the
-figures come from one `.ci/run` on a clean clone of commit 3c73c67
-(2026-12-24, 23 min 8 s on 8 cores, out folders `build/signoff/ifchannel` and `build/signoff/core` of
-that clone, called run `ci-final` below).
+figures come from one `.ci/run` on a clean clone of commit 78125cf
+(2026-12-25, 25 min 51 s on 8 cores, out folders `build/signoff/ifchannel`
+and `build/signoff/core` of that clone, called run `ci-final` below).
 
 ## Pins
 
@@ -74,35 +74,38 @@ block simulations at the corner.
 
 | Parameter | Limit | tt | Range over corners | Source |
 | --- | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.87 MHz | 19.43 (fast_hot, −20 °C) to 20.23 MHz | extracted |
-| f0 at fast_hot and 1.62 V | 19 to 21 MHz | | 19.87 MHz | project row, extracted |
-| Q | 4 to 6.5 | 5.01 | 4.65 to 5.31 | extracted |
-| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | | 4.14 to 4.97 | project row, extracted |
-| Centre gain | ±2.5 dB | −1.36 dB | −2.10 to −0.76 dB | extracted |
-| Response at 10 MHz below the centre gain | ≥ 14 dB | | 16.6 to 18.1 dB | extracted |
-| Response at 40 MHz below the centre gain | ≥ 14 dB | | 17.3 to 18.1 dB | extracted |
-| f0, Q, gain over 16 mismatch samples | as above | | 19.71 to 20.40 MHz, 4.75 to 5.26, −1.80 to −0.81 dB | extracted |
-| f0 at −20 and 85 °C after the 27 °C trim, 16 samples | 19 to 21 MHz | | 19.54 to 20.26 MHz (−20 °C), 19.59 to 20.76 MHz (85 °C) | project rows, extracted |
-| VDD − VC | ≥ 0.1 V | | 0.154 V (slow_cold, 85 °C) to 0.935 V | project row, extracted |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.83 MHz | 19.64 (slow_cold, 85 °C) to 20.13 MHz | extracted |
+| f0 at fast_hot and 1.62 V | 19 to 21 MHz | | 20.15 MHz | project row, extracted |
+| Q | 4 to 6.5 | 4.96 | 4.61 to 5.25 | extracted |
+| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | 4.52 | 4.11 to 4.92 | project row, extracted |
+| Centre gain | ±2.5 dB | −0.87 dB | −1.53 to −0.34 dB | extracted |
+| Response at 10 MHz below the centre gain | ≥ 14 dB | 17.4 dB | 16.7 to 17.8 dB | extracted |
+| Response at 40 MHz below the centre gain | ≥ 14 dB | 17.6 dB | 17.1 to 18.2 dB | extracted |
+| f0, Q, gain over 16 mismatch samples | as above | | 19.62 to 20.42 MHz, 4.67 to 5.18, −2.15 to −0.38 dB | extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples | 19 to 21 MHz | | 19.54 to 20.25 MHz (−20 °C), 19.54 to 20.53 MHz (85 °C) | project rows, extracted |
+| f0 with mismatch at slow_cold and fast_hot, 8 samples each, at the corner's temperature, −20 and 85 °C | 19 to 21 MHz | | 19.19 to 21.09 MHz, one fast_hot sample over 21 MHz at 85 °C | project rows, extracted, missed |
+| Trim code with mismatch at slow_cold and fast_hot | 1 to 14 | | 0 to 15 (four fast_hot samples at 0, two slow_cold samples at 15) | project row, extracted, missed |
+| Common-mode error of A and of B against the master's inputs, one sigma of 16 samples | ≤ 1 mV | 8.73 and 7.67 mV | | project rows, extracted, missed |
+| VDD − VC | ≥ 0.1 V | 0.604 V | 0.154 V (slow_cold, 85 °C) to 0.935 V | project row, extracted |
 | OOK, 10 bits, 1 Mb/s, 20 mVpp | 0 errors | 0 | 0 at every corner | extracted |
 | OOK over 8 mismatch samples | 0 errors | | 0 in every sample | extracted |
 | f0 within 5 % after PD release | ≤ 10 µs | 3.5 µs | 3.0 to 4.0 µs | extracted |
 | READY after PD falls | 129 to 130 cycles | 8.0937 µs | 8.0933 to 8.0942 µs (129.49 to 129.51 cycles) | project row, extracted, count on transistors |
 | READY after f0 settles | ≥ 0 | 4.59 µs | 4.09 to 5.09 µs | project row, extracted |
 | Active power | ≤ 2.4 mW at tt | 1.21 mW | | extracted |
-| Power-down current, after 10 ms of sleep | ≤ 1 µA | | 1.13 to 9.20 nA | extracted |
-| Tuning-loop phase margin | ≥ 45° | | 74.3 to 87.8° | extracted |
-| CMFB phase margin, worst loop | ≥ 45° | | 57.5 to 69.1° | extracted |
-| String servo phase margin | ≥ 45° | | 67.4 to 71.1° | project row, extracted |
+| Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.63 nA | 1.13 to 9.05 nA | extracted |
+| Tuning-loop phase margin | ≥ 45° | 81.1° | 75.0 to 87.9° | extracted |
+| CMFB phase margin, worst loop | ≥ 45° | 50.3° | 47.0 (fast_hot, −20 °C) to 62.7° | extracted |
+| String servo phase margin | ≥ 45° | 69.9° | 68.1 to 71.5° | project row, extracted |
 | PTAT reference start-up | ≤ 10 µs | 0.21 µs | 0.18 to 0.25 µs | schematic (ifc_bias alone) |
-| Model f0 against the transistors | ≤ 2 % | 0.10 % | 0.04 to 0.10 % | model against extracted |
-| f0 after the model's own trim | 19 to 21 MHz | 19.89 MHz | 19.87 to 20.24 MHz | project row, model |
+| Model f0 against the transistors | ≤ 2 % | 0.52 % | 0.52 to 1.46 % | model against extracted |
+| f0 after the model's own trim | 19 to 21 MHz | 19.94 MHz | 19.70 to 20.43 MHz | project row, model |
 | Sequencer bench failures | 0 | 0 of 1203 checks, RTL and gate netlist | | Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | Icarus, RTL and gate netlist |
 | Sequencer route and antenna violations | 0 | 0 | | stock OpenROAD flow, routed |
 | Sequencer worst slack, 5 % derate | ≥ 0 ns | | 0.598 ns (slow), 0.145 ns (fast) | stock OpenROAD flow, routed |
-| Input noise, 10 to 40 MHz | ≤ 300 µVrms (stretch) | 1468 µVrms | 1223 to 1740 µVrms | extracted, unmet |
-| Largest trim step | ≤ 3 % | 4.57 % | 4.53 to 4.86 % | project row, extracted, missed |
+| Input noise, 10 to 40 MHz | ≤ 1250 µVrms (project budget), ≤ 300 µVrms (stretch) | 1382 µVrms | 1154 to 1636 µVrms | extracted, missed |
+| Largest trim step | ≤ 3 % | 4.57 % | 4.54 to 4.86 % | project row, extracted, missed |
 
 The input noise is the input-referred spectrum of `.noise` to the gain
 stage's output, integrated from 10 to 40 MHz. ngspice has no periodic noise
@@ -120,25 +123,25 @@ The channel (`signoff/ifchannel.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 19, at most 21 | 19.425 | MHz | fast_hot temp=-20 | 19.425 | 20.231 | met on the schematic |
-| Quality factor | at least 4, at most 6.5 | 4.6539 |  | fast_hot temp=-20 | 4.6539 | 5.313 | met on the schematic |
-| Centre gain | at least -2.5, at most 2.5 | -2.0952 | dB | fast_hot temp=-20 | -2.0952 | -0.7641 | met on the schematic |
-| Response at 10 MHz below the centre gain | at least 14 | 16.588 | dB | fast_hot temp=-20 | 16.588 | 18.057 | met on the schematic |
-| Response at 40 MHz below the centre gain | at least 14 | 17.349 | dB | fast_hot temp=-20 | 17.349 | 18.139 | met on the schematic |
+| Centre frequency after trim | at least 19, at most 21 | 19.642 | MHz | slow_cold temp=85 | 19.642 | 20.134 | met on the schematic |
+| Quality factor | at least 4, at most 6.5 | 4.6117 |  | fast_hot temp=-20 | 4.6117 | 5.2512 | met on the schematic |
+| Centre gain | at least -2.5, at most 2.5 | -1.5319 | dB | fast_hot temp=-20 | -1.5319 | -0.3423 | met on the schematic |
+| Response at 10 MHz below the centre gain | at least 14 | 16.708 | dB | fast_hot temp=-20 | 16.708 | 17.755 | met on the schematic |
+| Response at 40 MHz below the centre gain | at least 14 | 17.091 | dB | fast_hot temp=-20 | 17.091 | 18.241 | met on the schematic |
 | Bit errors in a 10-bit OOK pattern, 1 Mb/s, 20 mVpp differential, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 10-bit OOK pattern, 1 Mb/s, 20 mVpp differential | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | f0 within 5% of its final value after power-down release | at most 10 | 4 | us | slow_cold | 3 | 4 | met on the schematic |
 | Active power | at most 2.4 | 1.211 | mW | tt | 1.211 | 1.211 | met on the schematic |
-| Power-down current | at most 1000 | 9.1989 | nA | fast_hot | 1.1287 | 9.1989 | met on the schematic |
-| Phase margin of the master tuning loop | at least 45 | 74.31 | deg | fast_hot temp=-20 | 74.31 | 87.77 | met on the schematic |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 57.54 | deg | fast_hot temp=-20 | 57.54 | 69.09 | met on the schematic |
+| Power-down current | at most 1000 | 9.0453 | nA | fast_hot | 1.1286 | 9.0453 | met on the schematic |
+| Phase margin of the master tuning loop | at least 45 | 75.01 | deg | fast_hot temp=-20 | 75.01 | 87.9 | met on the schematic |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 47.02 | deg | fast_hot temp=-20 | 47.02 | 62.7 | met on the schematic |
 | Self-biased PTAT reference within 1% of its final current after power-down release, from every node at zero | at most 10 | 0.247 | us | slow_cold | 0.17942 | 0.247 | met on the schematic |
-| Model f0 against the transistors | at most 2 | 0.101 | % | tt | 0.043 | 0.101 | met on the schematic |
-| Centre frequency after trim, mismatch samples | at least 19, at most 21 | 20.398 | MHz | tt sample 5 | 19.705 | 20.398 | met on the schematic |
-| Quality factor, mismatch samples | at least 4, at most 6.5 | 4.7455 |  | tt sample 14 | 4.7455 | 5.2601 | met on the schematic |
-| Centre gain, mismatch samples | at least -2.5, at most 2.5 | -1.8035 | dB | tt sample 14 | -1.8035 | -0.8097 | met on the schematic |
+| Model f0 against the transistors | at most 2 | 1.456 | % | fast_hot | 0.524 | 1.456 | met on the schematic |
+| Centre frequency after trim, mismatch samples | at least 19, at most 21 | 20.424 | MHz | tt sample 13 | 19.62 | 20.424 | met on the schematic |
+| Quality factor, mismatch samples | at least 4, at most 6.5 | 4.671 |  | tt sample 12 | 4.671 | 5.1751 | met on the schematic |
+| Centre gain, mismatch samples | at least -2.5, at most 2.5 | -2.1524 | dB | tt sample 12 | -2.1524 | -0.3814 | met on the schematic |
 | Bit errors in the OOK pattern, mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Input-referred noise, 10 to 40 MHz | at most 300 | 1740.3 | uVrms | fast_hot | 1222.7 | 1740.3 | missed on the schematic (stretch) |
+| Input-referred noise, 10 to 40 MHz | at most 300 | 1636 | uVrms | fast_hot | 1154.2 | 1636 | missed on the schematic (stretch) |
 | Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -146,20 +149,27 @@ The channel (`signoff/ifchannel.toml`):
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met |
 | READY after PD falls, 129 to 130 CLK cycles | at least 8.0625, at most 8.125 | 8.0942 | us | slow_cold | 8.0933 | 8.0942 | met on the schematic |
 | READY rises after f0 has settled within 5% | at least 0 | 4.094 | us | slow_cold | 4.094 | 5.093 | met on the schematic |
-| Q with 10 fF of extracted wiring added on every unit source node, 5 fF on each half-unit's | at least 4, at most 6.5 | 4.1447 |  | fast_hot temp=-20 | 4.1447 | 4.9702 | met on the schematic |
-| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.539 | MHz | tt sample 7 | 19.539 | 20.262 | met on the schematic |
-| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 20.758 | MHz | tt sample 5 | 19.594 | 20.758 | met on the schematic |
-| Largest f0 step between adjacent trim codes, at 27 C and 1.8 V | at most 3 | 4.858 | % | slow_cold | 4.533 | 4.858 | missed on the schematic |
-| Phase margin of the servo that holds the centre of the master's string at VCM | at least 45 | 67.41 | deg | fast_hot temp=-20 | 67.41 | 71.08 | met on the schematic |
+| Q with 10 fF of extracted wiring added on every unit source node, 5 fF on each half-unit's | at least 4, at most 6.5 | 4.1055 |  | fast_hot temp=-20 | 4.1055 | 4.9203 | met on the schematic |
+| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.544 | MHz | tt sample 14 | 19.544 | 20.247 | met on the schematic |
+| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 20.534 | MHz | tt sample 13 | 19.535 | 20.534 | met on the schematic |
+| Centre frequency at the corner's temperature after the 27 C trim, mismatch samples | at least 19, at most 21 | 21.085 | MHz | fast_hot sample 5 | 19.597 | 21.085 | missed on the schematic |
+| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.195 | MHz | fast_hot sample 8 | 19.195 | 20.686 | met on the schematic |
+| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 21.085 | MHz | fast_hot sample 5 | 19.316 | 21.085 | missed on the schematic |
+| Trim code chosen at 27 C, at least one code from either end, mismatch samples | at least 1, at most 14 | 15 |  | slow_cold sample 6 | 0 | 15 | missed on the schematic |
+| Input-referred noise, 10 to 40 MHz, budget of the second core | at most 1250 | 1636 | uVrms | fast_hot | 1154.2 | 1636 | missed on the schematic |
+| Common-mode error of node A against the master's inputs, one sigma over the samples | at most 1 | 8.7325 | mV | tt, sigma of 16 samples | 8.7325 | 8.7325 | missed on the schematic |
+| Common-mode error of node B against the master's inputs, one sigma over the samples | at most 1 | 7.6713 | mV | tt, sigma of 16 samples | 7.6713 | 7.6713 | missed on the schematic |
+| Largest f0 step between adjacent trim codes, at 27 C and 1.8 V | at most 3 | 4.858 | % | slow_cold temp=27 | 4.535 | 4.858 | missed on the schematic |
+| Phase margin of the servo that holds the centre of the master's string at VCM | at least 45 | 68.06 | deg | fast_hot temp=-20 | 68.06 | 71.52 | met on the schematic |
 | VDD minus the control voltage VC of the trimmed part | at least 0.1 | 0.1537 | V | slow_cold temp=85 | 0.1537 | 0.9351 | met on the schematic |
-| Centre frequency after trim at fast_hot and 1.62 V | at least 19, at most 21 | 19.865 | MHz | fast_hot vdd=1.62 | 19.865 | 19.865 | met on the schematic |
-| Centre frequency after the model's own 27 C trim, at the corner | at least 19, at most 21 | 20.24 | MHz | slow_cold | 19.875 | 20.24 | met on the schematic |
+| Centre frequency after trim at fast_hot and 1.62 V | at least 19, at most 21 | 20.148 | MHz | fast_hot vdd=1.62 | 20.148 | 20.148 | met on the schematic |
+| Centre frequency after the model's own 27 C trim, at the corner | at least 19, at most 21 | 20.427 | MHz | fast_hot | 19.696 | 20.427 | met on the schematic |
 
 The drawn array alone (`signoff/core.toml`), with DRC, LVS and extraction clean:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Q of the biquad on the extracted array, at the VC that the master loop sets | at least 4, at most 6.5 | 4.9208 |  | slow_cold | 4.9208 | 5.0235 | met |
+| Q of the biquad on the extracted array, at the VC that the master loop sets | at least 4, at most 6.5 | 4.9485 |  | slow_cold | 4.9485 | 4.9988 | met |
 
 ## Trim and f0 spread
 
@@ -168,23 +178,30 @@ Untrimmed f0 at 27 °C and 1.8 V, with the code the search keeps (ac runs of
 
 | Corner | f0 at code 0 | f0 at code 15 | Code kept | f0 at that code |
 | --- | --- | --- | --- | --- |
-| slow_cold | 10.67 MHz | 21.21 MHz | 14 | 20.23 MHz (−20 °C) |
-| tt | 14.02 MHz | 27.01 MHz | 8 | 19.87 MHz |
-| fast_hot | 18.97 MHz | 35.75 MHz | 1 | 19.86 MHz (85 °C) |
+| slow_cold | 10.51 MHz | 20.90 MHz | 14 | 19.94 MHz (−20 °C) |
+| tt | 14.00 MHz | 26.96 MHz | 8 | 19.83 MHz |
+| fast_hot | 19.23 MHz | 36.24 MHz | 1 | 20.13 MHz (85 °C) |
 
 The codes are spaced geometrically, about 4.5 % apart, so that neither
 extreme corner trims to the end of the range. The trim residual is up to
 half a step, about ±2.3 %. The specification's 3 % step is missed, because
 four bits at 3 % span only 1.03¹⁵ = 1.56, against an untrimmed spread of
-1.74 over the kit's RC corners.
+1.79 over the kit's RC corners. At one code fast_hot runs 1.73 (code 15)
+to 1.83 (code 0) times the f0 of slow_cold, so each extreme corner keeps
+one code to spare, and a mismatch sample at those corners can reach the
+end code (four of eight at fast_hot trim to code 0, two of eight at
+slow_cold to code 15, run `ci-final`).
 
 Over the kit's nine RC corners at 27 °C and 1.8 V, the model bench gave an
-untrimmed f0 of 15.33 to 26.63 MHz at code 8, and every corner trimmed to
-19.64 to 20.33 MHz (`make model-spread` on the tree of commit 7c00e1c, out
-folder `work/spread`, design note "f0 spread from the model bench"). Sixteen mismatch samples at tt
-spread the untrimmed f0 at code 8 over 18.51 to 21.12 MHz (4.5 %, one
-sigma) and trimmed to 19.72 to 20.36 MHz. A model population of 10,000
-dies with that spread trims to 19.59 to 20.41 MHz:
+untrimmed f0 of 15.16 to 27.19 MHz at code 8, and every corner reached
+20 MHz within its codes (`make model-spread` on the tree of commit 78125cf,
+out folder `work/spread`, design note "f0 spread from the model bench").
+The model's laws see the master and one unit but not the common-mode error
+of the slaves, so over the sixteen mismatch samples at tt they spread f0
+at code 8 by only 1.1 % (one sigma), while the channel's own codes run from
+5 to 10. The channel's trimmed f0 over the samples is 19.62 to 20.42 MHz
+(run `ci-final`). A model population of 10,000 dies with the model's spread
+trims to 19.57 to 20.43 MHz:
 
 ![f0 spread](img/f0_spread.png)
 
@@ -218,12 +235,12 @@ whole 10 to 40 MHz noise is taken at the decision.
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Gain from the input pins to the detector at 20 MHz | 21.7 | 19.0 | 23.5 |
-| Noise at the detector, 10 to 40 MHz | 13.2 mVrms | 9.6 mVrms | 17.1 mVrms |
+| Gain from the input pins to the detector at 20 MHz | 23.0 | 20.1 | 25.1 |
+| Noise at the detector, 10 to 40 MHz | 13.2 mVrms | 9.5 mVrms | 17.3 mVrms |
 | Threshold envref − env, idle | 17.2 mV | 14.8 mV | 20.3 mV |
 | Slicer trip points about envref | +3.56, −3.70 mV | +3.72, −3.84 mV | +3.22, −3.36 mV |
-| BER at 20 mVpp (estimate) | 8.8e-12 | 2.2e-16 | 1.1e-7 |
-| Input at a BER of 1e-3 (estimate) | 15.4 mVpp | 14.8 mVpp | 16.8 mVpp |
+| BER at 20 mVpp (estimate) | 5.5e-14 | 1.2e-18 | 7.9e-10 |
+| Input at a BER of 1e-3 (estimate) | 14.6 mVpp | 14.0 mVpp | 15.8 mVpp |
 
 ![BER estimate](img/ber_estimate.png)
 
@@ -244,14 +261,20 @@ doc/img` from the files of run `ci-final`, and the spread by
 
 ## Layout
 
-The drawn array `ifc_gmc` is 651 × 72 µm (46,705 µm²). The 34 half-units
-sit in two rows, point-symmetric about the centre, with dummies at the ends,
-and CA, CB and the master's capacitors are one array of 8.65 µm MIM units
-with a dummy ring. The extracted wiring adds 4.86 pF in all, 0.43 pF on each A node and
-0.49 pF on each B node, with the coupling between the two sides counted
-twice. DRC (KLayout and Magic) and LVS are clean in
-`signoff/core.toml`, and the biquad's Q on the extracted array alone is
-4.92 to 5.02 over the corners (run `ci-final`).
+The drawn array `ifc_gmc` is the second version: 81,052 µm² in signoff's
+area figure (run `ci-final`). Each unit is two half-units that are mirror
+images of one another about their centre, so the 180° turn of the upper
+row centres both sides of every unit with no pin swap, and the script
+asserts every group's centroid at the array's centre. The 34 half-units sit
+in two rows with dummies at the ends. CA, CB and the master's capacitors
+are one array of 10.05 µm MIM units with a dummy ring, whose bottom plate
+reaches VSS through via stacks at both ends, and fill is blocked over the
+whole array. A and B carry 192 fF of wiring each, 9.6 % of their 2 pF, and
+differ by 0.4 % (layout note, run `work/layout2/run2`). DRC (KLayout and
+Magic) and LVS are clean in `signoff/core.toml`, and the biquad's Q on the
+extracted array alone is 4.95 to 5.00 over the corners (run `ci-final`).
+Magic's antenna check on the array passes at the kit's ratios and at half
+of them.
 
 ![Layout of ifc_gmc](img/core_layout.png)
 

@@ -560,3 +560,28 @@ CPU time would take about 80 minutes, an estimate from the count, since no
 each trim code costs an operating point, and that stands in the pending
 list as `ac_run_time`. Note that CPU time moved by about 30 % between two
 runs of the same benches before, so one run's margin is not large.
+
+The `.ci/run` on a clean clone of 78125cf, with the rows of the second core
+(mismatch at slow_cold and fast_hot, the noise budget, the common-mode
+tracking) and each trim code started from the one before, took 25 min 51 s
+on 8 cores and 7,558 CPU-seconds (7,322 user and 236 system), out folder
+`build/signoff/ifchannel` of that clone. Against the run of 3c73c67:
+
+| Bench | Runs | CPU before, all runs | CPU after, all runs | CPU of one run after | Cap |
+| --- | --- | --- | --- | --- | --- |
+| ac | 29, then 42 | 3,322 s | 899 s | 48.5 to 66.9 s for the three corner runs at 27 C, 13 to 22 s for the other corner runs, 13 to 26 s a mismatch sample | 1 minute at a corner, missed at fast_hot; 40 s a sample, kept |
+| ook | 11 | 3,372 s | 3,309 s | 278 to 339 s | 6 minutes, kept |
+| wake | 3 | 832 s | 931 s | 308 to 315 s | 10 minutes, kept |
+| stab | 9 | 862 s | 200 s | 21 to 25 s | |
+| model | 3 | 250 s | 654 s | 148 to 273 s | |
+| noise | 3 | 120 s | 218 s | 30 to 109 s | |
+| flow | 1 | 60 s | 77 s | 77 s | |
+| logic | 1 | 2 s | 3 s | 3 s | |
+
+power and startup print no CPU figure. The faults took 488 s of wall time.
+The model bench grew because its laws now come from block runs of their
+own, and the ac bench pays for its thirteen new mismatch runs with the
+switch between codes. The whole run is inside the CI aim, and on 2 cores
+the same CPU time would take about 65 minutes, an estimate from the count.
+The fast_hot corner run at 27 C stays over its minute, so `ac_run_time`
+stays on the pending list.

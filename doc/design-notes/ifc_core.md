@@ -235,6 +235,14 @@ decks of run `work/ac_core2` (schematic array), with the tails of attempt 2:
 | LVT w = 8, l = 4 on 15 kΩ a side | 4.57 | | 1,252 µVrms | 1,428 µVrms |
 | LVT w = 8, l = 4 on 30 kΩ a side | 4.18 | | 1,238 µVrms | 1,420 µVrms |
 
+The array of attempt 3 was drawn as well, on a branch of its own, and
+passed `signoff/core.toml` (DRC, LVS, extraction and the layout fault) with
+core_q 4.46, 4.32 and 4.49 at tt, slow_cold and fast_hot. The schematic
+core_q at tt was 4.47, so the Q loss is the unit's, not the layout's. Magic
+extracts a res_high_po of w = 0.35 as the kit's fixed-width
+`sky130_fd_pr__res_high_po_0p35`, and netgen matches it only under that
+name, so a drawn resistor of this width must be named so in the schematic.
+
 Every load that is quieter than the one built costs Q at slow_cold and
 85 °C, where VCM is highest, and none reaches 1,250 µVrms at fast_hot even
 on the schematic. The extracted array adds about 3 % to the noise. The
@@ -259,10 +267,11 @@ the kit's model (58.8 ohm a device at w = 5.73). The centre-to-tap values at
 tt are listed in the string's subcircuit.
 
 The span is set by the two extreme corners. At the same code, fast_hot runs
-1.77 to 1.81 times the f0 of slow_cold at 27 C (the kit's R and C corners
-alone give 1.61, and the transistors the rest). The trim picks the code
-nearest 20 MHz, so slow_cold stays off code 15 and fast_hot off code 0 only
-if the step r meets r^14 >= 1.78 to 1.81, that is r >= 1.043. Four bits at
+1.73 (code 15) to 1.83 (code 0) times the f0 of slow_cold at 27 C and 1.8 V
+(the kit's R and C corners alone give 1.61, and the transistors the rest;
+`.ci/run` on a clean clone of 78125cf, extracted core). The trim picks the
+code nearest 20 MHz, so the nominal corners stay on codes 1 to 14 only if
+the step r meets r^13 >= 1.78 or so, that is r >= 1.045. Four bits at
 3 % give 1.03^15 = 1.56 of span and cannot cover that spread, so the row
 `trim_step` stays unmet. The string now has steps of 4.5 % on the geometric
 mean of the two corners (span 1.93), and the trim residual is up to half the

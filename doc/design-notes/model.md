@@ -168,7 +168,19 @@ that catches this slip. The schematic array gives a higher f0 at each code
 than the extraction (code 3 against 8 at tt), because it carries no wiring
 on A and B.
 
-## Failures met
+## Mismatch samples
+
+`model_f0` is judged at the corners only. On the mismatch samples at tt the
+model's f0 at the channel's code differs from the channel's by 0.4 to 9.9 %
+(f0 spread note, runs of `make model-spread`, extracted array), and its own
+trim picks code 8 or 9 where the channel needs codes 5 to 10. The laws read
+the master and one unit driven alone, so they do not see the common-mode
+error between the master's inputs and the slaves' nodes, which moves every
+slave's triode overdrive (see the common-mode sections of the ifc_core
+design notes). That error, several millivolts a sample, is the likely cause;
+no run separated it from the slaves' own mismatch. The model therefore holds for the corners and
+disagrees, as it should, where the slaves do not track their master.
+
 
 ### A model that could not fail
 
