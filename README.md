@@ -39,7 +39,9 @@ come from one `.ci/run` on a clean clone of commit 78125cf (2026-12-25),
 out folder `build/signoff/ifchannel` of that clone. It ended SIGNOFF PASS
 for `signoff/core.toml` and SIGNOFF OPEN (every failure pending) for
 `signoff/ifchannel.toml`, and took 25 min 51 s on 8 cores and 7,558
-CPU-seconds. The [datasheet](doc/datasheet.md) gives the rest, and
+CPU-seconds. A second run, on a clean clone of f3dc8c3 after the documents
+and the pending list were restated, printed the same figures in 24 min 50 s
+and 7,604 CPU-seconds. The [datasheet](doc/datasheet.md) gives the rest, and
 `signoff/pending` lists every row not met.
 
 | Row | Limit | Worst figure | State |

@@ -380,9 +380,11 @@ drains depend on the process, though. At slow_cold and 27 °C they left
 from the 1.8 V trim to 1.62 V. At l = 125 µm the error stays within about
 2 mV at every corner (DC points of the ac decks).
 
-The wake bench then failed at tt and fast_hot. After power-down release
-the common mode of B swings between 0.21 and 1.76 V with a period of about
-2 µs and never settles, while slow_cold settled in 6.0 µs. pcm starts at vdd
+The wake bench then failed at tt and fast_hot, with the source resistors at
+l = 150 µm and again at l = 125 µm (wake bench, extracted array, runs
+`work/wake` and `work/wake125` of the trial). After power-down release the
+common mode of B swings between about 0.2 and 1.77 V with a period of 2 to
+2.5 µs and never settles, while slow_cold (l = 150 µm) settled in 6.0 µs. pcm starts at vdd
 and the 12 pF lag capacitor must be charged by the pairs' few microamperes,
 so the loop winds up and recovers as a relaxation oscillation. The small-
 signal margins do not show it. The built design therefore keeps the first
