@@ -40,6 +40,19 @@ def read_ac(path, sweep):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
+def _row_values(path, number, fields, columns):
+    """One row of a wrdata file: exactly `columns` finite numbers."""
+    if len(fields) != columns:
+        raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasureError(f"{path}:{number}: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}:{number}: value is not finite")
+    return values
+
+
 def _read_rows(path, columns, sweep):
     """Every line must hold exactly `columns` finite numbers, and the rows must
     be the sweep's frequencies, each one and no more, so that a file cut at a
@@ -50,15 +63,7 @@ def _read_rows(path, columns, sweep):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != columns:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-        rows.append(values)
+        rows.append(_row_values(path, number, fields, columns))
     expected = sweep.frequencies()
     if len(rows) != len(expected):
         raise MeasureError(f"{path}: {len(rows)} points, the sweep {sweep.command()} "
@@ -83,15 +88,7 @@ def read_final_point(path, names, stop):
     if missing:
         raise MeasureError(f"{path}: no column for {', '.join(missing[:3])}")
     for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-        rows.append(values)
+        rows.append(_row_values(path, number, fields, len(header)))
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} time points")
     times = [row[0] for row in rows]
