@@ -182,6 +182,22 @@ against the 6 minutes that we budget for it. 1.25 ns would stay inside the
 budget (232 s in `work/rt/ook_tt_final`) but fails the step check, and we
 did not trade the check for the budget.
 
+### Parallel ac runs out of memory
+
+With each code's operating point on Sparse and every node of the sweep
+kept, one ac run of the extracted channel held about 3 GB, and on a shared
+machine the kernel killed four of sixteen mismatch samples of a helper's
+run. On KLU, with the switch transient writing only its saved vectors, a
+run holds about 1.3 GB, so eight parallel runs fit in the machine's 23 GB.
+
+### Attempt records given as text
+
+The row `trim_step` listed its three attempts in `out_of_reach` as
+sentences. signoff reads each entry as the path of a record, and the
+`.ci/run` of 78125cf printed "there is no file ..." for it (the row was on
+the pending list, so the run stayed open). The attempts are now three
+record files, and the run of f3dc8c3 notes the row as out of reach.
+
 ### Trapezoidal ringing in the sleep
 
 The power deck's sleep first ran on the trapezoidal rule with a 100 µs

@@ -245,7 +245,8 @@ name, so a drawn resistor of this width must be named so in the schematic.
 
 Every load that is quieter than the one built costs Q at slow_cold and
 85 °C, where VCM is highest, and none reaches 1,250 µVrms at fast_hot even
-on the schematic. The extracted array adds about 3 % to the noise. The
+on the schematic. The unit as built gives 1,382, 1,154 and 1,636 µVrms on the extracted
+array (`.ci/run` on a clean clone of 78125cf). The
 lever left is the common mode itself: a lower VCM at the slow, hot end
 would give the loads the headroom that their low gm/ID needs, but VCM also
 sets the tails' headroom at slow_cold and −20 °C (0.195 V against a vdsat
@@ -369,12 +370,14 @@ attempts, on the trial unit (schematic):
 | Source resistors on the mirror, pairs 4/16 | 0.53 mV | 0.48 mV | 44.5° (master loop) | f0 at code 8 fell 9 % from the pairs' gate load |
 | Pairs 3/12, reference through 100 kΩ, master on the new cell | 0.71 mV | 0.79 mV | 56.6° | wake at tt settled in 7.5 µs |
 
-The last loop was then put on the unit as built, with the extracted array,
-its MIM unit cut from 10.05 to 9.77 µm to take back the pairs' gate load.
+The last loop was then put on the unit as built, with the extracted array.
 Over 16 mismatch samples at tt the error of A and B had a sigma of 0.74
-and 0.91 mV (ac bench), every loop kept 48.3° or more at every corner and
-temperature (stab bench), and tt, slow_cold and fast_hot trimmed to codes
-8, 14 and 1. The source resistors that equalise the sense and reference
+and 0.91 mV (ac bench), and every loop kept 48.3° or more at every corner
+and temperature (stab bench). The pairs' gate load on A and B moved the
+trimmed codes of tt, slow_cold and fast_hot from 8, 14 and 1 to 9, 15 and
+2, and with the MIM unit cut from 10.05 to 9.77 µm they trimmed to 8, 14
+and 1 again (ac bench at the corners). The sigma and the margins were not
+measured again after that cut. The source resistors that equalise the sense and reference
 drains depend on the process, though. At slow_cold and 27 °C they left
 +7.2 mV of error at l = 150 µm and −1.7 mV at l = 100 µm, and f0 fell 4.7 %
 from the 1.8 V trim to 1.62 V. At l = 125 µm the error stays within about
