@@ -182,6 +182,15 @@ no run separated it from the slaves' own mismatch. The model therefore holds for
 disagrees, as it should, where the slaves do not track their master.
 
 
+## Failures met
+
+### The nominal run counted as a mismatch sample
+
+`signoff sim --samples 16` also runs the nominal part, in the folder `tt`,
+and the spread report drew its model population from all seventeen runs,
+so the note said "from 17 mismatch samples". The report now leaves the
+nominal run out of the population and still lists it in the table.
+
 ### A model that could not fail
 
 The first version of the bench took the unit's g, τ, C_A and C_B from the
