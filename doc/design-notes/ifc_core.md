@@ -191,8 +191,8 @@ input. "Attempt 3" is the unit of the third attempt below.
 In the third attempt tails and loads together fell from 1.27 to 0.65
 (mVrms)², and the other groups stayed where they were, which checks the
 split. The pair, the triode, the CMFB share and the gain stage alone give
-0.95 (mVrms)² at tt and more when hot, so even tails and loads without any
-noise would leave fast_hot near 1,100 µVrms.
+0.77 (mVrms)² at tt, so even tails and loads without any noise would leave
+tt near 880 µVrms, and the hot corner higher.
 
 ### Attempts
 
@@ -206,11 +206,13 @@ noise would leave fast_hot near 1,100 µVrms.
    w = 0.5, l = 1 on a res_high_po of w = 0.35, l = 11 (11.9 kΩ, about
    75 mV), with the pfix replica and the CMFB tails rebuilt from the same
    groups. The noise bench gave 1,287, 1,083 and 1,501 µVrms at tt,
-   slow_cold and fast_hot (schematic array). The ten drains add about
-   1.2 fF to every source node and the degenerated unit is more sensitive to
-   that node, so at fast_hot and −20 °C Q fell to 4.62 and, with the
-   bench's 10 fF on every source node, to 3.60 (unit as built on the same
-   kind of run: 4.85 and 4.23). That fails `q_source_wiring`.
+   slow_cold and fast_hot (schematic array). The ten drains put about 3.9 fF of
+   junction and overlap capacitance on every source node (cdb and cgd of
+   the operating point at fast_hot and −20 °C). At fast_hot and −20 °C Q
+   fell to 4.62 and, with the bench's 10 fF on every source node, to 3.60
+   (unit as built on the same kind of run: 4.85 and 4.23), which fails
+   `q_source_wiring`. No run separated the drains' share of that loss from
+   the degeneration's.
 3. The tails of attempt 2 with LVT loads of w = 2, l = 4 (and the same
    fingers in the pfix replica), which run at gm/ID 4 to 5.5 instead of 9.5
    to 11. The noise bench gave 1,206, 1,027 and 1,372 µVrms (schematic
