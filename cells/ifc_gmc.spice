@@ -61,38 +61,38 @@ xgm1e bpn bpp ap an vc ncas pfix pcma nbias vdd vss ifc_gm
 
 * integrating capacitors, 8 MIM units a side, sized so that each node's total
 * with its extracted wiring and device capacitance stays near 2 pF
-xca1_0 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_1 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_2 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_3 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_4 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_5 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_6 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca1_7 ap vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_0 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_1 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_2 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_3 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_4 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_5 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_6 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xca2_7 an vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_0 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_5 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_6 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb1_7 bpp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_0 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_5 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_6 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcb2_7 bpn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
+xca1_0 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_1 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_2 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_3 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_4 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_5 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_6 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca1_7 ap vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_0 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_1 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_2 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_3 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_4 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_5 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_6 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xca2_7 an vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_0 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_3 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_4 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_5 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_6 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb1_7 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_0 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_3 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_4 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_5 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_6 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcb2_7 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
 
 * master, 5 units, with the output caps that set its CMFB pole, 4 MIM units a side
 xgmma tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
@@ -100,12 +100,12 @@ xgmmb tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmmc tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmmd tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
 xgmme tp tn mp mn vc ncas pfix pcmm nbias vdd vss ifc_gm
-xcm1_0 mp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm1_1 mp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm1_2 mp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm1_3 mp vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm2_0 mn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm2_1 mn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm2_2 mn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-xcm2_3 mn vss sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
+xcm1_0 mp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm1_1 mp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm1_2 mp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm1_3 mp vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm2_0 mn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm2_1 mn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm2_2 mn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
+xcm2_3 mn vss sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77
 .ends ifc_gmc

@@ -1,24 +1,49 @@
 * IF channel tuning and bias of the transconductor array: string, master loop, CMFB
 
-.subckt ifc_cmfb outp outn vcm pcm nbias pdb vdd vss
+.subckt ifc_cmfb outp outn ref pcm lag nbias pdb vdd vss
 * gate sensing only, any conductance on the node would lower Q
-* W/L of 1 for headroom at 1.62 V, 16 um2 for 0.84 mV of threshold spread
-xsense1 bal outp ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref1 pcm vcm ta vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense2 bal outn tb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2 pcm vcm tb vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tails and diodes are fingers of the unit's own tail and trim devices, so
-* the trim share stays one tail finger a side at every corner
+* 36 um2 for 0.56 mV of threshold spread, a compromise with the gate load on
+* A and B (each 64 um2 took 9 % from f0). W/L of 0.25 keeps the tail node low
+* enough for the reference drains at pcm to saturate at slow_cold.
+xsense1 bal outp ta vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xref1 pcm ref ta vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsense2 bal outn tb vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xref2 pcm ref tb vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tails, two of the unit's tail fingers a side
 xtaila0 ta nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtaila1 ta nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtailb0 tb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtailb1 tb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* diode sets the trim gates
-xdiode0 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-xdiode1 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-* matching diode on the sense side keeps both halves at the same VDS
-xbal0 bal bal vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
-xbal1 bal bal vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+* The sense side's mirror drives pcm, so the DC gain is set by the output
+* resistance there and the array's load, trim and pfix errors are divided by
+* it. The mirror is LVT at W/L 0.3 and low gm/ID, so its 0.7 mV of threshold
+* spread a side comes to about 0.2 mV at the input.
+xbal0 bal bal sb0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbal1 bal bal sb1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmirror0 pcm mg sm0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmirror1 pcm mg sm1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Source resistors bring bal down near the trims' gate level, so the sense
+* and reference drains sit at nearly the same VDS, and they halve the
+* mirror's gm again. At slow_cold and 27 C, l = 150 left +7.2 mV of error on
+* A and l = 100 left -1.7 mV; l = 125 keeps it within about 2 mV everywhere.
+xrsb0 vdd sb0 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xrsb1 vdd sb1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xrsm0 vdd sm0 vss sky130_fd_pr__res_high_po w=0.35 l=125
+xrsm1 vdd sm1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+* The mirror's gate is filtered near 0.25 MHz, so the sense path adds little
+* phase at the crossover (5 to 20 MHz).
+xrmg bal mg vss sky130_fd_pr__res_high_po w=0.35 l=300
+xcmg mg vdd mg vss sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* Lag on pcm: above its zero near 0.6 MHz the resistor stands in for the
+* first version's diode, somewhat lower, so the crossover stays off pcm's own
+* pole. The capacitor's gate is on vdd to keep its channel strongly inverted.
+* lag is a port, so that ifc_tune can tie the slaves' lags to the master's
+* at start-up.
+xrlag pcm lag vss sky130_fd_pr__res_high_po w=0.35 l=21
+xclag0 lag vdd lag vss sky130_fd_pr__nfet_01v8 w=19 l=19 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xclag1 lag vdd lag vss sky130_fd_pr__nfet_01v8 w=19 l=19 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xclag2 lag vdd lag vss sky130_fd_pr__nfet_01v8 w=19 l=19 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xclag3 lag vdd lag vss sky130_fd_pr__nfet_01v8 w=19 l=19 ad=5.51 as=5.51 pd=38.58 ps=38.58
 xoff pcm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbaloff bal pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_pcm pcm vss 10f
@@ -254,9 +279,32 @@ xcasoff ncas pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 Cw_ncas ncas vss 20f
 
 * common-mode loops
-xcmfba ap an vcm pcma nbias pdb vdd vss ifc_cmfb
-xcmfbb bpp bpn vcm pcmb nbias pdb vdd vss ifc_cmfb
-xcmfbm mp mn vcm pcmm nbias pdb vdd vss ifc_cmfb
+* The slaves' references are taken from the string centre, the master's
+* input common mode, so the servo's own offset drops out of the tracking. The
+* resistor keeps their gate capacitance off rc, where it slowed the servo.
+xrref rc cmref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcmfba ap an cmref pcma laga nbias pdb vdd vss ifc_cmfb
+xcmfbb bpp bpn cmref pcmb lagb nbias pdb vdd vss ifc_cmfb
+xcmfbm mp mn vcm pcmm lagm nbias pdb vdd vss ifc_cmfb
+
+* Start-up hold. From power-down until about 4 us after release the slaves'
+* lag capacitors are tied to the master's, so the slaves run on the master's
+* integrator and their own proportional paths. Left to their own lags, A and
+* B wind up and fall into a relaxation cycle: a node low turns off the pairs
+* that it drives, which rails the other node, while each lag integrates a
+* saturated error. The master's loop has no such coupling and settles first.
+* dly is held at vdd in power-down and falls at about 0.3 uA from a stack of
+* four tail fingers into about 1 pF, so hold falls near 4 us after release.
+xdlyon dly pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlys0 dly nbias dlys1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlys1 dlys1 nbias dlys2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlys2 dlys2 nbias dlys3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlys3 dlys3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdlyc vss dly vss vss sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdlyinv1 dly holdb vdd vss ifc_inv
+xdlyinv2 holdb hold vdd vss ifc_inv
+xholda laga lagm hold holdb vdd vss ifc_tgate
+xholdb lagb lagm hold holdb vdd vss ifc_tgate
 
 * master differential load, output pole near 13 MHz
 xrload mp mn vss sky130_fd_pr__res_high_po w=0.35 l=21

@@ -299,7 +299,9 @@ def sweep(session, prefix, keep_op=False, internal=False):
     """One AC sweep of the channel's response into `prefix`; with keep_op, also
     the DC node voltages of the sweep's own operating point (.options
     keepopinfo), by name."""
-    session.run(ac_sweep_lines(prefix)[:-1])
+    text = session.run(ac_sweep_lines(prefix)[:-1])
+    if re.search(FALLBACK, text, re.IGNORECASE):
+        raise BenchError(f"the operating point of {prefix} did not converge")
     values = operating_point(session, internal) if keep_op else {}
     session.run(["destroy all"])
     return values
@@ -412,7 +414,7 @@ class Guesses:
             set_code(code, before=self.code) + [f"option reltol={DEFAULT_RELTOL:g}", "option noinit"]
             + saves + [f"tran {SWITCH_STEP:g} {SWITCH_STOP:g} 0 {SWITCH_MAX_STEP:g}", "delete all",
                        f"option reltol={OP_RELTOL:g}"])
-        if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
+        if re.search(FALLBACK, text, re.IGNORECASE):
             raise BenchError(f"the switch from code {self.code} to {code} did not converge")
         # wrdata parses each v() expression slowly, so the saved vectors are
         # written whole under their names
@@ -711,7 +713,7 @@ def transient(session, env, name, stop, vectors, step, trtol):
                         f"tran {step:g} {stop:g} 0 {step:g}",
                         "rusage trantime tranpoints",
                         f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors)])
-    if re.search(r"transient op started|source stepping failed", text, re.IGNORECASE):
+    if re.search(FALLBACK, text, re.IGNORECASE):
         raise BenchError("the operating point did not converge; ngspice fell back to a transient start")
     print(f"tran_elapsed_s = {usage_figure(text, 'Transient analysis time'):.1f}")
     print(f"tran_points = {usage_figure(text, 'Transient timepoints'):.0f}")
@@ -856,6 +858,29 @@ def command_seq(env, step=WAKE_STEP, trtol=WAKE_TRTOL, edge_step=EDGE_STEP):
     return 0
 
 
+# ngspice's words when an operating point found no solution by Newton,
+# gmin or source stepping and started from a transient ramp instead
+FALLBACK = r"transient op started|source stepping failed"
+
+
+def corner_noise(session, env, commands):
+    """Runs `commands`, which hold one .noise, after a trim search, at the
+    default reltol, and fails if the noise analysis's operating point fell back
+    to a transient start.
+
+    At fast_hot (85 C, 1.98 V) and the search's reltol of 1e-5 the noise
+    analysis's own operating point failed Newton, gmin and source stepping
+    while an AC point from the same guesses converged; ngspice then started
+    from a transient ramp, and its point gave the channel almost no gain, so
+    the input-referred noise read 258 mV (bench notes). At the default reltol
+    it converges.
+    """
+    text = session.run([f"option reltol={DEFAULT_RELTOL:g}"] + commands)
+    if re.search(FALLBACK, text, re.IGNORECASE):
+        raise BenchError("the noise analysis's operating point did not converge")
+    return text
+
+
 def command_noise(env):
     # one floating source, so that the input-referred noise is per differential volt
     source = ["Vcm src_n 0 dc 0.9", "Vin src_p src_n dc 0 ac 1"]
@@ -863,8 +888,8 @@ def command_noise(env):
     session = open_session(env, "noise", fixture(env, "", "", "", source))
     try:
         trim_search(session, env)
-        session.run([f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
-                     "setplot noise1", "wrdata noise.txt inoise_spectrum"])
+        corner_noise(session, env, [f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
+                                    "setplot noise1", "wrdata noise.txt inoise_spectrum"])
     finally:
         session.close()
     print_cpu(before)

@@ -18,7 +18,7 @@ UNIT = {
 }
 
 # capacitors
-MIM_SIDE = 10.05
+MIM_SIDE = 9.77
 MIM_CLEARANCE = 6.0
 # met4 plates over the bottom plate that give A the wiring capacitance that
 # B's six extra connections carry, so that the two nodes match
