@@ -5,7 +5,7 @@ This is the project's own table of the findings of the *Design review of the
 IF channel plan*. Each row names the failing case in our words, its severity,
 what the design does about it, and the row or test that watches it. Every
 state (met, missed or not yet built) is restated against run ``ci-final``,
-the ``.ci/run`` on a clean clone of commit 78125cf (out folder
+the ``.ci/run`` on a clean clone of commit 12e6b1c (out folder
 ``build/signoff/ifchannel`` of that clone, extracted core), unless a row
 names another run. The pending list in ``signoff/pending`` names every row
 not yet met.
@@ -31,7 +31,7 @@ First review
        comes from the ΔV\ :sub:`GS`/R reference, against the constant I_REF
        (``ifc_core``, injection section).
      - rows ``f0`` and ``f0_mismatch`` at −20, 27 and 85 °C at every corner
-       (``ac`` bench), met: 19.64 to 20.13 MHz over corners and temperatures,
+       (``ac`` bench), met: 19.55 to 20.40 MHz over corners and temperatures,
        19.62 to 20.42 MHz over the samples
    * - 2
      - Four bits at 3 % span only 1.03\ :sup:`15` = 1.56, while f0 spreads
@@ -42,7 +42,7 @@ First review
        corner trims into ±5 %. The 3 % step stands as an unmet project item
        with this arithmetic.
      - ``ac`` prints ``trim_step_max_pct`` and the untrimmed f0 at codes 0
-       and 15; project row ``trim_step``, missed (4.54 to 4.86 %, pending, out
+       and 15; project row ``trim_step``, missed (4.53 to 4.90 %, pending, out
        of reach with three recorded attempts)
    * - 3
      - A trim step of 56 to 93 Ω a side is smaller than one head of a narrow
@@ -90,7 +90,7 @@ First review
      - serious
      - The triode device is W/L = 0.65/1.2 and the error amplifier's output
        stage reaches VDD − 0.1 V at 5 µA (``ifc_core``, ``ifc_erramp``).
-     - row ``f0`` at slow_cold and 85 °C, met (19.64 MHz) since the triode was
+     - row ``f0`` at slow_cold and 85 °C, met (19.55 MHz) since the triode was
        resized (case 14); project row ``vc_headroom``, met (0.154 V there)
    * - 9
      - The tuning loop's gain doubles at ff, −20 °C and code 0, where no
@@ -98,8 +98,9 @@ First review
      - serious
      - The loop-margin rows run at −20, 27 and 85 °C at every corner; the
        ``stab`` command measures every loop by double injection.
-     - rows ``tuning_loop_margin`` (75.0° or more) and ``cmfb_margin`` (47.0°
-       or more, at fast_hot and −20 °C), met at every corner and temperature
+     - rows ``tuning_loop_margin`` (74.9° or more, at fast_hot and −20 °C)
+       and ``cmfb_margin`` (48.8° or more, at fast_hot and 85 °C), met at
+       every corner and temperature
    * - 10
      - With I_REF at 10 µA the master's sources mismatch by about 4 %.
      - minor
@@ -124,8 +125,8 @@ First review
        400 µVrms against the 300 µVrms stretch.
      - minor
      - No power is spent on the stretch; the row is printed as unmet.
-     - row ``input_noise`` (stretch, gates nothing): 1382 µVrms at tt and
-       1636 µVrms at fast_hot, unmet; see case 24
+     - row ``input_noise`` (stretch, gates nothing): 1391 µVrms at tt and
+       1652 µVrms at fast_hot, unmet; see case 24
 
 Second review
 -------------
@@ -151,7 +152,7 @@ simulation that shows it.
        10 µs.
      - Fixed. ``ifc_slicer`` ties its gain-stage output to a rail in
        power-down, and the power bench measures after activity and a 10 ms
-       sleep: 1.63 nA at tt, 1.13 nA at slow_cold and 9.05 nA at fast_hot
+       sleep: 1.70 nA at tt, 1.19 nA at slow_cold and 9.33 nA at fast_hot
        against 1 µA (row ``powerdown_current``, met).
    * - 2
      - READY could rise before f0 is within 5 %, with every row met, since
@@ -159,8 +160,8 @@ simulation that shows it.
      - ``wake`` bench at tt, which prints ``t_settle_us``, ``t_ready_us``
        and their difference ``ready_margin_us``.
      - Fixed by a project row, ``wake_before_ready``: READY must come after
-       the settling, at every corner. Met: READY comes 4.09 µs (slow_cold) to
-       5.09 µs (fast_hot) after f0 has settled.
+       the settling, at every corner. Met: READY comes 2.59 µs (slow_cold) to
+       4.09 µs (fast_hot) after f0 has settled.
    * - 3
      - Capacitance on a unit's source nodes bypasses the triode and gives
        phase lead, which lowers Q; a budget that only counts lag misses it
@@ -199,9 +200,9 @@ below are those of run ``ci-final``.
        extracted core tt, slow_cold and fast_hot trim to codes 8, 14 and 1
        (``work/layout/run5``).
      - ``ac`` prints the code and f0 at codes 0 and 15; rows ``f0``,
-       ``f0_mismatch`` and ``f0_fast_low_supply``, met (19.64 to 20.15 MHz over
+       ``f0_mismatch`` and ``f0_fast_low_supply``, met (19.55 to 20.40 MHz over
        corners, temperatures and the low supply). ``trim_step`` stays unmet,
-       4.54 to 4.86 % (pending)
+       4.53 to 4.90 % (pending)
    * - 14
      - At ss, res and cap high, 1.62 V and 85 °C the triode runs out of
        range and f0 falls to 18.50 MHz.
@@ -210,7 +211,7 @@ below are those of run ``ci-final``.
        unit).
      - project row ``vc_headroom`` at every corner and temperature, met
        (0.154 V at slow_cold and 85 °C); rows ``f0``, ``tuning_loop_margin``
-       (75.0° or more) and ``cmfb_margin`` (47.0° or more), met
+       (74.9° or more) and ``cmfb_margin`` (48.8° or more), met
    * - 15
      - At ff and −20 °C f0 moves 0.4 to 0.7 % a millivolt of common-mode
        error between master and slaves, and the servo pair had about 7 mV
@@ -218,13 +219,13 @@ below are those of run ``ci-final``.
      - serious
      - One VCM node, every current of the common-mode balance built from
        fingers of the unit's own devices, servo pair 4/8 and CMFB pairs
-       4/4. Each pair meets 1 mV by Pelgrom's law, but the whole-channel
-       check still gives 3.4 mV on A and 6.0 mV on B (one sigma, 8 draws),
-       so the budget line is missed (pending ``cm_tracking``).
+       4/4. Each pair met 1 mV by Pelgrom's law, but the whole-channel
+       check gave 3.4 mV on A and 6.0 mV on B (one sigma, 8 draws), so the
+       CMFB loops are now the mirrored loops of case 25.
      - project rows ``f0_cold_mismatch`` and ``f0_hot_mismatch`` (16
-       samples), met: 19.54 to 20.25 MHz and 19.54 to 20.53 MHz. The rows
-       ``cm_tracking_a`` and ``cm_tracking_b`` measure the error itself: 8.73
-       and 7.67 mV, missed (case 25)
+       samples), met: 19.47 to 20.21 MHz and 19.50 to 20.59 MHz. The rows
+       ``cm_tracking_a`` and ``cm_tracking_b`` measure the error itself: 0.74
+       and 0.91 mV, met (case 25)
    * - 16
      - The slicer's offset lets three of eight mismatch samples hold DATA
        high.
@@ -243,10 +244,11 @@ below are those of run ``ci-final``.
      - every transient prints ``cpu_s`` and ``tran_points``; the bench notes
        give each bench's time. The run of ea834bc took 26 min 16 s on 8 cores
        and 11,152 CPU-seconds, the run of 3c73c67 with KLU in the transients
-       23 min 8 s and 9,295, and ``ci-final``, with each trim code started from
-       the one before and 13 more ac runs, 25 min 51 s and 7,558 CPU-seconds.
-       The fast_hot corner ac run at 27 °C still takes 66.9 s against its
-       minute (pending ``ac_run_time``)
+       23 min 8 s and 9,295, the run of 78125cf, with each trim code started
+       from the one before and 13 more ac runs, 25 min 51 s and 7,558, and
+       ``ci-final`` 26 min 53 s and 8,573 CPU-seconds. The fast_hot corner ac
+       run at 27 °C took 83.4 s in ``ci-final`` against its minute, and 40.1 s
+       in the run of be0ce20 on the same machine (pending ``ac_run_time``)
    * - 18
      - No row checked the count once the counting settings changed.
      - serious
@@ -274,9 +276,9 @@ below are those of run ``ci-final``.
        either netlist form and adds its own capacitors on their nets;
        ``stab`` breaks its loops at ``ifc_tune``'s driving pins.
      - rows ``q`` (4.61 or more) and ``q_source_wiring`` (at −20, 27 and
-       85 °C, 4.11 or more), met on the extracted core. The stab rows run there
+       85 °C, 4.10 or more), met on the extracted core. The stab rows run there
        too; ``string_servo_margin`` read 44.0° at fast_hot and −20 °C, and is
-       68.1° or more since the servo's Miller capacitor was enlarged
+       65.8° or more since the servo's Miller capacitor was enlarged
    * - 21
      - Five-unit groups cannot share one centroid in two rows.
      - minor
@@ -288,7 +290,7 @@ below are those of run ``ci-final``.
      - minor
      - The deck of ``signoff/core.toml`` includes ``ifc_tune`` and
        ``ifc_bias`` as schematics.
-     - row ``core_q``, met (4.95 to 5.00)
+     - row ``core_q``, met (4.81 to 5.01)
    * - 23
      - The PTAT share was to come from the drawn string, which stays a
        schematic.
@@ -328,7 +330,7 @@ printed (run ``ci-final``).
        −20 °C (3.60), and LVT loads on top cost Q at slow_cold and 85 °C
        (3.60), although they reached 1,206, 1,027 and 1,372 µVrms on the
        schematic. The unit is unchanged.
-     - project row ``input_noise_budget``, missed (1382, 1154 and 1636 µVrms at tt, slow_cold and fast_hot, pending); the
+     - project row ``input_noise_budget``, missed (1391, 1151 and 1652 µVrms at tt, slow_cold and fast_hot, pending); the
        stretch row ``input_noise`` unmet, with the floor arithmetic in its
        pending reason
    * - 25
@@ -336,26 +338,27 @@ printed (run ``ci-final``).
        nodes is several millivolts, so untrimmed f0 spreads over the
        mismatch samples and the extreme corners run out of codes.
      - serious
-     - A mirrored CMFB loop with a lag, referred to the string centre,
-       reached 0.74 and 0.91 mV on the built array, but winds up into a
-       relaxation oscillation after power-down release, so the first
-       version's loops stay (``ifc_core`` design notes).
-     - project rows ``cm_tracking_a`` and ``cm_tracking_b``, missed
-       (8.73 and 7.67 mV, one sigma of 16 samples, pending); ``f0_extreme_mismatch``,
+     - A mirrored CMFB loop with a lag, referred to the string centre. Left
+       alone it winds up into a relaxation cycle after power-down release,
+       so a start-up hold ties the slaves' lags to the master's for about
+       4 µs (``ifc_core`` design notes, design failure Relaxation cycle of
+       the slaves' CM loops after power-down release).
+     - project rows ``cm_tracking_a`` and ``cm_tracking_b``, met (0.74 and
+       0.91 mV, one sigma of 16 samples); ``f0_extreme_mismatch``,
        ``f0_extreme_cold_mismatch``, ``f0_extreme_hot_mismatch`` and
        ``trim_code_extreme_mismatch`` at slow_cold and fast_hot, eight
-       samples each (missed: one fast_hot sample reads 21.09 MHz at 85 °C, four fast_hot
-       samples trim to code 0 and two slow_cold samples to code 15; f0 at
-       −20 °C met, 19.20 MHz or more)
+       samples each, missed and pending: slow_cold sample 2 reads 18.93 MHz
+       at −20 °C and 18.86 MHz at 85 °C after its 27 °C trim, four slow_cold
+       samples trim to code 15 and one fast_hot sample to code 0
    * - 26
      - More DC gain in the CMFB loops moves their crossover onto pcm's own
        pole.
      - serious
-     - The mirrored loop put its gain below the crossover with a lag on
-       pcm and kept 48.3° or more at every corner and temperature; its
-       large-signal recovery is what failed (case 25).
+     - The mirrored loop puts its gain below the crossover with a lag on
+       pcm; its large-signal recovery needed the start-up hold (case 25).
      - rows ``cmfb_margin`` and ``string_servo_margin`` at −20, 27 and
-       85 °C (met, 47.0° and 68.1° or more); wake rows (met: settling 3.0 to 4.0 µs, READY 4.09 µs or more after it)
+       85 °C (met, 48.8° and 65.8° or more); wake rows (met: settling 4.0 to
+       5.5 µs, READY 2.59 µs or more after it)
    * - 27
      - The model's f0 was the front end's own admittance matrix, so
        ``model_f0`` could not fail.
@@ -364,7 +367,7 @@ printed (run ``ci-final``).
        matrix only printed as a diagnostic. A copy with a Gm1 group of
        four units disagrees by 11.0 % (model notes, run
        ``work/gm1four/work/gm1_four``, schematic).
-     - row ``model_f0`` (met, 0.52 to 1.46 %); the model notes' run
+     - row ``model_f0`` (met, 0.63 to 1.45 %); the model notes' run
    * - 28
      - g from the master's law alone is 0.5 to 2.8 % off the built core,
        and the C terms left out gates on A and B.
@@ -398,10 +401,10 @@ printed (run ``ci-final``).
        routes to ``ifc_tune`` and ``ifc_amp`` had no wire load.
      - serious
      - The second array: a mirrored half-unit with no swap and centroid
-       asserts, A and B at 192 fF each (9.6 % of 2 pF, 0.4 % apart), via
+       asserts, A and B at 191 fF each (9.5 % of 2 pF, 0.3 % apart), via
        stacks at both ends, fill blocked over the array, Magic's antenna
        check, and wire loads in ``ifc_core`` from a floorplan.
-     - ``signoff/core.toml`` (PASS: DRC, LVS, extraction, ``core_q`` 4.95 to 5.00 and the layout
+     - ``signoff/core.toml`` (PASS: DRC, LVS, extraction, ``core_q`` 4.81 to 5.01 and the layout
        fault); the antenna check in ``make test``
        (pending ``tool:`` row); every row on the new extraction
    * - 38
@@ -423,7 +426,10 @@ printed (run ``ci-final``).
        corner ratio from the run's code 0 and code 15 figures, no note
        names a machine path, the spread note's population counts the
        sixteen samples without the nominal run, and the flow note says
-       that only the hot slow view is timed.
+       that only the hot slow view is timed. The spread note was written
+       again by ``make model-spread`` on the tree with the mirrored loops;
+       its rc_ff_high run failed because the .noise operating point fell
+       back to a transient start, and stays listed as failed there.
      - the documents, read against run ``ci-final``
    * - 42
      - envref moves with the signal.

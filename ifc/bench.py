@@ -194,6 +194,19 @@ def ac_input(signal_p="0", signal_n="0"):
             f"Bsp sig_p 0 v = {signal_p}", f"Bsn sig_n 0 v = {signal_n}"]
 
 
+# ngspice's words for a failed command. An operating point that found no
+# solution by Newton, gmin or source stepping and started from a transient
+# ramp counts too: that point is a power-up without the start-up sequence,
+# and it once gave a noise figure 150 times too large (bench notes).
+ERRORS = (r"\berror\b|interrupted|not parsed|singular|timestep too small|operating point failed"
+          r"|aborted|transient op started|source stepping failed")
+
+
+def ngspice_errors(lines):
+    """The lines of ngspice's output that report a failure."""
+    return [line.strip() for line in lines if re.search(ERRORS, line, re.IGNORECASE)]
+
+
 def open_session(env, name, deck_text):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text(deck_text)
@@ -246,9 +259,7 @@ class Session:
         writer.join()
         self.log.flush()
         self.gmin_steppings += sum("starting dynamic gmin stepping" in line.lower() for line in lines)
-        errors = [line.strip() for line in lines
-                  if re.search(r"\berror\b|interrupted|not parsed|singular|timestep too small"
-                               r"|operating point failed|aborted", line, re.IGNORECASE)]
+        errors = ngspice_errors(lines)
         if errors:
             raise BenchError("ngspice: " + "; ".join(errors[:3]))
         return "".join(lines)
@@ -299,9 +310,7 @@ def sweep(session, prefix, keep_op=False, internal=False):
     """One AC sweep of the channel's response into `prefix`; with keep_op, also
     the DC node voltages of the sweep's own operating point (.options
     keepopinfo), by name."""
-    text = session.run(ac_sweep_lines(prefix)[:-1])
-    if re.search(FALLBACK, text, re.IGNORECASE):
-        raise BenchError(f"the operating point of {prefix} did not converge")
+    session.run(ac_sweep_lines(prefix)[:-1])
     values = operating_point(session, internal) if keep_op else {}
     session.run(["destroy all"])
     return values
@@ -410,12 +419,10 @@ class Guesses:
             raise BenchError("no solution to start the switch from")
         saves = [f"save {' '.join(f'v({node})' for node in self.nodes[k:k + CHUNK])}"
                  for k in range(0, len(self.nodes), CHUNK)]
-        text = self.session.run(
+        self.session.run(
             set_code(code, before=self.code) + [f"option reltol={DEFAULT_RELTOL:g}", "option noinit"]
             + saves + [f"tran {SWITCH_STEP:g} {SWITCH_STOP:g} 0 {SWITCH_MAX_STEP:g}", "delete all",
                        f"option reltol={OP_RELTOL:g}"])
-        if re.search(FALLBACK, text, re.IGNORECASE):
-            raise BenchError(f"the switch from code {self.code} to {code} did not converge")
         # wrdata parses each v() expression slowly, so the saved vectors are
         # written whole under their names
         path = self.env["dir"] / "switch.txt"
@@ -713,8 +720,6 @@ def transient(session, env, name, stop, vectors, step, trtol):
                         f"tran {step:g} {stop:g} 0 {step:g}",
                         "rusage trantime tranpoints",
                         f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors)])
-    if re.search(FALLBACK, text, re.IGNORECASE):
-        raise BenchError("the operating point did not converge; ngspice fell back to a transient start")
     print(f"tran_elapsed_s = {usage_figure(text, 'Transient analysis time'):.1f}")
     print(f"tran_points = {usage_figure(text, 'Transient timepoints'):.0f}")
     data = read_columns(env["dir"] / f"{name}.txt", 1 + len(vectors))
@@ -858,27 +863,24 @@ def command_seq(env, step=WAKE_STEP, trtol=WAKE_TRTOL, edge_step=EDGE_STEP):
     return 0
 
 
-# ngspice's words when an operating point found no solution by Newton,
-# gmin or source stepping and started from a transient ramp instead
-FALLBACK = r"transient op started|source stepping failed"
+# node-voltage tolerance of the noise analysis's operating point (ngspice's
+# default is 1 uV)
+NOISE_VNTOL = 1e-4
 
 
 def corner_noise(session, env, commands):
     """Runs `commands`, which hold one .noise, after a trim search, at the
-    default reltol, and fails if the noise analysis's operating point fell back
-    to a transient start.
+    default reltol and a node-voltage tolerance of NOISE_VNTOL.
 
     At fast_hot (85 C, 1.98 V) and the search's reltol of 1e-5 the noise
     analysis's own operating point failed Newton, gmin and source stepping
     while an AC point from the same guesses converged; ngspice then started
     from a transient ramp, and its point gave the channel almost no gain, so
     the input-referred noise read 258 mV (bench notes). At the default reltol
-    it converges.
+    it converged there, but not on the ff RC corners at 27 C, which needed
+    the looser vntol too. Session.run fails on any such fallback.
     """
-    text = session.run([f"option reltol={DEFAULT_RELTOL:g}"] + commands)
-    if re.search(FALLBACK, text, re.IGNORECASE):
-        raise BenchError("the noise analysis's operating point did not converge")
-    return text
+    return session.run([f"option reltol={DEFAULT_RELTOL:g}", f"option vntol={NOISE_VNTOL:g}"] + commands)
 
 
 def command_noise(env):

@@ -69,7 +69,8 @@ def read_run(folder):
     table = re.search(r"^model: f0 by code at 27 C \(MHz\) (.*)$", text, re.MULTILINE)
     run = {"folder": folder.name, "figures": figures}
     if not table or "f0_error_pct" not in figures:
-        run["failed"] = next((line for line in text.splitlines() if line.startswith("model:")
+        # the bench prints its error last, after its own "model:" lines
+        run["failed"] = next((line for line in reversed(text.splitlines()) if line.startswith("model:")
                               and "by code" not in line and "BER" not in line), "no figures")
         return run
     run["table"] = {int(c): float(f) for c, f in (item.split(":") for item in table.group(1).split())}

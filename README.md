@@ -35,57 +35,60 @@ and every row of the channel runs on its C-only extraction; the other
 leaves are schematics. "Extracted" below marks a whole-channel figure with
 the array extracted, and "model" a figure of `ifc/model.py`, whose
 parameters come from block simulations at the same corner. The figures
-come from one `.ci/run` on a clean clone of commit 78125cf (2026-12-25),
-out folder `build/signoff/ifchannel` of that clone. It ended SIGNOFF PASS
-for `signoff/core.toml` and SIGNOFF OPEN (every failure pending) for
-`signoff/ifchannel.toml`, and took 25 min 51 s on 8 cores and 7,558
-CPU-seconds. A second run, on a clean clone of f3dc8c3 after the documents
-and the pending list were restated, printed the same figures in 24 min 50 s
-and 7,604 CPU-seconds. The [datasheet](doc/datasheet.md) gives the rest, and
-`signoff/pending` lists every row not met.
+come from one `.ci/run` on a clean clone of commit 12e6b1c (2026-12-25),
+out folder `build/signoff/ifchannel` of that clone, which built the
+mirrored CMFB loops with their start-up hold. That run took 26 min 53 s on
+8 cores and 8,573 CPU-seconds and ended SIGNOFF PASS for
+`signoff/core.toml`; for `signoff/ifchannel.toml` it ended SIGNOFF FAIL,
+because the two common-mode tracking rows it met were still on the pending
+list and the new miss of `f0_extreme_cold_mismatch` was not yet on it. The
+pending list was then restated from that run's figures, and the second run
+named at the end of this section, on the restated tree, ended SIGNOFF OPEN
+(every failure pending). The [datasheet](doc/datasheet.md) gives the rest,
+and `signoff/pending` lists every row not met.
 
 | Row | Limit | Worst figure | State |
 | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.64 MHz (slow_cold, 85 °C) | met, extracted |
-| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 20.15 MHz | met, extracted |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.55 MHz (slow_cold, 85 °C) | met, extracted |
+| f0 at fast_hot and 1.62 V (project row) | 19 to 21 MHz | 20.09 MHz | met, extracted |
 | Q, −20 to 85 °C | 4 to 6.5 | 4.61 | met, extracted |
-| Centre gain | ±2.5 dB | −1.53 dB | met, extracted |
-| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.7 dB | met, extracted |
+| Centre gain | ±2.5 dB | −1.64 dB | met, extracted |
+| Rejection at 10 and 40 MHz | ≥ 14 dB | 16.9 dB | met, extracted |
 | OOK, typical corner and every corner | 0 errors | 0 | met, extracted |
 | OOK, 8 mismatch samples | 0 errors | 0 | met, extracted |
-| f0, Q, gain, 16 mismatch samples | as above | 20.42 MHz, 4.67, −2.15 dB | met, extracted |
-| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.54 and 20.53 MHz | met, extracted |
-| f0 with mismatch at slow_cold and fast_hot, 8 samples each, at the corner and at 85 °C (project rows) | 19 to 21 MHz | 21.09 MHz (fast_hot sample 5, code 0) | missed, extracted |
-| the same at −20 °C (project row) | 19 to 21 MHz | 19.20 MHz (fast_hot) | met, extracted |
+| f0, Q, gain, 16 mismatch samples | as above | 20.42 MHz, 4.72, −1.55 dB | met, extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples (project rows) | 19 to 21 MHz | 19.47 and 20.59 MHz | met, extracted |
+| f0 with mismatch at slow_cold and fast_hot, 8 samples each, at the corner and at 85 °C (project rows) | 19 to 21 MHz | 18.93 and 18.86 MHz (slow_cold sample 2) | missed, extracted |
+| the same at −20 °C (project row) | 19 to 21 MHz | 18.93 MHz (slow_cold sample 2) | missed, extracted |
 | Trim code with mismatch at slow_cold and fast_hot (project row) | 1 to 14 | 0 and 15 | missed, extracted |
-| Wake-up settling | ≤ 10 µs | 4 µs (slow_cold) | met, extracted |
+| Wake-up settling | ≤ 10 µs | 5.5 µs (slow_cold) | met, extracted |
 | READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met, extracted, count on transistors |
-| READY after settling (project row) | margin ≥ 0 | 4.09 µs | met, extracted |
+| READY after settling (project row) | margin ≥ 0 | 2.59 µs (slow_cold) | met, extracted |
 | Active power, tt | ≤ 2.4 mW | 1.21 mW | met, extracted |
-| Power-down current | ≤ 1 µA | 9.0 nA (fast_hot) | met, extracted |
-| Tuning-loop and CMFB margins | ≥ 45° | 75.0°, 47.0° (fast_hot, −20 °C) | met, extracted |
-| String servo margin (project row) | ≥ 45° | 68.1° (fast_hot, −20 °C) | met, extracted |
+| Power-down current | ≤ 1 µA | 9.3 nA (fast_hot) | met, extracted |
+| Tuning-loop and CMFB margins | ≥ 45° | 74.9° (fast_hot, −20 °C), 48.8° (fast_hot, 85 °C) | met, extracted |
+| String servo margin (project row) | ≥ 45° | 65.8° (fast_hot, −20 °C) | met, extracted |
 | VDD − VC (project row) | ≥ 0.1 V | 0.154 V (slow_cold, 85 °C) | met, extracted |
-| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.11 (fast_hot, −20 °C) | met, extracted |
+| Q with 10 fF on unit sources (project row) | 4 to 6.5 | 4.10 (fast_hot, −20 °C) | met, extracted |
 | Reference start-up | ≤ 10 µs | 0.25 µs | met, schematic (ifc_bias alone) |
-| Model f0 against the transistors | ≤ 2 % | 1.46 % (fast_hot) | met, model against extracted |
-| f0 after the model's own trim (project row) | 19 to 21 MHz | 20.43 MHz (fast_hot) | met, model |
+| Model f0 against the transistors | ≤ 2 % | 1.45 % (slow_cold) | met, model against extracted |
+| f0 after the model's own trim (project row) | 19 to 21 MHz | 20.53 MHz (fast_hot) | met, model |
 | Sequencer bench | 0 failures | 0 | met, Icarus, RTL and gate netlist |
 | Sequencer reset test | 0 unknown outputs | 0 | met, Icarus, RTL and gate netlist |
 | Sequencer flow: violations, slack at slow and fast corners | 0, ≥ 0 ns | 0, 0.598 ns, 0.145 ns | met, stock OpenROAD flow |
-| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.95 | met, extracted; DRC, LVS clean |
-| Largest trim step (project row) | ≤ 3 % | 4.86 % | missed, span kept, extracted |
-| Input noise budget (project row) | ≤ 1250 µVrms | 1636 µVrms (fast_hot), 1382 at tt | missed, extracted |
-| Common-mode error of A and B against the master, one sigma of 16 samples (project rows) | ≤ 1 mV | 8.73 and 7.67 mV | missed, extracted |
-| Input noise (stretch) | ≤ 300 µVrms | 1636 µVrms (fast_hot) | unmet, gates nothing, extracted |
+| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.81 (slow_cold) | met, extracted; DRC, LVS clean |
+| Largest trim step (project row) | ≤ 3 % | 4.90 % | missed, span kept, extracted |
+| Input noise budget (project row) | ≤ 1250 µVrms | 1652 µVrms (fast_hot), 1391 at tt | missed, extracted |
+| Common-mode error of A and B against the master, one sigma of 16 samples (project rows) | ≤ 1 mV | 0.74 and 0.91 mV | met, extracted |
+| Input noise (stretch) | ≤ 300 µVrms | 1652 µVrms (fast_hot) | unmet, gates nothing, extracted |
 
-The drawn array `ifc_gmc` (the second version, 81,052 µm²), from
+The drawn array `ifc_gmc` (the second version, 79,962 µm²), from
 `layout/png.py`:
 
 ![Layout of ifc_gmc](doc/img/core_layout.png)
 
-The model estimates a bit-error rate of 5.5e-14 at 20 mVpp at tt and
-7.9e-10 at fast_hot, and reaches 1e-3 at 14.0 to 15.8 mVpp over the
+The model estimates a bit-error rate of 8.8e-14 at 20 mVpp at tt and
+7.0e-9 at fast_hot, and reaches 1e-3 at 14.3 to 16.2 mVpp over the
 corners. These are estimates from `.noise`, not counted errors.
 
 ## Set up, run, test

@@ -14,8 +14,8 @@ and the master's capacitors) is drawn, and every figure of the channel is
 simulated with its C-only extraction (Magic, through `signoff`). The
 string, tuning loops, bias, gain stage, detector, slicer and sequencer are
 schematics with junction areas. Unless a line names another run, the
-figures come from one `.ci/run` on a clean clone of commit 78125cf
-(2026-12-25, 25 min 51 s on 8 cores, out folders `build/signoff/ifchannel`
+figures come from one `.ci/run` on a clean clone of commit 12e6b1c
+(2026-12-25, 26 min 53 s on 8 cores, out folders `build/signoff/ifchannel`
 and `build/signoff/core` of that clone, called run `ci-final` below).
 
 ## Pins
@@ -51,12 +51,14 @@ envelope, for each 1 bit. The slicer trips about 3.5 mV above envref and
 releases about 3.5 mV below it.
 
 PD high gates every bias current, clamps the control voltage and holds the
-sequencer in reset. When PD falls, the PTAT reference starts, the tuning
-loop settles f0, and the sequencer counts 128 gated CLK cycles after a
-two-flop synchroniser before it raises READY and stops its own clock.
-DATA is the slicer output ANDed with READY. With CLK at 16 MHz, READY
-comes 129 to 130 cycles (8.06 to 8.13 µs) after PD falls, and f0 has
-settled within 5 % some 4 µs before that.
+sequencer in reset. When PD falls, the PTAT reference starts, the
+common-mode loops of the biquad's nodes run on the master's integrator
+for about 4 µs (a start-up hold inside the core that ends by itself), the
+tuning loop settles f0, and the sequencer counts 128 gated CLK cycles
+after a two-flop synchroniser before it raises READY and stops its own
+clock. DATA is the slicer output ANDed with READY. With CLK at 16 MHz,
+READY comes 129 to 130 cycles (8.06 to 8.13 µs) after PD falls, and f0 has
+settled within 5 % 2.6 to 4.1 µs before that.
 
 The trim is chosen once per part at 27 °C and 1.8 V: step TRIM, measure f0,
 keep the nearest code, and hold it over supply and temperature. The bench
@@ -74,38 +76,38 @@ block simulations at the corner.
 
 | Parameter | Limit | tt | Range over corners | Source |
 | --- | --- | --- | --- | --- |
-| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.83 MHz | 19.64 (slow_cold, 85 °C) to 20.13 MHz | extracted |
-| f0 at fast_hot and 1.62 V | 19 to 21 MHz | | 20.15 MHz | project row, extracted |
-| Q | 4 to 6.5 | 4.96 | 4.61 to 5.25 | extracted |
-| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | 4.52 | 4.11 to 4.92 | project row, extracted |
-| Centre gain | ±2.5 dB | −0.87 dB | −1.53 to −0.34 dB | extracted |
-| Response at 10 MHz below the centre gain | ≥ 14 dB | 17.4 dB | 16.7 to 17.8 dB | extracted |
-| Response at 40 MHz below the centre gain | ≥ 14 dB | 17.6 dB | 17.1 to 18.2 dB | extracted |
-| f0, Q, gain over 16 mismatch samples | as above | | 19.62 to 20.42 MHz, 4.67 to 5.18, −2.15 to −0.38 dB | extracted |
-| f0 at −20 and 85 °C after the 27 °C trim, 16 samples | 19 to 21 MHz | | 19.54 to 20.25 MHz (−20 °C), 19.54 to 20.53 MHz (85 °C) | project rows, extracted |
-| f0 with mismatch at slow_cold and fast_hot, 8 samples each, at the corner's temperature, −20 and 85 °C | 19 to 21 MHz | | 19.19 to 21.09 MHz, one fast_hot sample over 21 MHz at 85 °C | project rows, extracted, missed |
-| Trim code with mismatch at slow_cold and fast_hot | 1 to 14 | | 0 to 15 (four fast_hot samples at 0, two slow_cold samples at 15) | project row, extracted, missed |
-| Common-mode error of A and of B against the master's inputs, one sigma of 16 samples | ≤ 1 mV | 8.73 and 7.67 mV | | project rows, extracted, missed |
+| f0 after trim, −20 to 85 °C | 19 to 21 MHz | 19.98 MHz | 19.55 (slow_cold, 85 °C) to 20.40 MHz | extracted |
+| f0 at fast_hot and 1.62 V | 19 to 21 MHz | | 20.09 MHz | project row, extracted |
+| Q | 4 to 6.5 | 4.96 | 4.61 to 5.14 | extracted |
+| Q with 10 fF more on each unit source node (5 fF on each half-unit's) | 4 to 6.5 | 4.51 | 4.10 to 4.79 | project row, extracted |
+| Centre gain | ±2.5 dB | −0.87 dB | −1.64 to −0.47 dB | extracted |
+| Response at 10 MHz below the centre gain | ≥ 14 dB | 17.5 dB | 16.9 to 17.9 dB | extracted |
+| Response at 40 MHz below the centre gain | ≥ 14 dB | 17.5 dB | 16.9 to 18.1 dB | extracted |
+| f0, Q, gain over 16 mismatch samples | as above | | 19.62 to 20.42 MHz, 4.72 to 5.16, −1.55 to −0.41 dB | extracted |
+| f0 at −20 and 85 °C after the 27 °C trim, 16 samples | 19 to 21 MHz | | 19.47 to 20.21 MHz (−20 °C), 19.50 to 20.59 MHz (85 °C) | project rows, extracted |
+| f0 with mismatch at slow_cold and fast_hot, 8 samples each, at the corner's temperature, −20 and 85 °C | 19 to 21 MHz | | 18.86 to 20.75 MHz, slow_cold sample 2 under 19 MHz at −20 and 85 °C and sample 5 at 85 °C | project rows, extracted, missed |
+| Trim code with mismatch at slow_cold and fast_hot | 1 to 14 | | 0 to 15 (one fast_hot sample at 0, four slow_cold samples at 15) | project row, extracted, missed |
+| Common-mode error of A and of B against the master's inputs, one sigma of 16 samples | ≤ 1 mV | 0.74 and 0.91 mV | | project rows, extracted |
 | VDD − VC | ≥ 0.1 V | 0.604 V | 0.154 V (slow_cold, 85 °C) to 0.935 V | project row, extracted |
 | OOK, 10 bits, 1 Mb/s, 20 mVpp | 0 errors | 0 | 0 at every corner | extracted |
 | OOK over 8 mismatch samples | 0 errors | | 0 in every sample | extracted |
-| f0 within 5 % after PD release | ≤ 10 µs | 3.5 µs | 3.0 to 4.0 µs | extracted |
+| f0 within 5 % after PD release | ≤ 10 µs | 4.5 µs | 4.0 to 5.5 µs | extracted |
 | READY after PD falls | 129 to 130 cycles | 8.0937 µs | 8.0933 to 8.0942 µs (129.49 to 129.51 cycles) | project row, extracted, count on transistors |
-| READY after f0 settles | ≥ 0 | 4.59 µs | 4.09 to 5.09 µs | project row, extracted |
+| READY after f0 settles | ≥ 0 | 3.59 µs | 2.59 to 4.09 µs | project row, extracted |
 | Active power | ≤ 2.4 mW at tt | 1.21 mW | | extracted |
-| Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.63 nA | 1.13 to 9.05 nA | extracted |
-| Tuning-loop phase margin | ≥ 45° | 81.1° | 75.0 to 87.9° | extracted |
-| CMFB phase margin, worst loop | ≥ 45° | 50.3° | 47.0 (fast_hot, −20 °C) to 62.7° | extracted |
-| String servo phase margin | ≥ 45° | 69.9° | 68.1 to 71.5° | project row, extracted |
+| Power-down current, after 10 ms of sleep | ≤ 1 µA | 1.70 nA | 1.19 to 9.33 nA | extracted |
+| Tuning-loop phase margin | ≥ 45° | 81.0° | 74.9 to 88.0° | extracted |
+| CMFB phase margin, worst loop | ≥ 45° | 53.1° | 48.8 (fast_hot, 85 °C) to 62.4° | extracted |
+| String servo phase margin | ≥ 45° | 67.8° | 65.8 to 69.9° | project row, extracted |
 | PTAT reference start-up | ≤ 10 µs | 0.21 µs | 0.18 to 0.25 µs | schematic (ifc_bias alone) |
-| Model f0 against the transistors | ≤ 2 % | 0.52 % | 0.52 to 1.46 % | model against extracted |
-| f0 after the model's own trim | 19 to 21 MHz | 19.94 MHz | 19.70 to 20.43 MHz | project row, model |
+| Model f0 against the transistors | ≤ 2 % | 0.71 % | 0.63 to 1.45 % | model against extracted |
+| f0 after the model's own trim | 19 to 21 MHz | 20.12 MHz | 19.90 to 20.53 MHz | project row, model |
 | Sequencer bench failures | 0 | 0 of 1203 checks, RTL and gate netlist | | Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | Icarus, RTL and gate netlist |
 | Sequencer route and antenna violations | 0 | 0 | | stock OpenROAD flow, routed |
 | Sequencer worst slack, 5 % derate | ≥ 0 ns | | 0.598 ns (slow), 0.145 ns (fast) | stock OpenROAD flow, routed |
-| Input noise, 10 to 40 MHz | ≤ 1250 µVrms (project budget), ≤ 300 µVrms (stretch) | 1382 µVrms | 1154 to 1636 µVrms | extracted, missed |
-| Largest trim step | ≤ 3 % | 4.57 % | 4.54 to 4.86 % | project row, extracted, missed |
+| Input noise, 10 to 40 MHz | ≤ 1250 µVrms (project budget), ≤ 300 µVrms (stretch) | 1391 µVrms | 1151 to 1652 µVrms | extracted, missed |
+| Largest trim step | ≤ 3 % | 4.58 % | 4.53 to 4.90 % | project row, extracted, missed |
 
 The input noise is the input-referred spectrum of `.noise` to the gain
 stage's output, integrated from 10 to 40 MHz. ngspice has no periodic noise
@@ -123,53 +125,53 @@ The channel (`signoff/ifchannel.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim | at least 19, at most 21 | 19.642 | MHz | slow_cold temp=85 | 19.642 | 20.134 | met on the schematic |
-| Quality factor | at least 4, at most 6.5 | 4.6117 |  | fast_hot temp=-20 | 4.6117 | 5.2512 | met on the schematic |
-| Centre gain | at least -2.5, at most 2.5 | -1.5319 | dB | fast_hot temp=-20 | -1.5319 | -0.3423 | met on the schematic |
-| Response at 10 MHz below the centre gain | at least 14 | 16.708 | dB | fast_hot temp=-20 | 16.708 | 17.755 | met on the schematic |
-| Response at 40 MHz below the centre gain | at least 14 | 17.091 | dB | fast_hot temp=-20 | 17.091 | 18.241 | met on the schematic |
+| Centre frequency after trim | at least 19, at most 21 | 19.548 | MHz | slow_cold temp=85 | 19.548 | 20.401 | met on the schematic |
+| Quality factor | at least 4, at most 6.5 | 4.6069 |  | fast_hot temp=-20 | 4.6069 | 5.1436 | met on the schematic |
+| Centre gain | at least -2.5, at most 2.5 | -1.6361 | dB | fast_hot temp=-20 | -1.6361 | -0.4721 | met on the schematic |
+| Response at 10 MHz below the centre gain | at least 14 | 16.913 | dB | fast_hot temp=-20 | 16.913 | 17.913 | met on the schematic |
+| Response at 40 MHz below the centre gain | at least 14 | 16.873 | dB | fast_hot temp=-20 | 16.873 | 18.076 | met on the schematic |
 | Bit errors in a 10-bit OOK pattern, 1 Mb/s, 20 mVpp differential, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors in a 10-bit OOK pattern, 1 Mb/s, 20 mVpp differential | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| f0 within 5% of its final value after power-down release | at most 10 | 4 | us | slow_cold | 3 | 4 | met on the schematic |
-| Active power | at most 2.4 | 1.211 | mW | tt | 1.211 | 1.211 | met on the schematic |
-| Power-down current | at most 1000 | 9.0453 | nA | fast_hot | 1.1286 | 9.0453 | met on the schematic |
-| Phase margin of the master tuning loop | at least 45 | 75.01 | deg | fast_hot temp=-20 | 75.01 | 87.9 | met on the schematic |
-| Phase margin of the worst common-mode feedback loop | at least 45 | 47.02 | deg | fast_hot temp=-20 | 47.02 | 62.7 | met on the schematic |
+| f0 within 5% of its final value after power-down release | at most 10 | 5.5 | us | slow_cold | 4 | 5.5 | met on the schematic |
+| Active power | at most 2.4 | 1.2106 | mW | tt | 1.2106 | 1.2106 | met on the schematic |
+| Power-down current | at most 1000 | 9.3314 | nA | fast_hot | 1.1887 | 9.3314 | met on the schematic |
+| Phase margin of the master tuning loop | at least 45 | 74.85 | deg | fast_hot temp=-20 | 74.85 | 87.98 | met on the schematic |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 48.77 | deg | fast_hot temp=85 | 48.77 | 62.43 | met on the schematic |
 | Self-biased PTAT reference within 1% of its final current after power-down release, from every node at zero | at most 10 | 0.247 | us | slow_cold | 0.17942 | 0.247 | met on the schematic |
-| Model f0 against the transistors | at most 2 | 1.456 | % | fast_hot | 0.524 | 1.456 | met on the schematic |
-| Centre frequency after trim, mismatch samples | at least 19, at most 21 | 20.424 | MHz | tt sample 13 | 19.62 | 20.424 | met on the schematic |
-| Quality factor, mismatch samples | at least 4, at most 6.5 | 4.671 |  | tt sample 12 | 4.671 | 5.1751 | met on the schematic |
-| Centre gain, mismatch samples | at least -2.5, at most 2.5 | -2.1524 | dB | tt sample 12 | -2.1524 | -0.3814 | met on the schematic |
+| Model f0 against the transistors | at most 2 | 1.448 | % | slow_cold | 0.634 | 1.448 | met on the schematic |
+| Centre frequency after trim, mismatch samples | at least 19, at most 21 | 20.423 | MHz | tt sample 3 | 19.619 | 20.423 | met on the schematic |
+| Quality factor, mismatch samples | at least 4, at most 6.5 | 4.7224 |  | tt sample 9 | 4.7224 | 5.1568 | met on the schematic |
+| Centre gain, mismatch samples | at least -2.5, at most 2.5 | -1.5542 | dB | tt sample 9 | -1.5542 | -0.4071 | met on the schematic |
 | Bit errors in the OOK pattern, mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Input-referred noise, 10 to 40 MHz | at most 300 | 1636 | uVrms | fast_hot | 1154.2 | 1636 | missed on the schematic (stretch) |
+| Input-referred noise, 10 to 40 MHz | at most 300 | 1651.8 | uVrms | fast_hot | 1150.6 | 1651.8 | missed on the schematic (stretch) |
 | Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.5981 | ns | tt | 0.5981 | 0.5981 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met |
 | READY after PD falls, 129 to 130 CLK cycles | at least 8.0625, at most 8.125 | 8.0942 | us | slow_cold | 8.0933 | 8.0942 | met on the schematic |
-| READY rises after f0 has settled within 5% | at least 0 | 4.094 | us | slow_cold | 4.094 | 5.093 | met on the schematic |
-| Q with 10 fF of extracted wiring added on every unit source node, 5 fF on each half-unit's | at least 4, at most 6.5 | 4.1055 |  | fast_hot temp=-20 | 4.1055 | 4.9203 | met on the schematic |
-| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.544 | MHz | tt sample 14 | 19.544 | 20.247 | met on the schematic |
-| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 20.534 | MHz | tt sample 13 | 19.535 | 20.534 | met on the schematic |
-| Centre frequency at the corner's temperature after the 27 C trim, mismatch samples | at least 19, at most 21 | 21.085 | MHz | fast_hot sample 5 | 19.597 | 21.085 | missed on the schematic |
-| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.195 | MHz | fast_hot sample 8 | 19.195 | 20.686 | met on the schematic |
-| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 21.085 | MHz | fast_hot sample 5 | 19.316 | 21.085 | missed on the schematic |
-| Trim code chosen at 27 C, at least one code from either end, mismatch samples | at least 1, at most 14 | 15 |  | slow_cold sample 6 | 0 | 15 | missed on the schematic |
-| Input-referred noise, 10 to 40 MHz, budget of the second core | at most 1250 | 1636 | uVrms | fast_hot | 1154.2 | 1636 | missed on the schematic |
-| Common-mode error of node A against the master's inputs, one sigma over the samples | at most 1 | 8.7325 | mV | tt, sigma of 16 samples | 8.7325 | 8.7325 | missed on the schematic |
-| Common-mode error of node B against the master's inputs, one sigma over the samples | at most 1 | 7.6713 | mV | tt, sigma of 16 samples | 7.6713 | 7.6713 | missed on the schematic |
-| Largest f0 step between adjacent trim codes, at 27 C and 1.8 V | at most 3 | 4.858 | % | slow_cold temp=27 | 4.535 | 4.858 | missed on the schematic |
-| Phase margin of the servo that holds the centre of the master's string at VCM | at least 45 | 68.06 | deg | fast_hot temp=-20 | 68.06 | 71.52 | met on the schematic |
-| VDD minus the control voltage VC of the trimmed part | at least 0.1 | 0.1537 | V | slow_cold temp=85 | 0.1537 | 0.9351 | met on the schematic |
-| Centre frequency after trim at fast_hot and 1.62 V | at least 19, at most 21 | 20.148 | MHz | fast_hot vdd=1.62 | 20.148 | 20.148 | met on the schematic |
-| Centre frequency after the model's own 27 C trim, at the corner | at least 19, at most 21 | 20.427 | MHz | fast_hot | 19.696 | 20.427 | met on the schematic |
+| READY rises after f0 has settled within 5% | at least 0 | 2.594 | us | slow_cold | 2.594 | 4.093 | met on the schematic |
+| Q with 10 fF of extracted wiring added on every unit source node, 5 fF on each half-unit's | at least 4, at most 6.5 | 4.1026 |  | fast_hot temp=-20 | 4.1026 | 4.7886 | met on the schematic |
+| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 19.473 | MHz | tt sample 11 | 19.473 | 20.214 | met on the schematic |
+| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 20.593 | MHz | tt sample 3 | 19.501 | 20.593 | met on the schematic |
+| Centre frequency at the corner's temperature after the 27 C trim, mismatch samples | at least 19, at most 21 | 18.933 | MHz | slow_cold sample 2 | 18.933 | 20.747 | missed on the schematic |
+| Centre frequency at -20 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 18.933 | MHz | slow_cold sample 2 | 18.933 | 20.166 | missed on the schematic |
+| Centre frequency at 85 C after the 27 C trim, mismatch samples | at least 19, at most 21 | 18.863 | MHz | slow_cold sample 2 | 18.863 | 20.747 | missed on the schematic |
+| Trim code chosen at 27 C, at least one code from either end, mismatch samples | at least 1, at most 14 | 15 |  | slow_cold sample 1 | 0 | 15 | missed on the schematic |
+| Input-referred noise, 10 to 40 MHz, budget of the second core | at most 1250 | 1651.8 | uVrms | fast_hot | 1150.6 | 1651.8 | missed on the schematic |
+| Common-mode error of node A against the master's inputs, one sigma over the samples | at most 1 | 0.7434 | mV | tt, sigma of 16 samples | 0.7434 | 0.7434 | met on the schematic |
+| Common-mode error of node B against the master's inputs, one sigma over the samples | at most 1 | 0.91104 | mV | tt, sigma of 16 samples | 0.91104 | 0.91104 | met on the schematic |
+| Largest f0 step between adjacent trim codes, at 27 C and 1.8 V | at most 3 | 4.899 | % | slow_cold temp=27 | 4.534 | 4.899 | missed on the schematic |
+| Phase margin of the servo that holds the centre of the master's string at VCM | at least 45 | 65.78 | deg | fast_hot temp=-20 | 65.78 | 69.92 | met on the schematic |
+| VDD minus the control voltage VC of the trimmed part | at least 0.1 | 0.1543 | V | slow_cold temp=85 | 0.1543 | 0.9351 | met on the schematic |
+| Centre frequency after trim at fast_hot and 1.62 V | at least 19, at most 21 | 20.087 | MHz | fast_hot vdd=1.62 | 20.087 | 20.087 | met on the schematic |
+| Centre frequency after the model's own 27 C trim, at the corner | at least 19, at most 21 | 20.53 | MHz | fast_hot | 19.903 | 20.53 | met on the schematic |
 
 The drawn array alone (`signoff/core.toml`), with DRC, LVS and extraction clean:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Q of the biquad on the extracted array, at the VC that the master loop sets | at least 4, at most 6.5 | 4.9485 |  | slow_cold | 4.9485 | 4.9988 | met |
+| Q of the biquad on the extracted array, at the VC that the master loop sets | at least 4, at most 6.5 | 4.8087 |  | slow_cold | 4.8087 | 5.0068 | met |
 
 ## Trim and f0 spread
 
@@ -178,29 +180,31 @@ Untrimmed f0 at 27 °C and 1.8 V, with the code the search keeps (ac runs of
 
 | Corner | f0 at code 0 | f0 at code 15 | Code kept | f0 at that code |
 | --- | --- | --- | --- | --- |
-| slow_cold | 10.51 MHz | 20.90 MHz | 14 | 19.94 MHz (−20 °C) |
-| tt | 14.00 MHz | 26.96 MHz | 8 | 19.83 MHz |
-| fast_hot | 19.23 MHz | 36.24 MHz | 1 | 20.13 MHz (85 °C) |
+| slow_cold | 10.57 MHz | 21.12 MHz | 14 | 19.62 MHz (−20 °C) |
+| tt | 14.08 MHz | 27.19 MHz | 8 | 19.98 MHz |
+| fast_hot | 19.31 MHz | 36.40 MHz | 1 | 20.23 MHz (27 °C), 20.40 MHz (85 °C) |
 
 The codes are spaced geometrically, about 4.5 % apart, so that neither
 extreme corner trims to the end of the range. The trim residual is up to
 half a step, about ±2.3 %. The specification's 3 % step is missed, because
 four bits at 3 % span only 1.03¹⁵ = 1.56, against an untrimmed spread of
-1.79 over the kit's RC corners. At one code fast_hot runs 1.73 (code 15)
+1.79 over the kit's RC corners. At one code fast_hot runs 1.72 (code 15)
 to 1.83 (code 0) times the f0 of slow_cold, so each extreme corner keeps
 one code to spare, and a mismatch sample at those corners can reach the
-end code (four of eight at fast_hot trim to code 0, two of eight at
+end code (one of eight at fast_hot trims to code 0, four of eight at
 slow_cold to code 15, run `ci-final`).
 
 Over the kit's nine RC corners at 27 °C and 1.8 V, the model bench gave an
-untrimmed f0 of 15.16 to 27.19 MHz at code 8, and every corner reached
-20 MHz within its codes (`make model-spread` on the tree of commit 78125cf,
-out folder `work/spread`, design note "f0 spread from the model bench").
-The model's laws see the master and one unit but not the common-mode error
-of the slaves, so over the sixteen mismatch samples at tt they spread f0
-at code 8 by only 1.1 % (one sigma), while the channel's own codes run from
-5 to 10. The channel's trimmed f0 over the samples is 19.62 to 20.42 MHz
-(run `ci-final`). A model population of 10,000 dies with the model's spread
+untrimmed f0 of 15.42 to 27.31 MHz at code 8 on the eight corners that ran,
+and each of them reached 20 MHz within its codes; the run at rc_ff_high
+stopped because its .noise operating point did not converge (`make
+model-spread` on the tree of this datasheet, out folder `work/spread`,
+design note "f0 spread from the model bench"). The model's laws see the
+master and one unit but not the slaves' own mismatch, so over the sixteen
+mismatch samples at tt they spread f0 at code 8 by only 0.95 % (one sigma),
+while the channel's own codes run from 6 to 10 in run `ci-final`. The
+channel's trimmed f0 over the samples is 19.62 to 20.42 MHz (run
+`ci-final`). A model population of 10,000 dies with the model's spread
 trims to 19.57 to 20.43 MHz:
 
 ![f0 spread](img/f0_spread.png)
@@ -218,7 +222,7 @@ f0 after the 27 °C trim, from −20 to 85 °C:
 | Event | Time after PD falls | Condition |
 | --- | --- | --- |
 | PTAT reference started | 0.18 to 0.25 µs | ifc_bias alone, schematic |
-| f0 within 5 % | 3.0 to 4.0 µs | whole channel, extracted |
+| f0 within 5 % | 4.0 to 5.5 µs | whole channel, extracted |
 | READY | 8.0933 to 8.0942 µs (129.5 cycles) | 16 MHz CLK, first rising edge half a period after PD falls |
 
 READY is counted on transistors in the wake bench. The sequencer's own
@@ -235,12 +239,12 @@ whole 10 to 40 MHz noise is taken at the decision.
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Gain from the input pins to the detector at 20 MHz | 23.0 | 20.1 | 25.1 |
-| Noise at the detector, 10 to 40 MHz | 13.2 mVrms | 9.5 mVrms | 17.3 mVrms |
+| Gain from the input pins to the detector at 20 MHz | 23.1 | 19.8 | 24.5 |
+| Noise at the detector, 10 to 40 MHz | 13.4 mVrms | 9.6 mVrms | 17.3 mVrms |
 | Threshold envref − env, idle | 17.2 mV | 14.8 mV | 20.3 mV |
 | Slicer trip points about envref | +3.56, −3.70 mV | +3.72, −3.84 mV | +3.22, −3.36 mV |
-| BER at 20 mVpp (estimate) | 5.5e-14 | 1.2e-18 | 7.9e-10 |
-| Input at a BER of 1e-3 (estimate) | 14.6 mVpp | 14.0 mVpp | 15.8 mVpp |
+| BER at 20 mVpp (estimate) | 8.8e-14 | 3.6e-18 | 7.0e-9 |
+| Input at a BER of 1e-3 (estimate) | 14.6 mVpp | 14.3 mVpp | 16.2 mVpp |
 
 ![BER estimate](img/ber_estimate.png)
 
@@ -261,18 +265,19 @@ doc/img` from the files of run `ci-final`, and the spread by
 
 ## Layout
 
-The drawn array `ifc_gmc` is the second version: 81,052 µm² in signoff's
+The drawn array `ifc_gmc` is the second version: 79,962 µm² in signoff's
 area figure (run `ci-final`). Each unit is two half-units that are mirror
 images of one another about their centre, so the 180° turn of the upper
 row centres both sides of every unit with no pin swap, and the script
 asserts every group's centroid at the array's centre. The 34 half-units sit
 in two rows with dummies at the ends. CA, CB and the master's capacitors
-are one array of 10.05 µm MIM units with a dummy ring, whose bottom plate
+are one array of 9.77 µm MIM units with a dummy ring, whose bottom plate
 reaches VSS through via stacks at both ends, and fill is blocked over the
-whole array. A and B carry 192 fF of wiring each, 9.6 % of their 2 pF, and
-differ by 0.4 % (layout note, run `work/layout2/run2`). DRC (KLayout and
+whole array. A and B carry 191 fF of wiring each, 9.5 % of their 2 pF, and
+differ by 0.3 % (layout note, extraction of run `work/core4` of branch cm3,
+the same GDS as `ci-final`). DRC (KLayout and
 Magic) and LVS are clean in `signoff/core.toml`, and the biquad's Q on the
-extracted array alone is 4.95 to 5.00 over the corners (run `ci-final`).
+extracted array alone is 4.81 to 5.01 over the corners (run `ci-final`).
 Magic's antenna check on the array passes at the kit's ratios and at half
 of them.
 

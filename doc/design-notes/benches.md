@@ -208,6 +208,35 @@ current was the rule ringing on the supply's capacitance, not leakage. The
 sleep now runs with gear, whose current falls smoothly from 3.7 nA at
 10 µs to 1.62 nA at 1 ms and stays there (`work/rt/power_probe`).
 
+### Noise from a transient start
+
+With the mirrored CMFB loops the noise bench at fast_hot printed an input
+noise of 257,852 µVrms, and the model bench stopped on a math domain error
+there (the `signoff run` of branch cm3, out folder `work/full4`). The
+channel's AC gain at the same corner was normal (24.5 from the input to
+the gain stage at 20 MHz), and the output noise was 0.92 mV against 2.7 mV
+at 27 °C. The noise analysis computes its own operating point. At 85 °C and
+1.98 V, with the trim search's reltol of 1e-5 still set, that point failed
+Newton, gmin and source stepping, and ngspice started it from a transient
+ramp instead, which is a power-up without the start-up hold: it ended at a
+point where the channel had almost no gain. An `op` and an `ac` from the
+same guesses converged, and so did the noise analysis at reltol 1e-3
+(1,649 µVrms; scratch runs `work/no_*`). More Newton iterations, a gmin of
+1e-10, a shunt of 1e12 Ω on every node, 100 gmin steps and guesses taken
+again from an AC point at the corner did not help. Each .noise of the noise
+and model benches now runs at the default reltol, and every ngspice command
+of the benches fails when ngspice prints that it fell back to a transient
+start, so such a point can no longer give a figure. That check then stopped
+the model bench on the three ff RC corners of `make model-spread` (27 °C,
+1.8 V), whose noise points fell back even at reltol 1e-3; a node-voltage
+tolerance of 100 µV instead of ngspice's 1 µV converged there (1,589 µVrms
+at rc_ff_low, scratch run), KLU refuses `.noise`, and an abstol of 1e-10 A
+or 2000 Newton iterations did not help. The noise analyses now run with
+that vntol, and the noise bench gave the same figures to the last digit at
+tt, slow_cold and fast_hot (1391, 1150.6 and 1651.8 µVrms). The high-gain
+pcm nodes of the mirrored CMFB loops are the likely reason that Newton does
+not settle on 1 µV there; no run separated it.
+
 ## Run times
 
 CPU time of one run, one ngspice thread. The times before are the wall clock
@@ -601,3 +630,31 @@ switch between codes. The whole run is inside the CI aim, and on 2 cores
 the same CPU time would take about 65 minutes, an estimate from the count.
 The fast_hot corner run at 27 C stays over its minute, so `ac_run_time`
 stays on the pending list.
+
+Two later `.ci/run`s on clean clones, on the same machine, show how far CPU
+time moves here. The run of be0ce20 (the tree of 78125cf with documents
+changed, same decks) took 18 min 27 s and 5,073 CPU-seconds, with the
+three corner ac runs at 27 C at 32.4, 32.5 and 40.1 s. The run of 12e6b1c,
+with the mirrored CMFB loops and their start-up hold, took 26 min 53 s
+and 8,573 CPU-seconds (8,322 user and 251 system), out folder
+`build/signoff/ifchannel` of that clone:
+
+| Bench | Runs | CPU, run of 78125cf | CPU, run of be0ce20 | CPU, run of 12e6b1c | CPU of one run, 12e6b1c |
+| --- | --- | --- | --- | --- | --- |
+| ac | 42 | 899 s | 636 s | 1,224 s | 54.0, 54.5 and 83.4 s for the corner runs at 27 C, 22 to 29 s for the other corner runs, 18 to 40 s a mismatch sample |
+| ook | 11 | 3,309 s | 2,162 s | 3,927 s | 331 to 390 s |
+| wake | 3 | 931 s | 512 s | 1,035 s | 344 to 346 s |
+| stab | 9 | 200 s | 133 s | 260 s | 26 to 32 s |
+| model | 3 | 654 s | 522 s | 562 s | 137 to 220 s |
+| noise | 3 | 218 s | 141 s | 114 s | 27 to 46 s |
+| flow | 1 | 77 s | 67 s | 77 s | 77 s |
+| logic | 1 | 3 s | 3 s | 4 s | 4 s |
+
+The faults of the channel took 400 s of wall time in the run of 12e6b1c.
+The be0ce20 and 12e6b1c runs differ by 1.7 to 2 to 1 on the ook and wake
+benches, whose decks the hold changes by a few devices only, so most of
+that difference is the machine. The noise bench got faster, because its
+.noise now runs at the default reltol. The fast_hot corner ac run at 27 C
+met its minute in the run of be0ce20 and missed it in the run of 12e6b1c,
+so `ac_run_time` stays on the pending list. On 2 cores the 8,573 CPU-seconds
+would take about 75 minutes, an estimate from the count.

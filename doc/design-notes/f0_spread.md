@@ -6,39 +6,39 @@ Written by `python3 -m ifc.spread report` from the runs in work/spread.
 
 | Run | f0 at code 8 (MHz) | Model code | Trimmed f0 (MHz) | Channel code | Model against channel (%) |
 | --- | --- | --- | --- | --- | --- |
-| rc_ff_high | 15.156 | 14 | 19.911 | 14 | 0.514 |
-| rc_ff_low | 26.986 | 1 | 20.163 | 1 | 0.618 |
-| rc_ff_typical | 19.853 | 8 | 19.853 | 8 | 0.554 |
-| rc_ss_high | 15.291 | 14 | 20.070 | 14 | 0.517 |
-| rc_ss_low | 27.187 | 1 | 20.363 | 1 | 0.597 |
-| rc_ss_typical | 20.034 | 8 | 20.034 | 8 | 0.541 |
-| rc_tt_high | 15.216 | 14 | 19.986 | 14 | 0.491 |
-| rc_tt_low | 27.081 | 1 | 20.254 | 1 | 0.577 |
-| rc_tt_typical | 19.937 | 8 | 19.937 | 8 | 0.524 |
+| rc_ff_high | failed: model: ngspice: Warning: source stepping failed; Note: Transient op started | | | | |
+| rc_ff_low | 27.106 | 1 | 20.252 | 1 | 0.617 |
+| rc_ff_typical | 20.034 | 8 | 20.034 | 8 | 0.611 |
+| rc_ss_high | 15.488 | 14 | 20.328 | 14 | 0.764 |
+| rc_ss_low | 27.309 | 0 | 19.624 | 1 | 0.869 |
+| rc_ss_typical | 20.214 | 8 | 20.214 | 8 | 0.811 |
+| rc_tt_high | 15.416 | 14 | 20.248 | 14 | 0.678 |
+| rc_tt_low | 27.204 | 1 | 20.346 | 1 | 0.738 |
+| rc_tt_typical | 20.119 | 8 | 20.119 | 8 | 0.706 |
 
 ## Mismatch samples at tt
 
 | Run | f0 at code 8 (MHz) | Model code | Trimmed f0 (MHz) | Channel code | Model against channel (%) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 19.937 | 8 | 19.937 | 8 | 0.524 |
-| tt_sample_1 | 19.832 | 8 | 19.832 | 7 | 4.130 |
-| tt_sample_10 | 19.734 | 8 | 19.734 | 10 | 7.252 |
-| tt_sample_11 | 19.337 | 9 | 20.193 | 7 | 5.928 |
-| tt_sample_12 | 19.624 | 8 | 19.624 | 8 | 2.401 |
-| tt_sample_13 | 19.720 | 8 | 19.720 | 8 | 3.448 |
-| tt_sample_14 | 20.111 | 8 | 20.111 | 5 | 9.924 |
-| tt_sample_15 | 20.014 | 8 | 20.014 | 8 | 0.870 |
-| tt_sample_16 | 19.785 | 8 | 19.785 | 8 | 0.364 |
-| tt_sample_2 | 19.982 | 8 | 19.982 | 9 | 2.433 |
-| tt_sample_3 | 19.894 | 8 | 19.894 | 8 | 0.492 |
-| tt_sample_4 | 19.728 | 8 | 19.728 | 7 | 5.338 |
-| tt_sample_5 | 20.097 | 8 | 20.097 | 6 | 6.901 |
-| tt_sample_6 | 19.843 | 8 | 19.843 | 9 | 2.997 |
-| tt_sample_7 | 19.996 | 8 | 19.996 | 9 | 3.911 |
-| tt_sample_8 | 20.134 | 8 | 20.134 | 8 | 0.496 |
-| tt_sample_9 | 20.074 | 8 | 20.074 | 10 | 9.017 |
+| tt | 20.119 | 8 | 20.119 | 8 | 0.706 |
+| tt_sample_1 | 20.089 | 8 | 20.089 | 10 | 7.377 |
+| tt_sample_10 | 19.994 | 8 | 19.994 | 7 | 2.795 |
+| tt_sample_11 | 19.687 | 8 | 19.687 | 9 | 4.301 |
+| tt_sample_12 | 19.765 | 8 | 19.765 | 9 | 1.923 |
+| tt_sample_13 | 20.247 | 8 | 20.247 | 9 | 6.349 |
+| tt_sample_14 | 20.285 | 8 | 20.285 | 6 | 5.525 |
+| tt_sample_15 | 20.306 | 8 | 20.306 | 7 | 2.968 |
+| tt_sample_16 | 19.758 | 8 | 19.758 | 7 | 5.893 |
+| tt_sample_2 | 20.036 | 8 | 20.036 | 8 | 1.065 |
+| tt_sample_3 | 20.109 | 8 | 20.109 | 9 | 2.799 |
+| tt_sample_4 | 20.106 | 8 | 20.106 | 8 | 0.879 |
+| tt_sample_5 | 20.050 | 8 | 20.050 | 7 | 2.145 |
+| tt_sample_6 | 20.103 | 8 | 20.103 | 9 | 4.254 |
+| tt_sample_7 | 20.142 | 8 | 20.142 | 9 | 4.305 |
+| tt_sample_8 | 20.269 | 8 | 20.269 | 10 | 8.405 |
+| tt_sample_9 | 20.198 | 8 | 20.198 | 6 | 5.609 |
 
-Untrimmed f0 at code 8 over the RC corners: 15.156 to 27.187 MHz (ratio 1.794).
+Untrimmed f0 at code 8 over the RC corners: 15.416 to 27.309 MHz (ratio 1.771).
 Corners whose codes do not reach 20 MHz: none.
 
-Model population of 10000 dies at tt (seed 20261224), one lognormal Gm/C factor of sigma 1.08 % from 16 mismatch samples: untrimmed f0 at code 8 19.212 to 20.506 MHz (plus and minus three sigma), trimmed 19.567 to 20.433 MHz.
+Model population of 10000 dies at tt (seed 20261224), one lognormal Gm/C factor of sigma 0.95 % from 16 mismatch samples: untrimmed f0 at code 8 19.486 to 20.637 MHz (plus and minus three sigma), trimmed 19.567 to 20.432 MHz.

@@ -131,6 +131,37 @@ source nodes. The tails are now w = 0.5, l = 2 (1.22 µA) and the triode
 stays at the least width with a shorter length, which brought Q back to
 5.07.
 
+### Relaxation cycle of the slaves' CM loops after power-down release
+
+The mirrored CMFB loop (section A mirrored CMFB loop, below) first went in
+with only its own lag on each pcm node. After power-down release the common
+modes of A and B swung in antiphase between about 0.15 and 1.80 V with a
+period of about 2.5 µs and never settled, while the master's loop settled
+within 1.5 µs (scratch transient of the whole channel at tt, code 8, PD
+released at 0.2 µs, extracted array, run `work/p_base` of the branch cm3).
+The cause is a large-signal coupling of the two loops: when B's common mode
+falls below about 0.6 V the pairs of the Gm1 units that it drives turn off,
+and A is pulled to vdd by its loads; when A falls, the Gm2 pairs turn off
+and B rails. Each loop's pair is then fully steered, its output current is
+bounded by its tail, and its lag capacitor integrates that saturated error
+for as long as the other node holds it out of range, so every recovery
+overshoots. The small-signal margins cannot show it.
+
+Holding both slaves' lag nodes at 0.75 V through 1 kΩ for the first 1.5 µs
+(an ideal source in a copy of the netlist, `work/p_v1`) settled the loops by
+3 µs after release, and a 1 Vpp burst at 20 MHz applied after that did not
+start the cycle again (`work/p_v1b`). Tying the slaves' lags to the master's
+through 10 kΩ for only 1.5 µs did not (`work/p_v2`), because the master had
+not yet settled; through 1 kΩ for 4 µs it did (`work/p_v3`). The built fix
+is that last one in transistors: in power-down a node `dly` in `ifc_tune` is
+held at vdd, after release four tail fingers in series discharge its 1 pF
+at about 0.3 µA, and while `dly` is above an inverter's threshold two
+transmission gates tie `laga` and `lagb` to `lagm`. The hold ends about
+4.2 µs after release at tt (`work/p_v4`), and all three loops had settled
+by 4.5 µs. At the DC points of every AC and noise analysis `dly` is at 0 V
+and the gates are off, so no small-signal figure sees the hold. The wake
+bench then settled at every corner (section A mirrored CMFB loop, below).
+
 ## Q budget with its sign
 
 The Q budget of the plan counted excess phase as lag, which raises Q. The
@@ -343,10 +374,10 @@ about 25 %, as the servo's own figure shows (1.32 and 2.18 mV for the same
 circuit). The common-mode error is still above its 1 mV budget. Each sample's
 error is trimmed out at 27 C, so what reaches f0 is its drift with
 temperature, which the mismatch runs of the ac bench show as f0 at -20 and
-85 C. The next steps are a larger pcm diode with its CMFB tails scaled to
-match, and more CM loop gain on node B.
+85 C. The CMFB loops as built are therefore the mirrored loops of the next
+section, whose DC gain divides those current errors out.
 
-### A mirrored CMFB loop, tried and not built
+### A mirrored CMFB loop
 
 The first-version loop divides every current error at A and B only by its
 DC gain of 25 to 34, so the errors of the pcm diodes, the pfix replica, the
@@ -378,25 +409,48 @@ and 0.91 mV (ac bench), and every loop kept 48.3° or more at every corner
 and temperature (stab bench). The pairs' gate load on A and B moved the
 trimmed codes of tt, slow_cold and fast_hot from 8, 14 and 1 to 9, 15 and
 2, and with the MIM unit cut from 10.05 to 9.77 µm they trimmed to 8, 14
-and 1 again (ac bench at the corners). The sigma and the margins were not
-measured again after that cut. The source resistors that equalise the sense and reference
-drains depend on the process, though. At slow_cold and 27 °C they left
+and 1 again (ac bench at the corners); the sigma and the margins after that
+cut are in the table below. The source resistors that equalise the sense
+and reference drains depend on the process, though. At slow_cold and 27 °C they left
 +7.2 mV of error at l = 150 µm and −1.7 mV at l = 100 µm, and f0 fell 4.7 %
 from the 1.8 V trim to 1.62 V. At l = 125 µm the error stays within about
 2 mV at every corner (DC points of the ac decks).
 
 The wake bench then failed at tt and fast_hot, with the source resistors at
 l = 150 µm and again at l = 125 µm (wake bench, extracted array, runs
-`work/wake` and `work/wake125` of the trial). After power-down release the
-common mode of B swings between about 0.2 and 1.77 V with a period of 2 to
-2.5 µs and never settles, while slow_cold (l = 150 µm) settled in 6.0 µs. pcm starts at vdd
-and the 12 pF lag capacitor must be charged by the pairs' few microamperes,
-so the loop winds up and recovers as a relaxation oscillation. The small-
-signal margins do not show it. The built design therefore keeps the first
-version's loops, and the rows `cm_tracking_a` and `cm_tracking_b` stay on
-the pending list. The loop needs a bound on pcm's swing or a lag capacitor
-that is precharged near its operating point in power-down before it can go
-in.
+`work/wake` and `work/wake125` of the trial): after power-down release the
+common mode of B swung between about 0.2 and 1.77 V and never settled. The
+cause and the start-up hold that mends it are in the design failure
+Relaxation cycle of the slaves' CM loops after power-down release, above.
+With the hold the wake bench settles at every corner: f0 within 5 % of its
+final value 4.0, 4.5 and 5.5 µs after release at fast_hot, tt and slow_cold,
+so READY keeps 4.09, 3.59 and 2.59 µs of margin, against 5.09, 4.09 and
+4.09 µs with the first version's loops (clean-clone runs named in the
+README).
+
+The loop is now built: the mirrored loop with pairs 3/12, the LVT mirror
+with source resistors of l = 125 µm, the 22 kΩ and 12 pF lag, the slaves'
+reference from the string centre, the start-up hold, and the MIM unit at
+9.77 µm. The first version's pcm and balancing diodes are gone. On the
+clean-clone run named in the README (extracted array):
+
+| Figure | First version's loops | Mirrored loop with the hold |
+| --- | --- | --- |
+| Common-mode error of A, sigma of 16 samples at tt | 8.73 mV | 0.74 mV |
+| Common-mode error of B, the same | 7.67 mV | 0.91 mV |
+| Worst CMFB margin, every corner and temperature | 47.0° (fast_hot, −20 °C) | 48.8° (fast_hot, 85 °C) |
+| Trimmed codes of tt, slow_cold, fast_hot | 8, 14, 1 | 8, 14, 1 |
+| Trim codes over the 8 samples at slow_cold and at fast_hot | 13 to 15, 0 to 2 | 13 to 15, 0 to 3 |
+| Input noise at tt, slow_cold, fast_hot | 1382, 1154, 1636 µVrms | 1391, 1151, 1652 µVrms |
+| Wake settling, worst | 4.0 µs | 5.5 µs (slow_cold) |
+
+The tracking rows hold. The rows on f0 with mismatch at slow_cold and
+fast_hot still miss: slow_cold keeps a systematic error of its own, −1.5 mV
+at −20 °C and +2.1 mV at 85 °C on the nominal corner (source resistors
+matched at 27 °C only), and its samples read −5.0 to +1.2 mV on A at the
+corner's −20 °C. Four of the eight slow_cold samples trim to code 15 and one
+(sample 2) falls from 19.60 MHz at its 27 °C trim to 18.93 MHz at −20 °C.
+Those rows stay on the pending list with their figures.
 
 ## Triode range at slow_cold and 85 °C
 

@@ -131,7 +131,7 @@ most of the gain (3 to 4 fF a net), so the pitch stayed at 1.5 um.
 ### Capacitors
 
 Every capacitor is built from one MIM unit, `cap_mim_m3_1` with
-w = l = 10.05 um. CA and CB are eight units a side in four rows of eight
+w = l = 9.77 um (see Node total and trim centre). CA and CB are eight units a side in four rows of eight
 columns, each column one net:
 
     ap an bpp bpn bpn bpp an ap
@@ -306,8 +306,19 @@ tt went back to code 8, but at 20.28 MHz against the first array's
 unit of 10.1 um gave 19.99 MHz at code 8 on that deck (`work/layout2/run1`),
 but with the new wire loads of `ifc_core` the channel's ac bench trimmed tt
 to code 8 at 19.68 MHz (`work/layout2/ac_tt_10p1`), 1 % under the first
-array's 19.87 MHz in the clean-clone run. The unit is now 10.05 um (1.868 pF
+array's 19.87 MHz in the clean-clone run. The unit was then 10.05 um (1.868 pF
 differential at tt).
+
+The mirrored CMFB loop's pairs (3/12 on each of A and B, see the ifc_core
+design notes) add gate capacitance on A and B and moved the trimmed codes of
+tt, slow_cold and fast_hot from 8, 14 and 1 to 9, 15 and 2. The unit is now
+9.77 um, and they trim to 8, 14 and 1 again. The array is then 79,962 um2
+(`ifc_gmc.area_um2` of `signoff run signoff/core.toml`, SIGNOFF PASS, run
+`work/core4` of branch cm3), and `python3 layout/nodecap.py` on its
+extraction gives A 190.7 and 190.8 fF, B 190.8 and 191.3 fF (195.5 and
+200.2 to 200.6 fF differential), mp and mn 145.5 and 143.2 fF, and 2.43 to
+2.54 fF on the 68 unit source nets. The tables of this note above and below
+that name a run of `work/layout2` are of the 10.05 um unit.
 
 ## Open items
 
@@ -321,7 +332,7 @@ differential at tt).
   75 %), so f0 follows the MIM's corners a little more. The core alone still
   trims from code 1 (fast_hot) to code 14 (slow_cold).
 - The master's output nodes have 9 % less capacitance than before (four
-  units of 10.05 um against five of 8.65 um, and less wiring), which moves
+  units of 10.05 um, now 9.77 um, against five of 8.65 um, and less wiring), which moves
   the pole that sets the master's CMFB loop up.
 - Magic's met4 count over the MIM units is still 13 fF a node.
 - The pair's input devices have one finger each, so they are mirrored about

@@ -171,16 +171,25 @@ on A and B.
 ## Mismatch samples
 
 `model_f0` is judged at the corners only. On the mismatch samples at tt the
-model's f0 at the channel's code differs from the channel's by 0.4 to 9.9 %
-(f0 spread note, runs of `make model-spread`, extracted array), and its own
-trim picks code 8 or 9 where the channel needs codes 5 to 10. The laws read
-the master and one unit driven alone, so they do not see the common-mode
-error between the master's inputs and the slaves' nodes, which moves every
-slave's triode overdrive (see the common-mode sections of the ifc_core
-design notes). That error, several millivolts a sample, is the likely cause;
-no run separated it from the slaves' own mismatch. The model therefore holds for the corners and
-disagrees, as it should, where the slaves do not track their master.
+model's f0 at the channel's code differs from the channel's by 0.9 to 8.4 %
+(f0 spread note, `make model-spread` on the tree with the mirrored CMFB
+loops, extracted array), and its own trim picks code 8 for every sample
+where the channel needs codes 6 to 10. The laws read the master and one
+unit driven alone. Before the mirrored loops the disagreement was 0.4 to
+9.9 %, and the common-mode error between the master's inputs and the
+slaves' nodes, several millivolts a sample then, was taken as its likely
+cause. With that error now under 1 mV (one sigma), the disagreement is
+about as large, so that cause is ruled out for most of it; the slaves' own
+Gm mismatch against the master's units, which the laws do not see, is the
+next candidate, and no run separated it. The model therefore holds for the
+corners and disagrees on single dies, where the slaves do not match their
+master.
 
+In the same `make model-spread`, the rc_ff_high corner (ff, 27 °C, 1.8 V)
+stopped with no figures: the operating point of its channel .noise fell
+back to a transient start even with the noise analyses' looser vntol, and
+the bench now fails on that (bench notes, Noise from a transient start).
+The spread note lists it as failed.
 
 ## Failures met
 
