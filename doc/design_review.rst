@@ -246,7 +246,9 @@ below are those of run ``ci-final``.
        and 11,152 CPU-seconds, the run of 3c73c67 with KLU in the transients
        23 min 8 s and 9,295, the run of 78125cf, with each trim code started
        from the one before and 13 more ac runs, 25 min 51 s and 7,558, and
-       ``ci-final`` 26 min 53 s and 8,573 CPU-seconds. The fast_hot corner ac
+       ``ci-final`` 26 min 53 s and 8,573 CPU-seconds, and the run of 2b82895
+       on the restated tree 30 min 37 s and 9,948, over the 30-minute aim
+       with the same timepoints as faster runs (pending ``ci_time``). The fast_hot corner ac
        run at 27 °C took 83.4 s in ``ci-final`` against its minute, and 40.1 s
        in the run of be0ce20 on the same machine (pending ``ac_run_time``)
    * - 18

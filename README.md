@@ -91,6 +91,16 @@ The model estimates a bit-error rate of 8.8e-14 at 20 mVpp at tt and
 7.0e-9 at fast_hot, and reaches 1e-3 at 14.3 to 16.2 mVpp over the
 corners. These are estimates from `.noise`, not counted errors.
 
+The second run, a `.ci/run` on a clean clone of commit 2b82895 with the
+pending list and documents restated, printed the same values in every row,
+ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
+`signoff/ifchannel.toml` (exit 0), and took 30 min 37 s on 8 cores and
+9,948 CPU-seconds. That is over the project's 30-minute aim: the same
+benches took 18 min 27 s and 5,073 CPU-seconds in the run of be0ce20 on
+this machine with the same transient timepoint counts, so most of the
+difference is the machine's speed (bench notes, Run times; pending row
+`ci_time`).
+
 ## Set up, run, test
 
 The project needs, on the machine: ngspice, Yosys (with read_slang),

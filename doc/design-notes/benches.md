@@ -658,3 +658,17 @@ that difference is the machine. The noise bench got faster, because its
 met its minute in the run of be0ce20 and missed it in the run of 12e6b1c,
 so `ac_run_time` stays on the pending list. On 2 cores the 8,573 CPU-seconds
 would take about 75 minutes, an estimate from the count.
+
+The `.ci/run` on a clean clone of 2b82895 (12e6b1c with the documents and
+the pending list restated, each .noise at a vntol of 100 µV, and every
+ngspice command failing on a fallback to a transient start) printed the
+same values in every row as the run of 12e6b1c, and took 30 min 37 s on 8
+cores and 9,948 CPU-seconds (9,660 user and 287 system): ac 1,386 s, ook
+4,529 s, wake 1,197 s, model 792 s, stab 327 s, noise 111 s, flow 92 s,
+logic 4 s, and 443 s of wall time for the channel's faults. The wake run at
+tt took 9,004 timepoints in the runs of be0ce20, 12e6b1c and 2b82895 alike
+and 172, 344 and 384 s of CPU, and the ook run at tt 16,562 to 16,567
+timepoints and 173, 331 and 382 s. The decks did the same work, so the
+machine's speed moved by about two to one between these runs, and the
+30-minute aim, met in the run of be0ce20, was missed by 37 s in this one.
+It stands on the pending list as `ci_time`.
