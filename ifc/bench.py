@@ -868,7 +868,7 @@ def command_seq(env, step=WAKE_STEP, trtol=WAKE_TRTOL, edge_step=EDGE_STEP):
 NOISE_VNTOL = 1e-4
 
 
-def corner_noise(session, env, commands):
+def corner_noise(session, commands):
     """Runs `commands`, which hold one .noise, after a trim search, at the
     default reltol and a node-voltage tolerance of NOISE_VNTOL.
 
@@ -890,8 +890,8 @@ def command_noise(env):
     session = open_session(env, "noise", fixture(env, "", "", "", source))
     try:
         trim_search(session, env)
-        corner_noise(session, env, [f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
-                                    "setplot noise1", "wrdata noise.txt inoise_spectrum"])
+        corner_noise(session, [f"noise v(xdut.ampp, xdut.ampn) vin {NOISE_SWEEP.command()}",
+                               "setplot noise1", "wrdata noise.txt inoise_spectrum"])
     finally:
         session.close()
     print_cpu(before)

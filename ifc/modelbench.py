@@ -565,9 +565,9 @@ def channel(env, start_code):
         if not match:
             raise BenchError("no gain to the gain stage output")
         gain = float(match.group(1))
-        bench.corner_noise(session, env, [f"noise v(xdut.ampp, xdut.ampn) vsp {CHANNEL_NOISE.command()}",
-                                          "setplot noise1", "wrdata channel_noise.txt onoise_spectrum",
-                                          "destroy all"])
+        bench.corner_noise(session, [f"noise v(xdut.ampp, xdut.ampn) vsp {CHANNEL_NOISE.command()}",
+                                     "setplot noise1", "wrdata channel_noise.txt onoise_spectrum",
+                                     "destroy all"])
     finally:
         session.close()
     figures = measure.bandpass(*measure.read_ac(env["dir"] / "channel_ac.txt", bench.AC_SWEEP))

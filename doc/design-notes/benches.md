@@ -235,7 +235,9 @@ or 2000 Newton iterations did not help. The noise analyses now run with
 that vntol, and the noise bench gave the same figures to the last digit at
 tt, slow_cold and fast_hot (1391, 1150.6 and 1651.8 µVrms). The high-gain
 pcm nodes of the mirrored CMFB loops are the likely reason that Newton does
-not settle on 1 µV there; no run separated it.
+not settle on 1 µV there; no run separated it. The spread report first named
+such a failed run by the first line that began with "model:", one of the
+bench's own progress lines; it now takes the last, which is the error.
 
 ## Run times
 

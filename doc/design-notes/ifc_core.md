@@ -136,8 +136,8 @@ stays at the least width with a shorter length, which brought Q back to
 The mirrored CMFB loop (section A mirrored CMFB loop, below) first went in
 with only its own lag on each pcm node. After power-down release the common
 modes of A and B swung in antiphase between about 0.15 and 1.80 V with a
-period of about 2.5 µs and never settled, while the master's loop settled
-within 1.5 µs (scratch transient of the whole channel at tt, code 8, PD
+period of about 2.5 µs and never settled, while the master's pcm stayed
+within about 40 mV of its final value from 2 µs on (scratch transient of the whole channel at tt, code 8, PD
 released at 0.2 µs, extracted array, run `work/p_base` of the branch cm3).
 The cause is a large-signal coupling of the two loops: when B's common mode
 falls below about 0.6 V the pairs of the Gm1 units that it drives turn off,
@@ -147,18 +147,18 @@ bounded by its tail, and its lag capacitor integrates that saturated error
 for as long as the other node holds it out of range, so every recovery
 overshoots. The small-signal margins cannot show it.
 
-Holding both slaves' lag nodes at 0.75 V through 1 kΩ for the first 1.5 µs
-(an ideal source in a copy of the netlist, `work/p_v1`) settled the loops by
-3 µs after release, and a 1 Vpp burst at 20 MHz applied after that did not
+Holding the lag nodes of all three loops at 0.75 V through 1 kΩ for the
+first 1.5 µs (a behavioural source in the CMFB cell of a copy of the
+netlist, `work/p_v1`) settled the loops about 3 µs after release, and a 1 Vpp burst at 20 MHz applied after that did not
 start the cycle again (`work/p_v1b`). Tying the slaves' lags to the master's
 through 10 kΩ for only 1.5 µs did not (`work/p_v2`), because the master had
 not yet settled; through 1 kΩ for 4 µs it did (`work/p_v3`). The built fix
 is that last one in transistors: in power-down a node `dly` in `ifc_tune` is
 held at vdd, after release four tail fingers in series discharge its 1 pF
 at about 0.3 µA, and while `dly` is above an inverter's threshold two
-transmission gates tie `laga` and `lagb` to `lagm`. The hold ends about
-4.2 µs after release at tt (`work/p_v4`), and all three loops had settled
-by 4.5 µs. At the DC points of every AC and noise analysis `dly` is at 0 V
+transmission gates tie `laga` and `lagb` to `lagm`. The hold ends between
+3.8 and 4.2 µs after release at tt (points printed every 0.25 µs,
+`work/p_v4`), and all three loops had settled 4.3 µs after release. At the DC points of every AC and noise analysis `dly` is at 0 V
 and the gates are off, so no small-signal figure sees the hold. The wake
 bench then settled at every corner (section A mirrored CMFB loop, below).
 
@@ -424,7 +424,7 @@ cause and the start-up hold that mends it are in the design failure
 Relaxation cycle of the slaves' CM loops after power-down release, above.
 With the hold the wake bench settles at every corner: f0 within 5 % of its
 final value 4.0, 4.5 and 5.5 µs after release at fast_hot, tt and slow_cold,
-so READY keeps 4.09, 3.59 and 2.59 µs of margin, against 5.09, 4.09 and
+so READY keeps 4.09, 3.59 and 2.59 µs of margin, against 5.09, 4.59 and
 4.09 µs with the first version's loops (clean-clone runs named in the
 README).
 
@@ -440,14 +440,14 @@ clean-clone run named in the README (extracted array):
 | Common-mode error of B, the same | 7.67 mV | 0.91 mV |
 | Worst CMFB margin, every corner and temperature | 47.0° (fast_hot, −20 °C) | 48.8° (fast_hot, 85 °C) |
 | Trimmed codes of tt, slow_cold, fast_hot | 8, 14, 1 | 8, 14, 1 |
-| Trim codes over the 8 samples at slow_cold and at fast_hot | 13 to 15, 0 to 2 | 13 to 15, 0 to 3 |
+| Samples at the end codes, of 8 at slow_cold and 8 at fast_hot | two at 15, four at 0 | four at 15, one at 0 (codes 13 to 15 and 0 to 3) |
 | Input noise at tt, slow_cold, fast_hot | 1382, 1154, 1636 µVrms | 1391, 1151, 1652 µVrms |
 | Wake settling, worst | 4.0 µs | 5.5 µs (slow_cold) |
 
 The tracking rows hold. The rows on f0 with mismatch at slow_cold and
 fast_hot still miss: slow_cold keeps a systematic error of its own, −1.5 mV
-at −20 °C and +2.1 mV at 85 °C on the nominal corner (source resistors
-matched at 27 °C only), and its samples read −5.0 to +1.2 mV on A at the
+at −20 °C, +0.7 mV at 27 °C and +2.1 mV at 85 °C on the nominal corner, and
+its samples read −5.0 to +1.2 mV on A at the
 corner's −20 °C. Four of the eight slow_cold samples trim to code 15 and one
 (sample 2) falls from 19.60 MHz at its 27 °C trim to 18.93 MHz at −20 °C.
 Those rows stay on the pending list with their figures.
