@@ -50,6 +50,7 @@ BIT = 1e-6
 FIRST_BIT = 0.5e-6
 LATENCY = 0.25e-6
 OOK_VPP = 20e-3
+IBIAS = 10e-6
 # Eighty points a carrier cycle. Forty and sixty moved env by 1.3 to 1.5 mV
 # against eighty, and 160 moved it by 0.23 mV (see the bench notes).
 OOK_STEP = 1 / (TARGET_HZ * 80)
@@ -160,7 +161,7 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         "* supplies, IBIAS from a PMOS mirror on the bias generator's own rail",
         f"Vdd vdd 0 dc 1.8 {vdd_tran}",
         "Vbg vbg 0 1.8",
-        "Iref_bg bgd 0 10u",
+        f"Iref_bg bgd 0 {IBIAS * env.get('ibias_scale', 1.0):g}",
         "Xbg_diode bgd bgd vbg vbg sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xbg_out ibias bgd vbg vbg sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "",
@@ -688,9 +689,13 @@ def clock_points(vdd, first, cycles, edge_step=EDGE_STEP, window=EDGE_WINDOW):
     return "pwl(" + " ".join(f"{t:.7g} {v:g}" for t, v in points) + ")"
 
 
-def wake_sources(vdd, edge_step=EDGE_STEP):
-    """PD high at the operating point, then released; CLK runs until just past READY."""
-    pd = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 2e-9:g} 0)"
+PD_FALL = 2e-9
+
+
+def wake_sources(vdd, edge_step=EDGE_STEP, pd_fall=PD_FALL):
+    """PD high at the operating point, then released over `pd_fall`; CLK runs
+    until just past READY."""
+    pd = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + pd_fall:g} 0)"
     clock = clock_points(vdd, RELEASE + CLK_PERIOD / 2, CLK_CYCLES, edge_step)
     return "", pd, clock
 
@@ -746,10 +751,16 @@ def key_waveform():
     return "pwl(" + " ".join(points) + ")"
 
 
-def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL):
+def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL, vpp=OOK_VPP, interferer=None):
+    """The pattern at `vpp` from the 200 ohm source; `interferer`, when given,
+    is (frequency, vpp) of a continuous tone added to it."""
     vdd = env["vdd"]
-    amplitude = OOK_VPP / 4
-    carrier = f"{amplitude:g} * v(key) * sin(2 * pi * {TARGET_HZ:g} * time)"
+    carrier = f"{vpp / 4:g} * v(key) * sin(2 * pi * {TARGET_HZ:g} * time)"
+    if interferer:
+        tone_hz, tone_vpp = interferer
+        carrier = f"({carrier} + {tone_vpp / 4:g} * sin(2 * pi * {tone_hz:g} * time))"
+    print(f"ook: {vpp * 1e3:g} mVpp" + (f", interferer {interferer[1] * 1e3:g} mVpp at "
+                                         f"{interferer[0] / 1e6:g} MHz" if interferer else ""))
     source = [f"Vkey key 0 {key_waveform()}"] + ac_input(carrier, "-" + carrier)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = open_session(env, "ook", fixture(env, "", "", "", source,
@@ -788,7 +799,8 @@ def command_wake(env):
     tones = " + ".join(f"sin(2 * pi * {tone:g} * time)" for tone in wakefit.TONES_HZ)
     source = ac_input(f"{amplitude:g} * ({tones})", f"-{amplitude:g} * ({tones})")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True,
+    session = open_session(env, "wake", fixture(env, *wake_sources(vdd, pd_fall=env.get("pd_fall", PD_FALL)), source,
+                                                clock_buffer=True,
                                                 extra=KLU))
     try:
         # PD is high at the start of this deck's transient, so the switch
@@ -991,11 +1003,21 @@ def main(argv=None):
     parser.add_argument("--trtol", type=float, help="truncation tolerance")
     parser.add_argument("--edge-step", type=float, default=EDGE_STEP,
                         help="seq: breakpoint spacing after each clock edge, 0 for none")
+    # conditions outside the specification's, for the datasheet's runs
+    parser.add_argument("--vpp", type=float, default=OOK_VPP, help="ook: input amplitude (V peak to peak)")
+    parser.add_argument("--interferer-hz", type=float, help="ook: frequency of a continuous interferer")
+    parser.add_argument("--interferer-vpp", type=float, help="ook: its amplitude (V peak to peak)")
+    parser.add_argument("--ibias-scale", type=float, default=1.0, help="IBIAS over its nominal 10 uA")
+    parser.add_argument("--pd-fall", type=float, default=PD_FALL, help="wake: PD's fall time (s)")
     args = parser.parse_args(argv)
+    if (args.interferer_hz is None) != (args.interferer_vpp is None):
+        parser.error("--interferer-hz and --interferer-vpp go together")
     try:
-        env = environment()
+        env = dict(environment(), ibias_scale=args.ibias_scale, pd_fall=args.pd_fall)
         if args.bench == "ook":
-            return command_ook(env, args.max_step or OOK_STEP, args.trtol or OOK_TRTOL) or 0
+            interferer = (args.interferer_hz, args.interferer_vpp) if args.interferer_hz else None
+            return command_ook(env, args.max_step or OOK_STEP, args.trtol or OOK_TRTOL, args.vpp,
+                               interferer) or 0
         if args.bench == "seq":
             return command_seq(env, args.max_step or WAKE_STEP, args.trtol or WAKE_TRTOL,
                                args.edge_step) or 0
