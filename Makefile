@@ -4,15 +4,23 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/seq
+PACKAGES := build/.packages
 
-.PHONY: all gmid seq gds antenna flow test signoff crossings model-corners model-mismatch model-spread clean
+.PHONY: all packages gmid seq gds antenna flow test signoff crossings model-corners model-mismatch model-spread clean
 
-all: seq gmid gds
+all: packages seq gmid gds
+
+# Python packages from requirements.txt, installed again only when the list changes
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 # gm/ID tables from kit sweeps
 gmid: build/gmid/nfet_01v8_tt.csv
 
-build/gmid/nfet_01v8_tt.csv: ifc/gmid.py ifc/kit.py
+build/gmid/nfet_01v8_tt.csv: ifc/gmid.py ifc/kit.py | $(PACKAGES)
 	$(PYTHON) -m ifc.gmid --out build/gmid
 
 # sequencer: Yosys onto sky130_fd_sc_hd, then the SPICE netlist the benches include
@@ -27,13 +35,13 @@ $(SEQ)/ifc_seq.json: rtl/ifc_seq.sv
 	  opt_clean -purge; stat; check -assert; \
 	  write_json $(SEQ)/ifc_seq.json; write_verilog -noattr $(SEQ)/ifc_seq.v"
 
-$(SEQ)/ifc_seq.spice: $(SEQ)/ifc_seq.json ifc/seqnet.py
+$(SEQ)/ifc_seq.spice: $(SEQ)/ifc_seq.json ifc/seqnet.py | $(PACKAGES)
 	$(PYTHON) -m ifc.seqnet $(SEQ)/ifc_seq.json $@
 
 # drawn transconductor array of the core, and its fill blockage beside it
 gds: build/gds/ifc_gmc.gds
 
-build/gds/ifc_gmc.gds: layout/core.py
+build/gds/ifc_gmc.gds: layout/core.py | $(PACKAGES)
 	$(PYTHON) layout/core.py --out $@
 
 # Magic's antenna check on the array, at the kit's ratios and at half of them

@@ -105,9 +105,11 @@ difference is the machine's speed (bench notes, Run times; pending row
 
 The project needs, on the machine: ngspice, Yosys (with read_slang),
 Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A
-kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, gdstk and
-matplotlib, and `signoff`, the sign-off command that judges every row of the
-specification. Only a last line of `SIGNOFF PASS` from `signoff run` is
+kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the sign-off
+command that judges every row of the specification. `make all` first
+installs the Python packages listed in `requirements.txt` (numpy, scipy,
+pytest, gdstk and matplotlib), so the two commands below are the whole
+set-up on a machine that has the EDA tools. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list,
 `signoff/pending`.
 
