@@ -178,15 +178,57 @@ def nearest_code(f0_by_code, target_hz):
 
 # Bit-error rate, an estimate. The detector's input is the carrier of peak
 # amplitude nu plus narrowband Gaussian noise of sigma in each quadrature, so
-# its envelope is Rician (Rayleigh without carrier). The slicer sets DATA when
-# the envelope passes a_on and clears it below a_off, the detector input
-# amplitudes at which env reaches envref plus and minus the hysteresis.
-def bit_error_rate(nu, sigma, a_on, a_off):
+# its envelope is Rician (Rayleigh without carrier). The slicer sets DATA
+# when the envelope passes a_on, the detector input amplitude at which env
+# reaches envref plus the slicer's set level. A 1 is missed when the envelope
+# stays below a_on, and a 0 reads as 1 when noise alone lifts it past a_on.
+def false_one_rate(a_on, sigma):
+    """Rayleigh tail of the noise envelope above a_on."""
+    if sigma <= 0:
+        raise ValueError("the noise must be positive")
+    return math.exp(-a_on * a_on / (2 * sigma * sigma))
+
+
+def bit_error_rate(nu, sigma, a_on):
     if sigma <= 0:
         raise ValueError("the noise must be positive")
     missed_one = stats.rice.cdf(a_on / sigma, nu / sigma)
-    false_one = math.exp(-a_off * a_off / (2 * sigma * sigma))
-    return 0.5 * (float(missed_one) + false_one)
+    return 0.5 * (float(missed_one) + false_one_rate(a_on, sigma))
+
+
+def shaped_noise(freq, density, offsets, response, centre):
+    """RMS of a noise density (per root hertz, at `freq`) seen by the envelope:
+    each component at f counts with the detector's envelope response at
+    |f - centre|, relative to its response at the lowest offset given."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    gain = np.abs(np.asarray(response))
+    if freq.size < 2 or density.shape != freq.shape:
+        raise ValueError("the noise spectrum needs matching frequencies and densities")
+    if offsets.size < 2 or gain.shape != offsets.shape or np.any(np.diff(offsets) <= 0):
+        raise ValueError("the detector's response needs rising offsets")
+    if np.any(density < 0) or not np.all(np.isfinite(density)) or gain[0] <= 0:
+        raise ValueError("negative or undefined noise or response")
+    distance = np.abs(freq - centre)
+    if distance.max() > offsets[-1]:
+        raise ValueError("the detector's response does not reach the noise band's edge")
+    weight = (np.interp(distance, offsets, gain) / gain[0]) ** 2
+    power = density ** 2 * weight
+    return math.sqrt(float(np.sum(np.diff(freq) * (power[1:] + power[:-1]) / 2)))
+
+
+def response_edge(freq, response):
+    """First frequency at which a low-pass response is 3 dB below its value at
+    the lowest frequency, interpolated on a log scale."""
+    freq = np.asarray(freq, dtype=float)
+    level = np.abs(np.asarray(response)) / abs(response[0])
+    below = np.flatnonzero(level < 1 / math.sqrt(2))
+    if freq.size < 2 or below.size == 0 or below[0] == 0:
+        raise ValueError("the response does not fall by 3 dB inside its sweep")
+    k = below[0]
+    share = (level[k - 1] - 1 / math.sqrt(2)) / (level[k - 1] - level[k])
+    return float(freq[k - 1] * (freq[k] / freq[k - 1]) ** share)
 
 
 def detector_amplitude(amplitudes, rises, level):

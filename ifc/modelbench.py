@@ -30,6 +30,8 @@ SLICER_SPAN = 0.02
 SLICER_RAMP = 20e-6
 
 CHANNEL_NOISE = measure.Sweep("lin", 121, 10e6, 40e6)
+# the detector's envelope response, from an AC drive of both follower gates
+DETECTOR_AC = measure.Sweep("dec", 20, 1e4, 1e8)
 OOK_VPP = 20e-3
 BER_TARGET = 1e-3
 
@@ -453,6 +455,31 @@ def core_admittances(session, env, code, temp):
     return op, y, biquad
 
 
+def block_amp(env, level):
+    """ifc_amp alone with its detector load, its inputs held at B's operating
+    level `level` by the bench: the gain from B to the detector input and the
+    stage's own output noise."""
+    lines = header(env, "gain stage alone") + [f"Vdd vdd 0 {env['vdd']:g}"] + bias_lines() + [
+        f"Vinp inp 0 dc {level:.6g} ac 0.5",
+        f"Vinn inn 0 dc {level:.6g} ac 0.5 180",
+        "Xamp inp inn ampp ampn vdet iptat pd vdd 0 ifc_amp",
+        "Xdet ampp ampn env envref vdet iptat pd vdd 0 ifc_det",
+    ]
+    session = session_for(env, "block_amp", lines)
+    try:
+        session.run(conditions(env["temp"], env["vdd"]) + [
+            f"ac {CHANNEL_NOISE.command()}", "let g = v(ampp) - v(ampn)", "wrdata amp_gain.txt g",
+            "destroy all"])
+        bench.corner_noise(session, [f"noise v(ampp, ampn) vinp {CHANNEL_NOISE.command()}",
+                                     "setplot noise1", "wrdata amp_noise.txt onoise_spectrum",
+                                     "destroy all"])
+    finally:
+        session.close()
+    freq, gain = measure.read_ac(env["dir"] / "amp_gain.txt", CHANNEL_NOISE)
+    _, density = measure.read_noise(env["dir"] / "amp_noise.txt", CHANNEL_NOISE)
+    return freq, gain, density
+
+
 def block_detector(env):
     """ifc_det with its bias, the carrier stepped through DET_AMPLITUDES."""
     points, t = [], 0.0
@@ -463,18 +490,22 @@ def block_detector(env):
     carrier = f"v(amp) / 2 * sin(2 * pi * {EVAL_HZ:g} * time)"
     lines = header(env, "detector alone") + [f"Vdd vdd 0 {env['vdd']:g}"] + bias_lines() + [
         f"Vamp amp 0 {envelope}",
-        f"Bp inp 0 v = v(vdet) + {carrier}",
-        f"Bn inn 0 v = v(vdet) - {carrier}",
+        "* moves both gates together in AC, for the envelope's own response",
+        "Vgates gates 0 dc 0 ac 1",
+        f"Bp inp 0 v = v(vdet) + v(gates) + {carrier}",
+        f"Bn inn 0 v = v(vdet) + v(gates) - {carrier}",
         "Xdet inp inn env envref vdet iptat pd vdd 0 ifc_det",
         "Xslicer env envref slice nbias pd vdd 0 ifc_slicer",
     ]
     session = session_for(env, "block_det", lines)
     stop = DET_DWELL * len(DET_AMPLITUDES)
     try:
-        session.run(conditions(env["temp"], env["vdd"]))
+        session.run(conditions(env["temp"], env["vdd"]) + [
+            f"ac {DETECTOR_AC.command()}", "wrdata det_ac.txt v(env)", "destroy all"])
         data = bench.transient(session, env, "det", stop, ["env", "envref"], DET_STEP, 7)
     finally:
         session.close()
+    offsets, response = measure.read_ac(env["dir"] / "det_ac.txt", DETECTOR_AC)
     time, env_v, ref_v = data.T
     levels = []
     for index in range(len(DET_AMPLITUDES)):
@@ -485,7 +516,7 @@ def block_detector(env):
         levels.append((float(np.mean(env_v[window])), float(np.mean(ref_v[window]))))
     idle, idle_ref = levels[0]
     rises = [e - idle for e, _ in levels]
-    return rises, idle_ref - idle, idle
+    return rises, idle_ref - idle, idle, (offsets, response)
 
 
 def block_slicer(env, level):
@@ -553,7 +584,8 @@ def node_caps(flat, fits_mim):
 
 
 def channel(env, start_code):
-    """The whole channel: trim search from the model's code, AC at the corner, .noise."""
+    """The whole channel: trim search from the model's code, AC at the corner, and .noise
+    at B and at the detector input."""
     session = bench.open_session(env, "channel", bench.fixture(env, "", "", "", bench.ac_input()))
     try:
         code = bench.trim_search(session, env, start=start_code, figure="code_channel")
@@ -565,14 +597,20 @@ def channel(env, start_code):
         if not match:
             raise BenchError("no gain to the gain stage output")
         gain = float(match.group(1))
+        # the biquad's own output at B, with the input network, the source's
+        # resistors and the gain stage as its load
+        bench.corner_noise(session, [f"noise v(xdut.bpp, xdut.bpn) vsp {CHANNEL_NOISE.command()}",
+                                     "setplot noise1", "wrdata biquad_noise.txt onoise_spectrum",
+                                     "destroy all"])
         bench.corner_noise(session, [f"noise v(xdut.ampp, xdut.ampn) vsp {CHANNEL_NOISE.command()}",
                                      "setplot noise1", "wrdata channel_noise.txt onoise_spectrum",
                                      "destroy all"])
     finally:
         session.close()
     figures = measure.bandpass(*measure.read_ac(env["dir"] / "channel_ac.txt", bench.AC_SWEEP))
+    biquad = measure.read_noise(env["dir"] / "biquad_noise.txt", CHANNEL_NOISE)
     noise = measure.integrated_noise(*measure.read_noise(env["dir"] / "channel_noise.txt", CHANNEL_NOISE))
-    return code, figures, gain, noise
+    return code, figures, gain, noise, biquad
 
 
 def law_table(env, flat, group_lines, r_tap, r_total, temp, vdd):
@@ -669,13 +707,14 @@ def run(env):
         corner = law_table(env, flat, group_lines, r_tap, r_total, temp, vdd)
 
     # transistors, from the model's code
-    code, ac, gain, noise = channel(env, model_code)
+    code, ac, gain, noise, (noise_freq, biquad_density) = channel(env, model_code)
     core = session_for(env, "block_core", core_lines(env, code))
     try:
         op, _, front = core_admittances(core, env, code, temp)
     finally:
         core.close()
-    rises, threshold, idle = block_detector(env)
+    _, amp_gain, amp_density = block_amp(env, op["v(bpp)"])
+    rises, threshold, idle, (offsets, envelope_response) = block_detector(env)
     trip_up, trip_down = block_slicer(env, idle)
     bench.print_cpu(before)
 
@@ -700,17 +739,27 @@ def run(env):
           f"C_B {front.cb * 1e12:.4f} pF, G_A {front.go_a * 1e6:.3f} uS, G_B {front.go_b * 1e6:.3f} uS, "
           f"f0 {diagnostic['f0_hz'] / 1e6:.4f} MHz, Q {diagnostic['q']:.4f}, VC {op['v(vc)']:.4f} V")
 
-    # BER estimate from the envelope, threshold, hysteresis and noise
+    # noise at the detector from the blocks, and as the envelope sees it
+    detector_density = np.sqrt(biquad_density ** 2 * np.abs(amp_gain) ** 2 + amp_density ** 2)
+    sigma = model.shaped_noise(noise_freq, detector_density, offsets, envelope_response, ac["f0_hz"])
+    edge = model.response_edge(offsets, envelope_response)
+    print(f"noise_biquad_uvrms = {measure.integrated_noise(noise_freq, biquad_density) * 1e6:.1f}")
+    print(f"noise_amp_own_mvrms = {measure.integrated_noise(noise_freq, amp_density) * 1e3:.3f}")
+    print(f"noise_at_detector_mvrms = {measure.integrated_noise(noise_freq, detector_density) * 1e3:.3f}")
+    print(f"noise_channel_at_detector_mvrms = {noise * 1e3:.3f}")
+    print(f"detector_bandwidth_mhz = {edge / 1e6:.3f}")
+    print(f"noise_envelope_mvrms = {sigma * 1e3:.3f}")
+
+    # BER estimate from the envelope, threshold, slicer's set level and that noise
     a_on = model.detector_amplitude(DET_AMPLITUDES, rises, threshold + trip_up)
-    a_off = model.detector_amplitude(DET_AMPLITUDES, rises, threshold + trip_down)
     print(f"threshold_mv = {threshold * 1e3:.2f}")
     print(f"slicer_trip_up_mv = {trip_up * 1e3:.2f}")
     print(f"slicer_trip_down_mv = {trip_down * 1e3:.2f}")
     print(f"detector_on_mv = {a_on * 1e3:.2f}")
-    print(f"detector_off_mv = {a_off * 1e3:.2f}")
     print(f"gain_to_detector = {gain:.3f}")
-    print(f"noise_at_detector_mvrms = {noise * 1e3:.3f}")
-    ber = lambda vpp: model.bit_error_rate(gain * vpp / 2, noise, a_on, a_off)
+    print(f"vpp_noise_free_mv = {2 * a_on / gain * 1e3:.3f}")
+    print(f"false_one_estimate = {model.false_one_rate(a_on, sigma):.3e}")
+    ber = lambda vpp: model.bit_error_rate(gain * vpp / 2, sigma, a_on)
     print(f"ber_estimate_20mvpp = {ber(OOK_VPP):.3e}")
     amplitude = model.amplitude_at_ber(ber, BER_TARGET, 1e-4, 0.2)
     print(f"vpp_at_ber_1e3_estimate_mv = {amplitude * 1e3:.3f}")

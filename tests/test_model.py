@@ -3,6 +3,7 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
+from scipy import stats
 
 from ifc import model, modelbench
 from ifc.bench import ROOT, BenchError
@@ -75,10 +76,29 @@ def test_resistor_and_mim_fits_recover_their_terms():
     assert model.fit_mim(sizes, caps) == pytest.approx((2e-15, 0.4e-15))
 
 
-def test_ber_without_carrier_is_rayleigh():
-    sigma, a_on, a_off = 0.01, 0.03, 0.02
-    expected = 0.5 * (1 - math.exp(-a_on ** 2 / (2 * sigma ** 2)) + math.exp(-a_off ** 2 / (2 * sigma ** 2)))
-    assert model.bit_error_rate(0.0, sigma, a_on, a_off) == pytest.approx(expected, rel=1e-9)
+def test_false_one_term_is_the_rayleigh_tail():
+    sigma = 0.01
+    for a_on in (0.015, 0.03, 0.05):
+        assert model.false_one_rate(a_on, sigma) == pytest.approx(
+            stats.rayleigh.sf(a_on, scale=sigma), rel=1e-9)
+
+    # the envelope of Gaussian noise drawn in both quadratures
+    rng = np.random.default_rng(20261225)
+    envelope = np.abs(rng.normal(0, sigma, 400000) + 1j * rng.normal(0, sigma, 400000))
+    for a_on in (0.01, 0.02, 0.03):
+        assert model.false_one_rate(a_on, sigma) == pytest.approx(np.mean(envelope > a_on), rel=0.03)
+    with pytest.raises(ValueError):
+        model.false_one_rate(0.03, 0.0)
+
+
+def test_a_false_one_is_counted_at_the_set_level():
+    # far above the noise no 1 is missed, so the estimate is half the false-one rate at a_on
+    sigma = 1e-3
+    for a_on in (3e-3, 4e-3):
+        ber = model.bit_error_rate(100 * sigma, sigma, a_on)
+        assert ber == pytest.approx(0.5 * math.exp(-a_on ** 2 / (2 * sigma ** 2)), rel=1e-6)
+    # without a carrier every 0 and every 1 is a coin toss between the two terms
+    assert model.bit_error_rate(0.0, sigma, 3e-3) == pytest.approx(0.5, rel=1e-9)
 
 
 def test_ber_with_a_strong_carrier_is_gaussian():
@@ -86,16 +106,60 @@ def test_ber_with_a_strong_carrier_is_gaussian():
     # so three sigma below it misses a one with probability Q(3) = 1.35e-3
     sigma = 1e-3
     nu = 100 * sigma
-    ber = model.bit_error_rate(nu, sigma, nu - 3 * sigma, 20 * sigma)
+    ber = model.bit_error_rate(nu, sigma, nu - 3 * sigma)
     assert ber == pytest.approx(0.5 * 1.3499e-3, rel=0.03)
 
 
 def test_amplitude_at_ber_inverts_the_estimate():
-    ber = lambda a: model.bit_error_rate(a, 1e-3, 5e-3, 4e-3)
+    ber = lambda a: model.bit_error_rate(a, 1e-3, 5e-3)
     a = model.amplitude_at_ber(ber, 1e-3, 1e-4, 0.1)
     assert ber(a) == pytest.approx(1e-3, rel=1e-3)
     with pytest.raises(ValueError):
         model.amplitude_at_ber(ber, 1e-3, 0.05, 0.1)
+
+
+def single_pole(offsets, corner):
+    return 1 / (1 + 1j * np.asarray(offsets) / corner)
+
+
+def test_shaped_noise_of_a_flat_density():
+    freq = np.linspace(10e6, 40e6, 3001)
+    density = np.full(freq.size, 2e-6)
+    offsets = np.geomspace(1e4, 1e8, 161)
+    flat = model.shaped_noise(freq, density, offsets, np.ones(offsets.size), 25e6)
+    assert flat == pytest.approx(2e-6 * math.sqrt(30e6), rel=1e-6)
+
+    # a single pole at fc about the centre passes 2 fc atan(15 MHz / fc) of the band
+    for corner in (3e6, 6e6):
+        shaped = model.shaped_noise(freq, density, offsets, single_pole(offsets, corner), 25e6)
+        expected = 2e-6 * math.sqrt(2 * corner * math.atan(15e6 / corner))
+        assert shaped == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["short response", "negative density", "lengths", "falling offsets"])
+def test_bad_noise_or_response_fails(case):
+    freq = np.linspace(10e6, 40e6, 31)
+    density = np.full(freq.size, 1e-6)
+    offsets = np.geomspace(1e4, 1e8, 81)
+    response = single_pole(offsets, 5e6)
+    if case == "short response":
+        offsets, response = offsets[:40], response[:40]
+    elif case == "negative density":
+        density[3] = -1e-6
+    elif case == "lengths":
+        density = density[:-1]
+    else:
+        offsets = offsets[::-1]
+    with pytest.raises(ValueError):
+        model.shaped_noise(freq, density, offsets, response, 25e6)
+
+
+def test_response_edge_finds_the_pole():
+    offsets = np.geomspace(1e4, 1e8, 81)
+    for corner in (2e6, 7e6):
+        assert model.response_edge(offsets, single_pole(offsets, corner)) == pytest.approx(corner, rel=0.01)
+    with pytest.raises(ValueError):
+        model.response_edge(offsets, np.ones(offsets.size))
 
 
 def test_detector_curve_must_rise():

@@ -226,34 +226,45 @@ under (`code_channel` here, so that it does not clash with the model's own
 ## BER estimate
 
 The model's BER is an estimate. ngspice's devices are silent in transient,
-so the noise comes from `.noise`. The detector's input is the carrier of
-peak amplitude ν (the gain to the detector times half the input's
-peak-to-peak value) plus narrowband Gaussian noise of σ in each quadrature,
-where σ is the gain stage's output noise integrated from 10 to 40 MHz. Its
-envelope is then Rician, or Rayleigh without the carrier. The slicer sets
-DATA when env passes envref plus its upper trip point and clears it below
-the lower one. The detector curve turns those two levels into detector
-input amplitudes a_on and a_off, and
+so the noise comes from `.noise`, taken block by block:
 
-    BER = ½ [F_Rice(a_on; ν, σ) + exp(−a_off²/2σ²)]
+- the biquad's output noise at B, from a `.noise` run of the trimmed
+  channel to B, which counts the input network, the source's resistors and
+  the gain stage's input as its load,
+- the gain stage's own output noise and its gain from B to the detector
+  input, from `ifc_amp` alone with `ifc_det` as its load and its inputs
+  held at B's operating level,
+- the detector's envelope response, from an AC run of `ifc_det` alone with
+  both follower gates driven together at its idle operating point.
 
-counts a lost one and a false one with equal weight. The estimate takes the
-whole 10 to 40 MHz noise at the decision, so it is pessimistic by the
-envelope filter's share of that band.
+The density at the detector input is the biquad's, times the gain stage's
+gain, plus the gain stage's own. A noise component at f moves the envelope
+as the detector's response at |f − f0| does, so each component is weighted
+by that response squared (relative to its low-frequency value) before the
+sum over 10 to 40 MHz gives σ. The detector's input is the carrier of
+peak amplitude ν (the channel's gain to the detector input times half the
+input's peak-to-peak value) plus narrowband Gaussian noise of σ in each
+quadrature, so its envelope is Rician, or Rayleigh without the carrier.
+The slicer sets DATA when env passes envref plus its set level. The
+detector curve turns that level into a detector input amplitude a_on, and
 
-| Figure | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- |
-| Threshold envref − env (mV) | 17.2 | 14.8 | 20.3 |
-| Slicer trip points (mV) | +3.56, −3.70 | +3.72, −3.84 | +3.22, −3.36 |
-| a_on, a_off (mV peak) | 130, 103 | 114, 86 | 150, 125 |
-| Gain to the detector | 21.7 | 19.0 | 23.5 |
-| Noise at the detector (mVrms) | 13.2 | 9.6 | 17.1 |
-| BER at 20 mVpp (estimate) | 8.8e-12 | 2.2e-16 | 1.1e-7 |
-| Input at a BER of 1e-3 (estimate) | 15.4 mVpp | 14.8 mVpp | 16.8 mVpp |
+    BER = ½ [F_Rice(a_on; ν, σ) + exp(−a_on²/2σ²)]
 
-The runs above (`work/model_tt`, `work/model_sc`, `work/model_fh`) print
-the same BER figures as this table, which came from the design runs of the
-previous bench.
+counts a lost one (the envelope stays below a_on during a 1) and a false
+one (noise alone lifts it past a_on during a 0) with equal weight. The
+second term is the Rayleigh tail, checked in `tests/test_model.py` against
+scipy's Rayleigh distribution and against the envelope of drawn Gaussian
+noise. The noise-free sensitivity is the input whose envelope just reaches
+a_on, 2 a_on divided by the gain to the detector.
+
+In the run `work/mb_ber_tt` (tt, the tree before the signal path's second
+version, extracted core) the blocks give 13.37 mVrms at the detector input
+against 13.37 mVrms from the whole channel's own `.noise`, so the split
+loses nothing. The detector's envelope response falls by 3 dB at 3.0 MHz,
+and the envelope sees 10.7 mVrms of it. With a_on at 130 mV that gives a
+noise-free sensitivity of 11.3 mVpp and 13.9 mVpp at a BER estimate of
+1e-3; the false-one term alone is 1e-32, so the threshold can come down
+a long way before noise sets it.
 
 ## Spread outside CI
 
