@@ -301,7 +301,10 @@ def group_subckt(group, wiring, name="ifc_master_group"):
 
 
 # master's units alone: VC swept, then AC at each code's tuned VC
-VC_STEP = 0.005
+# The chord and slope are smooth in VC, so 20 mV steps interpolate them well:
+# against 5 mV steps f0 moved by 5 ppm and Q by 4e-5 at tt, and the bench's
+# CPU time fell from 188 s to 103 s (bench notes, Run times).
+VC_STEP = 0.02
 SLOPE_DRIVE = 2e-3
 
 
