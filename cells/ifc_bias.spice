@@ -66,7 +66,7 @@ Xptat_wide6 ptat_gate ptat_core ptat_source vss sky130_fd_pr__nfet_01v8 w=8 l=2 
 Xptat_wide7 ptat_gate ptat_core ptat_source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xptat_wide8 ptat_gate ptat_core ptat_source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * R_PTAT 30.9 kohm, sets 2.5 uA at 27 C
-Xptat_resistor ptat_source vss vss sky130_fd_pr__res_high_po w=1 l=94
+Xptat_resistor ptat_source vss vss sky130_fd_pr__res_high_po w=1.41 l=133
 
 * iptat line, two units at 2.5 uA each
 Xiptat_source1 iptat ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -80,7 +80,7 @@ Xiptat_diode2 iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.2
 * 0.9 V. The resistor ratio to R_PTAT cancels the sheet resistance corner.
 Xvdet_source1 vdet ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xvdet_source2 vdet ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xvdet_resistor vdet vdet_foot vss sky130_fd_pr__res_high_po w=1 l=366
+Xvdet_resistor vdet vdet_foot vss sky130_fd_pr__res_high_po w=1.41 l=516.7
 Xvdet_diode1 vdet_foot vdet_foot vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xvdet_diode2 vdet_foot vdet_foot vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -769,8 +769,8 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL, vpp=OOK_VPP, interferer=Non
     stop = last_sample + 10e-9
     try:
         trim_search(session, env, keep_guesses=False)
-        data = transient(session, env, "ook", stop, ["data", "ready", "xdut.env", "xdut.envref"],
-                         step, trtol)
+        data = transient(session, env, "ook", stop,
+                         ["data", "ready", "xdut.env", "xdut.envref", "xdut.slice"], step, trtol)
     finally:
         session.close()
     print_cpu(before)
@@ -790,7 +790,37 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL, vpp=OOK_VPP, interferer=Non
         errors += got != bit
     print(f"sent {PATTERN} received {received}")
     print(f"bit_errors = {errors}")
+    ook_timing(time, data[:, 3] - data[:, 4], data[:, 5], data_pin, vdd)
     return 0
+
+
+def bit_edges():
+    """Times of the key's changes, each with its sense (True for 0 to 1)."""
+    edges, previous = [], "0"
+    for index, bit in enumerate(PATTERN):
+        if bit != previous:
+            edges.append((FIRST_BIT + index * BIT, bit == "1"))
+        previous = bit
+    return edges
+
+
+def ook_timing(time, difference, slice_out, data_pin, vdd):
+    """Margins of env - envref at the sampling instants and the DATA delays.
+
+    The set and release levels are env - envref where the slicer's output
+    switched in this run (measure.ook_margins), so they hold its offset and
+    hysteresis at the speed env moved here. The delays run from each edge of
+    the key to DATA's crossing of half the supply.
+    """
+    samples = [(FIRST_BIT + index * BIT + BIT / 2 + LATENCY, bit) for index, bit in enumerate(PATTERN)]
+    margins = measure.ook_margins(time, difference, slice_out, vdd / 2, samples)
+    rise, fall = measure.edge_delays(time, data_pin, vdd / 2, bit_edges(), BIT)
+    print(f"slicer_set_mv = {margins['set'] * 1e3:.2f}")
+    print(f"slicer_release_mv = {margins['release'] * 1e3:.2f}")
+    print(f"margin_one_mv = {margins['one'] * 1e3:.2f}")
+    print(f"margin_zero_mv = {margins['zero'] * 1e3:.2f}")
+    print(f"data_rise_delay_us = {rise * 1e6:.4f}")
+    print(f"data_fall_delay_us = {fall * 1e6:.4f}")
 
 
 def command_wake(env):

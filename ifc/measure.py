@@ -205,3 +205,81 @@ def largest_difference(time_a, a, time_b, b, start, stop):
     if len(grid) < 2 or start < max(time_a[0], time_b[0]) or stop > min(time_a[-1], time_b[-1]):
         raise MeasureError("the window is outside one of the records")
     return float(np.max(np.abs(np.interp(grid, time_a, a) - np.interp(grid, time_b, b))))
+
+
+def _record(time, *signals):
+    """Equal finite vectors on a rising time axis."""
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(signal, dtype=float) for signal in signals]
+    if time.ndim != 1 or len(time) < 2 or any(a.shape != time.shape for a in arrays):
+        raise MeasureError("the record needs equal vectors of two or more points")
+    if not all(np.all(np.isfinite(a)) for a in [time] + arrays) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the record is not finite or its time does not rise")
+    return time, arrays
+
+
+def switch_instants(time, output, level):
+    """Times at which output crosses level, each with its sense (True rising)."""
+    time, (output,) = _record(time, output)
+    above = output > level
+    instants = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = output[index], output[index + 1]
+        instants.append((float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), bool(above[index + 1])))
+    return instants
+
+
+def ook_margins(time, difference, output, level, samples):
+    """Margins of the slicer's input (env - envref) at the sampling instants.
+
+    The set and release levels are taken from the record itself: difference
+    at the instants the slicer's output rose (set) and fell (release) through
+    level, the highest set and the lowest release. They hold the slicer's
+    offset and its hysteresis at the speed env moved in this run, so a slow
+    slicer reads as a higher set level. samples is a list of (time, bit).
+    The 1 bits' margin is difference minus the set level, the 0 bits' the
+    release level minus difference; each is the least over its bits.
+    """
+    time, (difference, output) = _record(time, difference, output)
+    instants = switch_instants(time, output, level)
+    sets = [float(np.interp(t, time, difference)) for t, rising in instants if rising]
+    releases = [float(np.interp(t, time, difference)) for t, rising in instants if not rising]
+    if not sets or not releases:
+        raise MeasureError("the slicer did not both rise and fall in the record")
+    ones = [t for t, bit in samples if bit == "1"]
+    zeros = [t for t, bit in samples if bit == "0"]
+    if not ones or not zeros or len(ones) + len(zeros) != len(samples):
+        raise MeasureError("the samples need 1 and 0 bits and nothing else")
+    if min(t for t, _ in samples) < time[0] or max(t for t, _ in samples) > time[-1]:
+        raise MeasureError("a sampling instant is outside the record")
+    set_level, release_level = max(sets), min(releases)
+    return {
+        "set": set_level,
+        "release": release_level,
+        "one": min(float(np.interp(t, time, difference)) - set_level for t in ones),
+        "zero": min(release_level - float(np.interp(t, time, difference)) for t in zeros),
+    }
+
+
+def edge_delays(time, output, level, edges, within):
+    """Worst delays of output's crossings of level after the input's bit edges.
+
+    edges is a list of (time, rising): each edge must be answered by a
+    crossing in its own sense within `within` seconds, and the first such
+    crossing counts. Returns the largest rising and falling delays.
+    """
+    time, (output,) = _record(time, output)
+    instants = switch_instants(time, output, level)
+    worst = {True: None, False: None}
+    for edge, rising in edges:
+        found = [t for t, sense in instants if sense == rising and edge <= t <= edge + within]
+        if not found:
+            sense = "rise" if rising else "fall"
+            raise MeasureError(f"no {sense} within {within:g} s of the edge at {edge:g} s")
+        delay = found[0] - edge
+        if worst[rising] is None or delay > worst[rising]:
+            worst[rising] = delay
+    if worst[True] is None or worst[False] is None:
+        raise MeasureError("the edges need both senses")
+    return worst[True], worst[False]

@@ -180,3 +180,131 @@ def test_a_bad_transient_record_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_final_point(path, ["a", "b"], 2e-9)
+
+
+# ook margins and DATA delays
+OOK_TIME = np.linspace(0, 4e-6, 4001)
+
+
+def ook_record(set_at=0.006, release_at=-0.004, one=0.012, zero=-0.009):
+    """A difference that ramps to `one` in bits 1 and 2 (of 0110) and back to
+    `zero`, and a slicer output that switches where it passes set_at and release_at."""
+    key = np.where((OOK_TIME >= 1e-6) & (OOK_TIME < 3e-6), 1.0, 0.0)
+    difference = zero + (one - zero) * np.convolve(key, np.ones(200) / 200)[:len(key)]
+    output = np.zeros_like(difference)
+    state = 0.0
+    for index, value in enumerate(difference):
+        if state == 0.0 and value > set_at:
+            state = 1.8
+        elif state == 1.8 and value < release_at:
+            state = 0.0
+        output[index] = state
+    return difference, output
+
+
+SAMPLES = [(0.75e-6, "0"), (1.75e-6, "1"), (2.75e-6, "1"), (3.75e-6, "0")]
+
+
+def test_ook_margins_known_answer():
+    difference, output = ook_record()
+    margins = measure.ook_margins(OOK_TIME, difference, output, 0.9, SAMPLES)
+    assert margins["set"] == pytest.approx(0.006, abs=2e-4)
+    assert margins["release"] == pytest.approx(-0.004, abs=2e-4)
+    assert margins["one"] == pytest.approx(0.012 - 0.006, abs=2e-4)
+    assert margins["zero"] == pytest.approx(-0.004 + 0.009, abs=2e-4)
+
+
+def test_ook_margin_signs():
+    # a set level above the 1 bits' level gives a negative margin
+    difference, output = ook_record(set_at=0.006, one=0.012)
+    low = difference.copy()
+    low[(OOK_TIME > 2.5e-6) & (OOK_TIME < 3e-6)] = 0.002
+    margins = measure.ook_margins(OOK_TIME, low, output, 0.9, SAMPLES)
+    assert margins["one"] == pytest.approx(0.002 - 0.006, abs=2e-4)
+    assert margins["zero"] > 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ook_margins_take_the_worst_bit(order):
+    difference, output = ook_record()
+    # the two 1 bits at unequal levels, in both orders
+    levels = [0.010, 0.015][::order]
+    difference[(OOK_TIME > 1.5e-6) & (OOK_TIME < 2e-6)] = levels[0]
+    difference[(OOK_TIME > 2.5e-6) & (OOK_TIME < 3e-6)] = levels[1]
+    margins = measure.ook_margins(OOK_TIME, difference, output, 0.9, SAMPLES)
+    assert margins["one"] == pytest.approx(0.010 - 0.006, abs=2e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ook_margins_take_the_highest_set_level(order):
+    # two pulses that set the slicer at 5 and 8 mV, in both orders
+    time = np.linspace(0, 6e-6, 6001)
+    sets = [0.005, 0.008][::order]
+    difference = np.full_like(time, -0.01)
+    output = np.zeros_like(time)
+    for start, set_at in zip((1e-6, 3.5e-6), sets):
+        pulse = (time >= start) & (time < start + 1e-6)
+        difference[pulse] = 0.02
+        output[(time >= start + 0.2e-6) & (time < start + 1.1e-6)] = 1.8
+        difference[(time >= start + 0.19e-6) & (time < start + 0.21e-6)] = set_at
+    samples = [(0.5e-6, "0"), (1.6e-6, "1"), (3e-6, "0"), (4.1e-6, "1")]
+    margins = measure.ook_margins(time, difference, output, 0.9, samples)
+    assert margins["set"] == pytest.approx(0.008, abs=1e-6)
+    assert margins["one"] == pytest.approx(0.02 - 0.008, abs=1e-6)
+
+
+def test_ook_margins_fail_without_switching():
+    difference, _ = ook_record()
+    with pytest.raises(measure.MeasureError):
+        measure.ook_margins(OOK_TIME, difference, np.zeros_like(difference), 0.9, SAMPLES)
+
+
+@pytest.mark.parametrize("samples", [[], [(1.75e-6, "1")], [(0.75e-6, "0"), (1.75e-6, "x")],
+                                     [(0.75e-6, "0"), (5e-6, "1")]])
+def test_ook_margins_fail_on_bad_samples(samples):
+    difference, output = ook_record()
+    with pytest.raises(measure.MeasureError):
+        measure.ook_margins(OOK_TIME, difference, output, 0.9, samples)
+
+
+def test_ook_margins_fail_on_garbled_record():
+    difference, output = ook_record()
+    difference[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ook_margins(OOK_TIME, difference, output, 0.9, SAMPLES)
+    with pytest.raises(measure.MeasureError):
+        measure.ook_margins(OOK_TIME, difference[:-1], output, 0.9, SAMPLES)
+
+
+def data_record(rises, falls):
+    output = np.zeros_like(OOK_TIME)
+    for rise, fall in zip(rises, falls):
+        output[(OOK_TIME >= rise) & (OOK_TIME < fall)] = 1.8
+    return output
+
+
+def test_edge_delays_known_answer():
+    output = data_record([1.15e-6], [3.25e-6])
+    rise, fall = measure.edge_delays(OOK_TIME, output, 0.9, [(1e-6, True), (3e-6, False)], 0.8e-6)
+    assert rise == pytest.approx(0.15e-6, abs=2e-9)
+    assert fall == pytest.approx(0.25e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_delays_take_the_worst(order):
+    delays = [0.1e-6, 0.3e-6][::order]
+    output = data_record([0.5e-6 + delays[0], 2.5e-6 + delays[1]], [1.7e-6, 3.6e-6])
+    edges = [(0.5e-6, True), (1.5e-6, False), (2.5e-6, True), (3.5e-6, False)]
+    rise, fall = measure.edge_delays(OOK_TIME, output, 0.9, edges, 0.8e-6)
+    assert rise == pytest.approx(0.3e-6, abs=2e-9)
+    assert fall == pytest.approx(0.2e-6, abs=2e-9)
+
+
+def test_edge_delays_fail_on_a_missing_or_swapped_edge():
+    output = data_record([1.15e-6], [3.25e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(OOK_TIME, output, 0.9, [(1e-6, False), (3e-6, True)], 0.8e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(OOK_TIME, output, 0.9, [(1e-6, True), (3e-6, False)], 0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delays(OOK_TIME, np.zeros_like(OOK_TIME), 0.9, [(1e-6, True)], 0.8e-6)

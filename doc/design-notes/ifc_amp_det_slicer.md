@@ -1,6 +1,122 @@
 # IF amplifier, envelope detector and slicer
 
+## Design
+
+The biquad's output passes through two resistively loaded NMOS pairs in weak
+inversion, an envelope detector with a replica threshold, and a slicer with
+hysteresis. Each pair runs on a PTAT tail, so its gain is ln N times the ratio
+of its load to the PTAT resistor. The two stages give 27.7 dB at slow_cold,
+29.0 dB at tt and 29.8 dB at fast_hot (10 mVpp, a scratch deck of the
+schematic amplifier, detector and slicer on their bias, in `work/blk`). The loads, the PTAT resistor and the vdet resistor are all
+res_high_po at w=1.41, so the ratios hold over the sheet corner.
+
+The two stages are AC-coupled (1 pF into 1 Mohm, high-pass near 0.16 MHz),
+because the first stage amplifies node B's offset of about 3.6 mV (one sigma)
+to about 24 mV, which would steer the second pair. The second pair's gates are
+biased from a replica of the first stage's output level, one PTAT unit through
+4.5 loads, so the second stage keeps the operating point it had when it was
+DC-coupled. The outputs are AC-coupled to vdet, which sets the detector's idle
+level.
+
+The detector's followers charge a 2 pF hold against a sink of four half-unit
+stacks. The replica runs the same followers with their gates on vdet and a
+sink of three stacks, so envref sits nU_T ln(4/3) above the idle env, 12.4 mV
+at tt and 14.6 mV at fast_hot. The replica's gates see vdet through a 0.5 us
+filter, because the gain stage's output bias returns to vdet and a strong
+burst moves vdet by a few mV. envref is the replica's hold itself, with no
+filter of its own, so the slicer's input pair works into 2 pF on that side.
+env reaches the slicer through a 100 kohm, 11 x 11 um ripple filter.
+
+The slicer is a low-Vt PMOS pair in weak inversion (2 x 40/1 a side, 40 uA
+tail) into NMOS diode and cross-coupled loads, followed by a mirror gain
+stage and an inverter. Its static figures, from a slow triangle on a deck of
+its own (schematic, tt, 27 C, 1.8 V, inn at 0.65 V):
+
+| Figure | Value |
+| --- | --- |
+| Hysteresis, tt / slow_cold / fast_hot | +-3.1 / +-3.9 / +-2.2 mV |
+| Offset, one sigma over 20 mismatch draws | 1.77 mV |
+| Hysteresis over those draws | +-2.4 to +-3.9 mV |
+| Delay at 3 mV of overdrive | 56 to 67 ns over the corners |
+
+### Figures of the channel
+
+The ook bench prints the margins of env - envref at the sampling instants
+(0.75 us into each bit) and the DATA delays from each edge of the key. The
+slicer's set and release levels are read from the same run, as env - envref at
+the instants its output switched, so they hold its offset and its lag as well
+as its hysteresis. Schematic runs of `signoff sim` with the extracted
+transconductor array:
+
+| Run (out folder) | Corner | Input | Bit errors | Set / release | Margin 1 / 0 | DATA rise / fall delay |
+| --- | --- | --- | --- | --- | --- | --- |
+| work/ook20_tt | tt | 20 mVpp | 0 | 13.2 / -8.5 mV | 35.5 / 3.9 mV | 0.139 / 0.245 us |
+| work/ook20_slow_cold | slow_cold | 20 mVpp | 0 | 12.4 / -7.3 mV | 27.9 / 3.5 mV | 0.151 / 0.288 us |
+| work/ook20_fast_hot | fast_hot | 20 mVpp | 0 | 13.7 / -9.7 mV | 35.0 / 4.9 mV | 0.134 / 0.198 us |
+| work/ook10_tt | tt | 10 mVpp | 0 | 5.2 / -8.0 mV | 2.4 / 4.4 mV | 0.319 / 0.174 us |
+TEN_MVPP_ROWS
+The set level read at 20 mVpp (12 to 14 mV) is far above the static trip
+(about 3 mV), because env rises by tens of mV in the slicer's delay. At
+10 mVpp env rises slowly and the reading comes close to the static trip. The
+0 bits' margin is small for the same reason on the falling side: the release
+is read while env is still falling, and the 0 bits' samples sit a few mV
+further down. The static margin of the 0 bits is the threshold less the
+hysteresis, about 9 mV at tt.
+
+In the same 20 mVpp runs envref moved by at most 0.79 mV (tt) and 0.75 mV
+(fast_hot) over the whole pattern, and the ripple of env in the 1 bits was at
+most 1.4 mV (tt) and 2.3 mV (fast_hot).
+
+
 ## Design failures
+
+### Sensitivity of 13 to 16 mVpp
+
+The first whole channel sliced 20 mVpp with 2 to 4 dB to spare, and missed
+10 mVpp at tt with 5 bit errors out of 10 (`work/base10_tt`, schematic). Four
+things held it back, and each is fixed above: envref followed the signal, the
+slicer needed about 0.27 us at 3 mV of overdrive, the threshold was
+nU_T ln 1.5 (17 to 20 mV) against a rise of 19 mV at 10 mVpp, and the second
+pair could start steered by node B's offset.
+
+### envref kicked by the slicer
+
+envref rose by 7.5 mV while env rose at 20 mVpp and dipped by up to 48 mV when
+a 400 mVpp burst ended. vdet moved by only 1 to 6 mV in the same runs. The
+cause was the slicer's pair: as env swings the tail from one side to the
+other, the envref side's VSG changes by about nU_T ln 2, and its gate
+capacitance passes that to envref, which was a 264 fF node behind 100 kohm.
+The replica's hold (now 2 pF) drives envref directly, which brought the
+movement under 1 mV at 20 mVpp and to 4.5 mV at 400 mVpp (scratch deck).
+
+### Gain lost to the interstage bias
+
+The first AC-coupled version biased the second pair through 250 kohm, which
+loads each first-stage output in parallel with its 28 kohm load, and with the
+coupling divider lost 1.2 dB. The bias resistors are now 1 Mohm, which leaves
+about 0.9 dB, and the loads are 15 % longer than before to win it back with
+some to spare for the 10 mVpp goal.
+
+### Slicer speed against offset
+
+Halving the loads' length and doubling the tail brought the delay at 3 mV of
+overdrive from 0.27 to 0.11 us, but the offset rose to 2.65 mV (one sigma,
+20 draws) against 1.1 mV for the long loads (10 draws on the same deck), over
+the 2.5 mV budget. A two-stage version (a diode-loaded preamplifier and a
+latch) was faster still, but its preamplifier gained only about 3, so the
+latch's spread gave 3 mV. The lvt pair at l=4 ran near strong inversion
+(VSG 0.75 V). Reshaping it to 40/1 at the same area put it in weak
+inversion, which raised its gm several times over the loads' and brought
+the offset to 1.77 mV. It also lowered the hysteresis for a given load
+ratio, so the cross-coupled ratio went from 4 % to 16.5 %, and the stronger
+feedback regenerates in about 60 ns.
+
+### Ripple after the slicer change
+
+The new pair loads env with less capacitance than the 10/4 devices did, and
+with the gain raised the ripple at 20 mVpp reached 5 mV at fast_hot on the
+scratch deck. A 10 x 10 um filter capacitor (was 5.5 x 5) brought it to 3.0 mV, and
+11 x 11 um gives 2.3 mV in the whole channel at fast_hot (`work/ook20_fast_hot`).
 
 ### Envelope rise divided by the body factor
 

@@ -1,5 +1,13 @@
 # ifc_bias design notes
 
+## Resistors
+
+The PTAT resistor (30.96 kohm), the vdet resistor (119.4 kohm) and the gain
+stage's loads are res_high_po at w=1.41, one of the kit's widths, so their
+ratios hold over the sheet corner and the head resistance scales alike. Their
+lengths were set for the values the w=1 devices had before, from the kit's
+model (head and body terms), so the bias currents and vdet are unchanged.
+
 ## Design failures
 
 ### IBIAS switch starved at slow_cold
