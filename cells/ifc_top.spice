@@ -1,9 +1,10 @@
 * IF channel macro, one level above the leaf blocks
-.subckt ifc_top vdd vss inp inn ibias pd clk trim0 trim1 trim2 trim3 data ready
+.subckt ifc_top vdd vss inp inn ibias pd gain clk trim0 trim1 trim2 trim3 data ready
 
 * bias and input coupling
 Xbias vdd vss ibias pd nbias pbias vcm iref iptat vdet ifc_bias
 Xinput inp inn vinp vinn vcm vss ifc_input
+Xshunt inp inn gain pd vdd vss ifc_shunt
 
 * tuned biquad with its master
 Xcore vinp vinn bpp bpn vc sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ifc import loopgain, measure, trim, wakefit
+from ifc import loopgain, measure, pulses, trim, wakefit
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells/ifc_top.spice"
@@ -50,6 +50,8 @@ BIT = 1e-6
 FIRST_BIT = 0.5e-6
 LATENCY = 0.25e-6
 OOK_VPP = 20e-3
+# GAIN pin: high for the full gain, low for the input shunt's 20 dB less
+GAIN_LEVELS = {"normal": 1.8, "reduced": 0.0}
 IBIAS = 10e-6
 # Eighty points a carrier cycle. Forty and sixty moved env by 1.3 to 1.5 mV
 # against eighty, and 160 moved it by 0.23 mV (see the bench notes).
@@ -147,7 +149,8 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
     AC runs (1.8 V, PD low, CLK low); the transient functions serve tran only.
 
     With clock_buffer, CLK comes from a kit clock buffer, as on the chip,
-    so that its edges take about 0.2 ns.
+    so that its edges take about 0.2 ns. GAIN sits at the level that
+    env['gain'] names, the full gain unless given.
     """
     lines = [
         "* IF channel bench",
@@ -172,6 +175,8 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         "Xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4" if clock_buffer
         else "Rclk clk_src clk 1k",
     ]
+    lines += [f"Vgain gain_src 0 dc {GAIN_LEVELS[env.get('gain', 'normal')]:g}",
+              "Rgain gain_src gain 1k"]
     for bit, level in enumerate(trim_levels(code)):
         lines += [f"Vtrim{bit} trim{bit}_src 0 dc {level} {trim_wave(level, level)}",
                   f"Rtrim{bit} trim{bit}_src trim{bit} 1k"]
@@ -181,7 +186,7 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         "Cdata data 0 20f",
         "Cready ready 0 20f",
         "",
-        "Xdut vdd 0 inp inn ibias pd clk trim0 trim1 trim2 trim3 data ready ifc_top",
+        "Xdut vdd 0 inp inn ibias pd gain clk trim0 trim1 trim2 trim3 data ready ifc_top",
         ".options keepopinfo",
         *extra,
         ".end",
@@ -307,11 +312,16 @@ def ac_sweep_lines(prefix):
     ]
 
 
-def sweep(session, prefix, keep_op=False, internal=False):
+def sweep(session, prefix, keep_op=False, internal=False, source_prefix=None):
     """One AC sweep of the channel's response into `prefix`; with keep_op, also
     the DC node voltages of the sweep's own operating point (.options
-    keepopinfo), by name."""
-    session.run(ac_sweep_lines(prefix)[:-1])
+    keepopinfo), by name. With source_prefix, the response from the source's
+    open-circuit voltage goes there too."""
+    commands = ac_sweep_lines(prefix)[:-1]
+    if source_prefix:
+        commands += ["let hs = (v(xdut.bpp) - v(xdut.bpn)) / (v(src_p) - v(src_n))",
+                     f"wrdata {source_prefix} hs"]
+    session.run(commands)
     values = operating_point(session, internal) if keep_op else {}
     session.run(["destroy all"])
     return values
@@ -632,12 +642,21 @@ def command_ac(env):
     # trim search itself always runs at 27 C and 1.8 V). Mismatch samples and
     # the other temperatures keep to the stepping search.
     step_run = not os.environ.get("SIGNOFF_SEED") and env["temp"] == 27
+    # The shunt's attenuation is a figure of the nominal part; mismatch
+    # samples skip its sweep.
+    atten_run = not os.environ.get("SIGNOFF_SEED")
     try:
         trim_search(session, env, sweep_all=step_run)
-        op = sweep(session, "ac.txt", keep_op=True)
+        op = sweep(session, "ac.txt", keep_op=True, source_prefix="ac_source.txt")
         missing = [node for node in CM_NODES if node not in op]
         if missing:
             raise BenchError("no operating point for " + ", ".join(missing))
+
+        # the trimmed part with GAIN low
+        if atten_run:
+            session.run([f"alter @vgain[dc] = {GAIN_LEVELS['reduced']:g}"])
+            sweep(session, "ac_reduced.txt", source_prefix="ac_reduced_source.txt")
+            session.run([f"alter @vgain[dc] = {GAIN_LEVELS['normal']:g}"])
 
         # the 27 C trim at both ends of the temperature range
         for label, temp in (("cold", -20), ("hot", 85)):
@@ -667,6 +686,14 @@ def command_ac(env):
         print(f"f0_{label}_mhz = {end['f0_hz'] / 1e6:.4f}")
     print(f"q_source_wired = {wired['q']:.4f}")
     print(f"f0_source_wired_mhz = {wired['f0_hz'] / 1e6:.4f}")
+    if not atten_run:
+        print("ac: GAIN's reduced mode not swept on a mismatch sample")
+        return 0
+    normal = measure.bandpass(*measure.read_ac(env["dir"] / "ac_source.txt", AC_SWEEP))
+    reduced = measure.bandpass(*measure.read_ac(env["dir"] / "ac_reduced_source.txt", AC_SWEEP))
+    print(f"ac: from the source, {normal['gain_db']:.3f} dB with GAIN high and "
+          f"{reduced['gain_db']:.3f} dB with GAIN low, f0 {reduced['f0_hz'] / 1e6:.4f} MHz")
+    print(f"atten_db = {normal['gain_db'] - reduced['gain_db']:.4f}")
     return 0
 
 
@@ -790,6 +817,29 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL, vpp=OOK_VPP, interferer=Non
         errors += got != bit
     print(f"sent {PATTERN} received {received}")
     print(f"bit_errors = {errors}")
+    return 0
+
+
+def command_pulses(env, vpp, gain):
+    """The ook bench with GAIN at `gain`, then DATA's pulse widths against the
+    runs of 1 bits."""
+    print(f"pulses: GAIN {gain}")
+    status = command_ook(dict(env, gain=gain), vpp=vpp)
+    if status:
+        return status
+    vdd = env["vdd"]
+    time, data_pin, _, envelope, reference = read_columns(env["dir"] / "ook.txt", 5).T
+    stop = FIRST_BIT + len(PATTERN) * BIT + LATENCY
+    runs = pulses.runs_of_ones(PATTERN, BIT, FIRST_BIT)
+    found = pulses.pulses(time, data_pin, vdd / 2, FIRST_BIT, min(stop, time[-1]))
+    errors = pulses.width_errors(found, runs)
+    for (rise, fall), (begin, end), error in zip(found, runs, errors):
+        print(f"pulses: run {begin * 1e6:.2f} to {end * 1e6:.2f} us, DATA {rise * 1e6:.3f} to "
+              f"{fall * 1e6:.3f} us, width error {error * 1e6:+.3f} us")
+    print(f"pulse_error_us = {pulses.worst(errors) * 1e6:.4f}")
+    print(f"pulse_error_max_us = {max(abs(error) for error in errors) * 1e6:.4f}")
+    print(f"fall_delay_max_us = {max(fall - end for (_, fall), (_, end) in zip(found, runs)) * 1e6:.4f}")
+    print(f"env_peak_mv = {float(np.max(envelope - reference)) * 1e3:.2f}")
     return 0
 
 
@@ -992,7 +1042,7 @@ def command_stab(env):
 
 
 COMMANDS = {"ac": command_ac, "ook": command_ook, "wake": command_wake, "noise": command_noise,
-            "stab": command_stab, "seq": command_seq}
+            "stab": command_stab, "seq": command_seq, "pulses": command_pulses}
 
 
 def main(argv=None):
@@ -1009,6 +1059,8 @@ def main(argv=None):
     parser.add_argument("--interferer-vpp", type=float, help="ook: its amplitude (V peak to peak)")
     parser.add_argument("--ibias-scale", type=float, default=1.0, help="IBIAS over its nominal 10 uA")
     parser.add_argument("--pd-fall", type=float, default=PD_FALL, help="wake: PD's fall time (s)")
+    parser.add_argument("--gain", choices=sorted(GAIN_LEVELS), default="normal",
+                        help="pulses: GAIN's level")
     args = parser.parse_args(argv)
     if (args.interferer_hz is None) != (args.interferer_vpp is None):
         parser.error("--interferer-hz and --interferer-vpp go together")
@@ -1018,6 +1070,8 @@ def main(argv=None):
             interferer = (args.interferer_hz, args.interferer_vpp) if args.interferer_hz else None
             return command_ook(env, args.max_step or OOK_STEP, args.trtol or OOK_TRTOL, args.vpp,
                                interferer) or 0
+        if args.bench == "pulses":
+            return command_pulses(env, args.vpp, args.gain) or 0
         if args.bench == "seq":
             return command_seq(env, args.max_step or WAKE_STEP, args.trtol or WAKE_TRTOL,
                                args.edge_step) or 0
