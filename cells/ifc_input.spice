@@ -23,10 +23,12 @@ Cw_inn inn vss 5f
 .subckt ifc_shunt inp inn gain pd vdd vss
 
 * switch control, low in power-down
+* Long, narrow PMOS, because in power-down with GAIN low the PD device alone
+* holds off the supply, and at minimum length it leaked 97 nA at fast_hot.
 XMgain_n on gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd_n on pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgain_p stack gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpd_p on pd stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgain_p stack gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd_p on pd stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * shunt switch, 23 ohm at tt with the pins at 0.9 V
 * One native device from pin to pin, so no common-mode current can flow and

@@ -81,8 +81,11 @@ def summary(out, benches):
             text = log.read_text().splitlines() if log.is_file() else []
             first = next((line for line in text if line.startswith(f"{bench} tt")), "")
             values = figures(first)
-            row = [values.get(name, "not printed") for name in FIGURES]
-            lines.append(f"| {gain} | {vpp * 1e3:g} | " + " | ".join(row) + " |")
+            if values:
+                row = " | ".join(values.get(name, "not printed") for name in FIGURES)
+            else:
+                row = (first.split(":", 1)[-1].strip() or "not run") + " |" * (len(FIGURES) - 1)
+            lines.append(f"| {gain} | {vpp * 1e3:g} | {row} |")
     path = out / "summary.md"
     path.write_text("\n".join(lines) + "\n")
     return path

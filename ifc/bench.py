@@ -820,11 +820,11 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL, vpp=OOK_VPP, interferer=Non
     return 0
 
 
-def command_pulses(env, vpp, gain):
+def command_pulses(env, vpp, gain, step=OOK_STEP):
     """The ook bench with GAIN at `gain`, then DATA's pulse widths against the
     runs of 1 bits."""
     print(f"pulses: GAIN {gain}")
-    status = command_ook(dict(env, gain=gain), vpp=vpp)
+    status = command_ook(dict(env, gain=gain), step=step, vpp=vpp)
     if status:
         return status
     vdd = env["vdd"]
@@ -1071,7 +1071,7 @@ def main(argv=None):
             return command_ook(env, args.max_step or OOK_STEP, args.trtol or OOK_TRTOL, args.vpp,
                                interferer) or 0
         if args.bench == "pulses":
-            return command_pulses(env, args.vpp, args.gain) or 0
+            return command_pulses(env, args.vpp, args.gain, args.max_step or OOK_STEP) or 0
         if args.bench == "seq":
             return command_seq(env, args.max_step or WAKE_STEP, args.trtol or WAKE_TRTOL,
                                args.edge_step) or 0
