@@ -5,7 +5,8 @@ PDK ?= sky130A
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ := build/seq
 
-.PHONY: all gmid seq gds antenna flow test signoff crossings model-corners model-mismatch model-spread clean
+.PHONY: all gmid seq gds antenna flow test signoff crossings model-corners model-mismatch model-spread \
+	blocking ibias pd-edge clean
 
 all: seq gmid gds
 
@@ -63,6 +64,17 @@ model-mismatch: all
 
 model-spread: model-corners model-mismatch
 	$(PYTHON) -m ifc.spread report --out work/spread --summary doc/design-notes/f0_spread.md
+
+# conditions of use for the datasheet, outside CI; each rewrites its own
+# section of the conditions note
+blocking: all
+	$(PYTHON) -m ifc.conditions blocking --out work/conditions/blocking
+
+ibias: all
+	$(PYTHON) -m ifc.conditions ibias --out work/conditions/ibias
+
+pd-edge: all
+	$(PYTHON) -m ifc.conditions pd-edge --out work/conditions/pd-edge
 
 clean:
 	rm -rf build
