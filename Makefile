@@ -6,7 +6,8 @@ SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_02
 SEQ := build/seq
 PACKAGES := build/.packages
 
-.PHONY: all packages gmid seq gds antenna flow test signoff crossings model-corners model-mismatch model-spread clean
+.PHONY: all packages gmid seq gds antenna flow test signoff crossings model-corners model-mismatch \
+	model-spread blocking ibias pd-edge clean
 
 all: packages seq gmid gds
 
@@ -71,6 +72,17 @@ model-mismatch: all
 
 model-spread: model-corners model-mismatch
 	$(PYTHON) -m ifc.spread report --out work/spread --summary doc/design-notes/f0_spread.md
+
+# conditions of use for the datasheet, outside CI; each rewrites its own
+# section of the conditions note
+blocking: all
+	$(PYTHON) -m ifc.conditions blocking --out work/conditions/blocking
+
+ibias: all
+	$(PYTHON) -m ifc.conditions ibias --out work/conditions/ibias
+
+pd-edge: all
+	$(PYTHON) -m ifc.conditions pd-edge --out work/conditions/pd-edge
 
 clean:
 	rm -rf build
