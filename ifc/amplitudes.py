@@ -11,9 +11,11 @@ import sys
 import time
 from pathlib import Path
 
+from ifc import bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ifchannel.toml"
-CELLS = ["ifc_bias", "ifc_input", "ifc_shunt", "ifc_gmc", "ifc_tune", "ifc_amp", "ifc_det", "ifc_slicer"]
+CELLS = bench.CHANNEL_CELLS
 
 # amplitudes (V peak to peak) run at each GAIN level
 AMPLITUDES = {

@@ -21,6 +21,8 @@ from ifc import loopgain, measure, pulses, trim, wakefit
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells/ifc_top.spice"
+# the leaves that every whole-channel bench lists in its configuration
+CHANNEL_CELLS = ["ifc_bias", "ifc_input", "ifc_shunt", "ifc_gmc", "ifc_tune", "ifc_amp", "ifc_det", "ifc_slicer"]
 CORE = ROOT / "cells/ifc_core.spice"
 SEQUENCER = ROOT / "build/seq/ifc_seq.spice"
 TARGET_HZ = 20e6
@@ -879,8 +881,7 @@ def command_wake(env):
     tones = " + ".join(f"sin(2 * pi * {tone:g} * time)" for tone in wakefit.TONES_HZ)
     source = ac_input(f"{amplitude:g} * ({tones})", f"-{amplitude:g} * ({tones})")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    session = open_session(env, "wake", fixture(env, *wake_sources(vdd, pd_fall=env.get("pd_fall", PD_FALL)), source,
-                                                clock_buffer=True,
+    session = open_session(env, "wake", fixture(env, *wake_sources(vdd), source, clock_buffer=True,
                                                 extra=KLU))
     try:
         # PD is high at the start of this deck's transient, so the switch
@@ -1088,14 +1089,13 @@ def main(argv=None):
     parser.add_argument("--interferer-hz", type=float, help="ook: frequency of a continuous interferer")
     parser.add_argument("--interferer-vpp", type=float, help="ook: its amplitude (V peak to peak)")
     parser.add_argument("--ibias-scale", type=float, default=1.0, help="IBIAS over its nominal 10 uA")
-    parser.add_argument("--pd-fall", type=float, default=PD_FALL, help="wake: PD's fall time (s)")
     parser.add_argument("--gain", choices=sorted(GAIN_LEVELS), default="normal",
                         help="pulses: GAIN's level")
     args = parser.parse_args(argv)
     if (args.interferer_hz is None) != (args.interferer_vpp is None):
         parser.error("--interferer-hz and --interferer-vpp go together")
     try:
-        env = dict(environment(), ibias_scale=args.ibias_scale, pd_fall=args.pd_fall)
+        env = dict(environment(), ibias_scale=args.ibias_scale)
         if args.bench == "ook":
             interferer = (args.interferer_hz, args.interferer_vpp) if args.interferer_hz else None
             return command_ook(env, args.max_step or OOK_STEP, args.trtol or OOK_TRTOL, args.vpp,

@@ -23,7 +23,7 @@ from ifc import bench, loopgain, measure, wakefit
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ifchannel.toml"
 NOTE = "doc/design-notes/conditions.md"
-CELLS = ["ifc_bias", "ifc_input", "ifc_gmc", "ifc_tune", "ifc_amp", "ifc_det", "ifc_slicer"]
+CELLS = bench.CHANNEL_CELLS
 F0_LOW_MHZ, F0_HIGH_MHZ = 19.0, 21.0
 WANTED_VPP = 20e-3
 
