@@ -1,11 +1,13 @@
 """The datasheet's plots, drawn from the files that a signoff run leaves.
 
-    python3 -m ifc.plots RUN_FOLDER OUT_FOLDER
+    python3 -m ifc.plots RUN_FOLDER OUT_FOLDER [--amplitudes AMPLITUDES_FOLDER]
 
 RUN_FOLDER is the --out folder of `signoff run` (or of `signoff sim`); the
 plots are read from its ac and ook run folders, so every curve is a
 simulation of that run, with the core's array extracted and the other
-leaves as schematics. Each PNG names the run folder it came from.
+leaves as schematics. AMPLITUDES_FOLDER is the --out folder of
+`python3 -m ifc.amplitudes`, for DATA's pulse widths. Each PNG names the
+run folder it came from.
 """
 
 import argparse
@@ -19,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ifc import bench, measure  # noqa: E402
+from ifc import amplitudes, bench, measure  # noqa: E402
 
 CORNERS = ("slow_cold", "tt", "fast_hot")
 
@@ -141,14 +143,65 @@ def plot_ber(root, out):
            Path(out) / "ber_estimate.png")
 
 
+def pulse_points(root):
+    """(GAIN level, input in V, largest pulse-width error in s, or None when
+    DATA gave fewer pulses than runs of 1 bits) of every run under an
+    amplitudes folder."""
+    points = []
+    for gain, levels in amplitudes.AMPLITUDES.items():
+        for vpp in levels:
+            name = amplitudes.bench_name(gain, vpp)
+            log = Path(root) / f"{name}.log"
+            if not log.is_file():
+                raise FileNotFoundError(f"no run {name} under {root}")
+            lines = log.read_text().splitlines()
+            first = next((line for line in lines if line.startswith(f"{name} tt")), None)
+            if first is None:
+                raise ValueError(f"{name}: signoff printed no line for tt")
+            values = amplitudes.figures(first)
+            lost = re.search(r"pulses: (\d+) pulses for (\d+) runs", first)
+            if "pulse_error_max_us" in values:
+                points.append((gain, vpp, float(values["pulse_error_max_us"]) * 1e-6))
+            elif lost and int(lost.group(1)) < int(lost.group(2)):
+                points.append((gain, vpp, None))
+            else:
+                raise ValueError(f"{name}: neither a pulse-width error nor a lost pattern: {first}")
+    return points
+
+
+def plot_pulses(root, out):
+    """DATA's largest pulse-width error against the input, both GAIN levels, tt."""
+    points = pulse_points(root)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for gain, label, marker in (("normal", "GAIN high (full gain)", "o-"),
+                                ("reduced", "GAIN low (about 20 dB less)", "s-")):
+        kept = [(vpp, error) for level, vpp, error in points if level == gain and error is not None]
+        lost = [vpp for level, vpp, error in points if level == gain and error is None]
+        if kept:
+            vpp, error = zip(*kept)
+            ax.semilogx(np.array(vpp) * 1e3, np.array(error) * 1e6, marker, ms=4, label=label)
+        for vpp in lost:
+            ax.annotate("no DATA", (vpp * 1e3, 0), fontsize=7, ha="center",
+                        xytext=(0, 6), textcoords="offset points")
+            ax.plot([vpp * 1e3], [0], "x", color="0.3")
+    ax.axhline(0.3, color="0.6", lw=0.8)
+    ax.axhline(-0.3, color="0.6", lw=0.8)
+    finish(fig, ax, ("input (mVpp, differential)", "largest pulse-width error (us)"),
+           f"DATA against the bits' widths, tt, extracted core; from run {root}",
+           Path(out) / "pulse_width.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run")
     parser.add_argument("out")
+    parser.add_argument("--amplitudes", help="out folder of python3 -m ifc.amplitudes")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for plot in (plot_ac, plot_trim, plot_ook, plot_temperature, plot_ber):
         plot(args.run, args.out)
+    if args.amplitudes:
+        plot_pulses(args.amplitudes, args.out)
     return 0
 
 
