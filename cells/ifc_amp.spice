@@ -30,7 +30,7 @@ XRgp g2p bias2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 XRgn g2n bias2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * second-stage gate bias, the first stage's output level
-* One PTAT unit through 4.5 loads drops what 9 units drop across half a load.
+* One PTAT unit through 4.5 loads drops what 4.5 units drop across one load.
 XRb2 vdd bias2 vss sky130_fd_pr__res_high_po w=1.41 l=627.6
 XMb2 bias2 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

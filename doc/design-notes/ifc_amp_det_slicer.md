@@ -39,6 +39,39 @@ its own (schematic, tt, 27 C, 1.8 V, inn at 0.65 V):
 | Hysteresis over those draws | +-2.4 to +-3.9 mV |
 | Delay at 3 mV of overdrive | 56 to 67 ns over the corners |
 
+### Hold discharge
+
+For strong inputs env sits at its limit, about 228 mV above idle at tt, and
+falls as a ramp set by the hold's sink when the carrier stops. The sink is
+four half-unit stacks (5 uA) on the 2 pF hold, against three before, so a
+1-to-0 edge is released sooner. On the scratch deck at tt with a 400 mVpp
+burst that stops within 5 ns, env leaves its limit 30 ns after the carrier
+stops and crosses envref at 236 ns, and the slicer's output falls at 300 ns
+(`work/blk/tt_400h`). A larger sink would cut that further but raise the
+ripple at 20 mVpp, which is already 2.3 mV at fast_hot. In the whole channel
+the biquad's ring-down (about 80 ns a neper) comes on top for strong inputs.
+
+### Threshold against noise
+
+The threshold is set by noise on one side and by the 10 mVpp goal on the
+other. The model bench (`work/model_tt`, `work/model_fast_hot`, schematic)
+gives the detector amplitude at which env reaches the slicer's set level and
+the noise at the detector input over 10 to 40 MHz:
+
+| Figure | tt | fast_hot |
+| --- | --- | --- |
+| Gain from the input pins to the detector | 25.6 | 27.4 |
+| Noise at the detector | 14.8 mVrms | 19.4 mVrms |
+| Threshold envref - env, idle | 12.4 mV | 14.6 mV |
+| Slicer trip points about envref | +3.52, -3.56 mV | +2.54, -2.58 mV |
+| Detector amplitude at the set level | 112.7 mV | 126.9 mV |
+| Rayleigh tail of the noise at that amplitude | 3.1e-13 | 4.7e-10 |
+
+The last row is the chance that noise alone lifts the envelope past the set
+level, exp(-a^2 / 2 sigma^2), worked by hand from the two rows above it. The
+model's own BER estimate in those runs counts a false 1 at the release level
+instead, and gives 9.4e-8 (tt) and 2.2e-7 (fast_hot) at 20 mVpp.
+
 ### Figures of the channel
 
 The ook bench prints the margins of env - envref at the sampling instants
@@ -54,7 +87,14 @@ transconductor array:
 | work/ook20_slow_cold | slow_cold | 20 mVpp | 0 | 12.4 / -7.3 mV | 27.9 / 3.5 mV | 0.151 / 0.288 us |
 | work/ook20_fast_hot | fast_hot | 20 mVpp | 0 | 13.7 / -9.7 mV | 35.0 / 4.9 mV | 0.134 / 0.198 us |
 | work/ook10_tt | tt | 10 mVpp | 0 | 5.2 / -8.0 mV | 2.4 / 4.4 mV | 0.319 / 0.174 us |
-TEN_MVPP_ROWS
+| work/ook10_slow_cold | slow_cold | 10 mVpp | 0 | 4.8 / -7.1 mV | 0.8 / 3.6 mV | 0.378 / 0.202 us |
+| work/ook10_fast_hot | fast_hot | 10 mVpp | 0 | 4.4 / -8.8 mV | 1.2 / 5.8 mV | 0.355 / 0.130 us |
+
+The 10 mVpp runs use a configuration in `work/sens.toml` that adds a bench
+running the ook command with `--vpp 0.01`. Each was received without error
+with a positive margin for the 1 bits, so the noise-free sensitivity is
+10 mVpp at the three corners, with under 1 mV to spare at slow_cold.
+
 The set level read at 20 mVpp (12 to 14 mV) is far above the static trip
 (about 3 mV), because env rises by tens of mV in the slicer's delay. At
 10 mVpp env rises slowly and the reading comes close to the static trip. The
@@ -62,6 +102,12 @@ The set level read at 20 mVpp (12 to 14 mV) is far above the static trip
 is read while env is still falling, and the 0 bits' samples sit a few mV
 further down. The static margin of the 0 bits is the threshold less the
 hysteresis, about 9 mV at tt.
+
+Over the eight mismatch samples at tt and 20 mVpp (`work/ook_mm`, the runs
+of the locked row ook_mismatch) every pattern was received without error. The
+1 bits' margin ranged from 24.7 to 38.5 mV, the 0 bits' from 2.2 to 6.5 mV,
+the set level read from 11.4 to 15.9 mV, and the DATA delays from 0.127 to
+0.156 us (rise) and 0.205 to 0.282 us (fall).
 
 In the same 20 mVpp runs envref moved by at most 0.79 mV (tt) and 0.75 mV
 (fast_hot) over the whole pattern, and the ripple of env in the 1 bits was at
