@@ -7,8 +7,9 @@ inversion, an envelope detector with a replica threshold, and a slicer with
 hysteresis. Each pair runs on a PTAT tail, so its gain is ln N times the ratio
 of its load to the PTAT resistor. The two stages give 27.7 dB at slow_cold,
 29.0 dB at tt and 29.8 dB at fast_hot (10 mVpp, a scratch deck of the
-schematic amplifier, detector and slicer on their bias, in `work/blk`). The loads, the PTAT resistor and the vdet resistor are all
-res_high_po at w=1.41, so the ratios hold over the sheet corner.
+schematic amplifier, detector and slicer on their bias, in `work/blk`). The
+loads, the PTAT resistor and the vdet resistor are all res_high_po at
+w=1.41, so the ratios hold over the sheet corner.
 
 The two stages are AC-coupled (1 pF into 1 Mohm, high-pass near 0.16 MHz),
 because the first stage amplifies node B's offset of about 3.6 mV (one sigma)
@@ -30,7 +31,8 @@ env reaches the slicer through a 100 kohm, 11 x 11 um ripple filter.
 The slicer is a low-Vt PMOS pair in weak inversion (2 x 40/1 a side, 40 uA
 tail) into NMOS diode and cross-coupled loads, followed by a mirror gain
 stage and an inverter. Its static figures, from a slow triangle on a deck of
-its own (schematic, tt, 27 C, 1.8 V, inn at 0.65 V):
+its own (schematic, inn at 0.65 V at tt, 0.55 V at slow_cold and 0.8 V at
+fast_hot, scripts and runs in `work/slc`):
 
 | Figure | Value |
 | --- | --- |
