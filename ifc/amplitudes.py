@@ -6,12 +6,10 @@ what they printed in one summary. Nothing here gates CI.
 """
 
 import argparse
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-from ifc import bench
+from ifc import bench, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ifchannel.toml"
@@ -47,18 +45,7 @@ def command(config, bench, out):
 
 
 def run_all(config, out, jobs, benches):
-    pending, running = list(benches), {}
-    while pending or running:
-        while pending and len(running) < jobs:
-            bench = pending.pop(0)
-            log = (out / f"{bench}.log").open("w")
-            running[bench] = (subprocess.Popen(command(config, bench, out), cwd=ROOT, stdout=log,
-                                               stderr=subprocess.STDOUT), log)
-        for bench, (process, log) in list(running.items()):
-            if process.poll() is not None:
-                log.close()
-                del running[bench]
-        time.sleep(5)
+    crossings.run_queue([(command(config, bench, out), out / f"{bench}.log") for bench in benches], jobs)
 
 
 def figures(line):

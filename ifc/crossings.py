@@ -49,21 +49,24 @@ def command(config, bench, crossing, out):
             "--out", str((out / f"{crossing}_{bench}").relative_to(ROOT))]
 
 
-def run_all(config, out, jobs, benches, crossings):
-    pending = [(bench, crossing) for crossing in crossings for bench in benches]
-    running = {}
+def run_queue(runs, jobs):
+    """Runs each (argv, log path) from the project's root, `jobs` at a time."""
+    pending, running = list(runs), []
     while pending or running:
         while pending and len(running) < jobs:
-            bench, crossing = pending.pop(0)
-            log = (out / f"{crossing}_{bench}.log").open("w")
-            running[(bench, crossing)] = (subprocess.Popen(
-                command(config, bench, crossing, out), cwd=ROOT, stdout=log,
-                stderr=subprocess.STDOUT), log)
-        for key, (process, log) in list(running.items()):
+            argv, path = pending.pop(0)
+            log = path.open("w")
+            running.append((subprocess.Popen(argv, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log))
+        for process, log in list(running):
             if process.poll() is not None:
                 log.close()
-                del running[key]
+                running.remove((process, log))
         time.sleep(5)
+
+
+def run_all(config, out, jobs, benches, crossings):
+    run_queue([(command(config, bench, crossing, out), out / f"{crossing}_{bench}.log")
+               for crossing in crossings for bench in benches], jobs)
 
 
 def summary(out, benches, crossings):
