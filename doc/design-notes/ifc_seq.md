@@ -277,3 +277,23 @@ configuration, out folder `work/seqrun`), still counted right:
 
 The planted fault, redrawn against the fixed RTL, still gives
 `failures = 589`.
+
+### The clock gate races the synchroniser on a slow PD edge
+
+`make pd-edge` (the conditions note, section PD edge rate, runs on the
+tree of commit b674833, whose sequencer and PD path are unchanged since)
+let PD fall over 2 ns to 2 µs at tt. Up to 200 ns READY stays 129.0 to
+130.2 cycles after PD crosses VDD/2, over eight CLK phases on the
+sequencer alone. From somewhere between 200 ns and 1 µs the clock gate
+opens in the same cycle as the synchroniser's second flip-flop instead of
+one cycle later, and READY can come a cycle early (128.9 cycles at 1 µs).
+The cause is the gate's clock, `clk & ~pd` through a `nor2b` on the raw PD
+pin. While PD sits near mid-rail that gate is slow, and the latch is still
+open when `run` rises. The synchroniser's release itself lags PD's VDD/2
+crossing by 5.6 ns per 100 ns of fall time, so the 129 to 130 window holds
+to within 2 ns up to about 39 ns of fall.
+
+Nothing was changed. The pin table states that PD must fall in at most
+35 ns. A Schmitt or buffered PD input would remove the race but not the
+lag, and taking the gate's PD term from the synchronised release would
+remove both; either needs the flow and the logic benches run again.
