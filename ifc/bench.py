@@ -819,7 +819,13 @@ def command_ook(env, step=OOK_STEP, trtol=OOK_TRTOL, vpp=OOK_VPP, interferer=Non
         errors += got != bit
     print(f"sent {PATTERN} received {received}")
     print(f"bit_errors = {errors}")
-    ook_timing(time, data[:, 3] - data[:, 4], data[:, 5], data_pin, vdd)
+    # With bits lost the slicer may never switch both ways, and a run of a
+    # datasheet sweep must still give its bit errors; the margin and delay
+    # rows then fail for want of their figures.
+    try:
+        ook_timing(time, data[:, 3] - data[:, 4], data[:, 5], data_pin, vdd)
+    except measure.MeasureError as error:
+        print(f"ook: no margins or delays: {error}")
     return 0
 
 

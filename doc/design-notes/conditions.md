@@ -28,12 +28,12 @@ Each run trims at 10 uA (27 C, 1.8 V, at the corner's process), then holds the c
 
 | Corner | Code | 8 uA | 8.5 uA | 9 uA | 9.5 uA | 10 uA | 10.5 uA | 11 uA | 11.5 uA | 12 uA | Sensitivity (% per %) | IBIAS for 19 to 21 MHz | IBIAS for f0 within 1.5 % | Bench CPU (s) | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 8 | 21.072 | 20.766 | 20.484 | 20.223 | 19.978 | 19.748 | 19.528 | 19.316 | 19.108 | -0.239 | 8.12 to beyond 12 uA | 9.39 to 10.66 uA | 22 | `work/conditions/ibias/ibias_tt` |
-| slow_cold | 14 | 20.779 | 20.498 | 20.220 | 19.935 | 19.619 | 19.235 | 18.693 | 18.023 | 17.683 | -0.383 | beyond 8 to 10.72 uA | 9.53 to 10.38 uA | 28 | `work/conditions/ibias/ibias_slow_cold` |
-| fast_hot | 1 | 21.794 | 21.402 | 21.043 | 20.709 | 20.401 | 20.112 | 19.841 | 19.585 | 19.344 | -0.294 | 9.06 to beyond 12 uA | 9.50 to 10.53 uA | 30 | `work/conditions/ibias/ibias_fast_hot` |
+| tt | 8 | 21.068 | 20.762 | 20.480 | 20.218 | 19.974 | 19.743 | 19.523 | 19.311 | 19.104 | -0.239 | 8.11 to beyond 12 uA | 9.39 to 10.66 uA | 24 | `work/conditions/ibias/ibias_tt` |
+| slow_cold | 14 | 20.765 | 20.485 | 20.207 | 19.922 | 19.607 | 19.223 | 18.682 | 18.012 | 17.672 | -0.383 | beyond 8 to 10.71 uA | 9.53 to 10.38 uA | 30 | `work/conditions/ibias/ibias_slow_cold` |
+| fast_hot | 1 | 21.808 | 21.414 | 21.054 | 20.720 | 20.410 | 20.121 | 19.849 | 19.593 | 19.351 | -0.295 | 9.08 to beyond 12 uA | 9.51 to 10.53 uA | 26 | `work/conditions/ibias/ibias_fast_hot` |
 
 f0 in MHz at the corner's temperature and supply, with the code found at 10 uA.
-The smallest IBIAS drift after trim that moves f0 by 1.5 % (the specification's 5 % less the 3.5 % of the rest of the budget) is 3.8 % (slow_cold, IBIAS going up). The least VC headroom (VDD minus VC) over the points is 0.382 V (slow_cold).
+The smallest IBIAS drift after trim that moves f0 by 1.5 % (the specification's 5 % less the 3.5 % of the rest of the budget) is 3.8 % (slow_cold, IBIAS going up). The least VC headroom (VDD minus VC) over the points is 0.383 V (slow_cold).
 
 ## PD edge rate
 
