@@ -7,7 +7,7 @@ SEQ := build/seq
 PACKAGES := build/.packages
 
 .PHONY: all packages gmid seq gds antenna flow test signoff crossings model-corners model-mismatch \
-	model-spread blocking ibias pd-edge clean
+	model-spread blocking ibias pd-edge amplitudes clean
 
 all: packages seq gmid gds
 
@@ -83,6 +83,12 @@ ibias: all
 
 pd-edge: all
 	$(PYTHON) -m ifc.conditions pd-edge --out work/conditions/pd-edge
+
+# DATA's pulse widths against the input at both GAIN levels, outside CI,
+# and the datasheet's plot of them
+amplitudes: all
+	$(PYTHON) -m ifc.amplitudes --out work/amplitudes --jobs 3
+	$(PYTHON) -c "from ifc import plots; plots.plot_pulses('work/amplitudes', 'doc/img')"
 
 clean:
 	rm -rf build

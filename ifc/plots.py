@@ -144,7 +144,7 @@ def plot_ber(root, out):
 
 
 def pulse_points(root):
-    """(GAIN level, input in V, largest pulse-width error in s, or None when
+    """(GAIN level, input in V, worst pulse-width error in s with its sign, or None when
     DATA gave fewer pulses than runs of 1 bits) of every run under an
     amplitudes folder."""
     points = []
@@ -160,8 +160,8 @@ def pulse_points(root):
                 raise ValueError(f"{name}: signoff printed no line for tt")
             values = amplitudes.figures(first)
             lost = re.search(r"pulses: (\d+) pulses for (\d+) runs", first)
-            if "pulse_error_max_us" in values:
-                points.append((gain, vpp, float(values["pulse_error_max_us"]) * 1e-6))
+            if "pulse_error_us" in values:
+                points.append((gain, vpp, float(values["pulse_error_us"]) * 1e-6))
             elif lost and int(lost.group(1)) < int(lost.group(2)):
                 points.append((gain, vpp, None))
             else:
@@ -170,7 +170,7 @@ def pulse_points(root):
 
 
 def plot_pulses(root, out):
-    """DATA's largest pulse-width error against the input, both GAIN levels, tt."""
+    """DATA's worst pulse-width error against the input, both GAIN levels, tt."""
     points = pulse_points(root)
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for gain, label, marker in (("normal", "GAIN high (full gain)", "o-"),
@@ -186,7 +186,7 @@ def plot_pulses(root, out):
             ax.plot([vpp * 1e3], [0], "x", color="0.3")
     ax.axhline(0.3, color="0.6", lw=0.8)
     ax.axhline(-0.3, color="0.6", lw=0.8)
-    finish(fig, ax, ("input (mVpp, differential)", "largest pulse-width error (us)"),
+    finish(fig, ax, ("input (mVpp, differential)", "worst pulse-width error (us)"),
            f"DATA against the bits' widths, tt, extracted core; from run {root}",
            Path(out) / "pulse_width.png")
 

@@ -7,7 +7,7 @@ def write_runs(folder, lines):
     for gain, levels in amplitudes.AMPLITUDES.items():
         for vpp in levels:
             name = amplitudes.bench_name(gain, vpp)
-            text = lines.get(name, f"{name} tt: bit_errors=0, pulse_error_max_us={vpp:g}")
+            text = lines.get(name, f"{name} tt: bit_errors=0, pulse_error_us=-{vpp:g}, pulse_error_max_us={vpp:g}")
             (folder / f"{name}.log").write_text(text + "\nNot a sign-off.\n")
 
 
@@ -21,8 +21,8 @@ def test_pulse_points_read_each_run(tmp_path):
     points = {(gain, vpp): error for gain, vpp, error in plots.pulse_points(tmp_path)}
     assert points[("normal", 0.01)] is None
     assert points[("reduced", 0.1)] is None
-    assert points[("normal", 1.0)] == pytest.approx(1e-6)
-    assert points[("normal", 0.3)] == pytest.approx(0.3e-6)
+    assert points[("normal", 1.0)] == pytest.approx(-1e-6)
+    assert points[("normal", 0.3)] == pytest.approx(-0.3e-6)
 
 
 @pytest.mark.parametrize("case", ["missing", "crash", "ten pulses"])
