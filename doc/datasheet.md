@@ -25,7 +25,8 @@ and `build/signoff/core` of that clone, called run `ci-final` below).
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | IF input, AC-coupled inside, biased to VCM |
 | IBIAS | analog in | 10 µA sunk from a current source on the bench's rail |
-| PD | digital in | power-down, active high; must be high while VDD ramps |
+| PD | digital in | power-down, active high; must be high while VDD ramps, and must fall in at most 35 ns |
+| GAIN | digital in | gain select, static while READY is high: high for the full gain, low for about 20 dB less from a shunt across INP and INN; PD high opens the shunt |
 | CLK | digital in | 16 MHz; runs from PD release until READY, static while PD is high |
 | TRIM[3:0] | digital in | static f0 trim; code 0 gives the lowest f0 |
 | DATA | digital out | sliced data, held low until READY |
@@ -37,7 +38,9 @@ and `build/signoff/core` of that clone, called run `ci-final` below).
 | --- | --- |
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | −20 to 85 °C |
-| IBIAS | 10 µA, constant over temperature |
+| IBIAS | 10 µA, constant over temperature, within −4.7 % and +3.8 % of its value at trim |
+| INP, INN common mode | 0.6 to 1.2 V, set by the source (0.9 V in every bench) |
+| PD fall time | at most 35 ns |
 | Signal source | 200 Ω differential, 20 MHz OOK at 1 Mb/s, 20 mVpp differential for the rows below |
 | CLK | 16 MHz while waking, static in power-down and once READY is high |
 | TRIM | set once per part at 27 °C and 1.8 V, static afterwards |
@@ -228,6 +231,37 @@ f0 after the 27 °C trim, from −20 to 85 °C:
 READY is counted on transistors in the wake bench. The sequencer's own
 Icarus bench checks 129 to 130 cycles over 68 PD releases spread over the
 CLK period, on the RTL and on the gate netlist.
+
+## Gain select
+
+GAIN low closes a shunt of ten native devices (`sky130_fd_pr__nfet_03v3_nvt`,
+15 to 35 Ω over the corners and temperatures) across INP and INN, so that
+with the 200 Ω source the biquad sees about 20 dB less. The shunt passes no
+common-mode current and has no path to VDD, and PD high holds it open
+whatever GAIN is. GAIN must be static while READY is high; a change
+during reception was not simulated.
+
+Strong inputs stretch every 1 bit, because the gain stage limits env at
+about 200 mV above idle and env then falls at the rate the hold's sink
+current allows. Set GAIN low when the input can exceed 100 mVpp. At tt the
+worst error of DATA's pulse widths against the bits' widths is (`make
+amplitudes`, runs in `work/amplitudes` on the merged tree of this release,
+extracted core, 80 points a carrier cycle):
+
+| Input (mVpp) | GAIN high | GAIN low |
+| --- | --- | --- |
+| 10 | −0.146 µs | |
+| 20 | +0.107 µs | |
+| 100 | +0.327 µs | −0.135 µs |
+| 300 | +0.434 µs | +0.184 µs |
+| 1000 | +0.526 µs | +0.327 µs |
+
+Every run received the pattern without error. Interpolated between the
+runs, DATA stays within 0.3 µs of the bits with GAIN high up to about
+80 mVpp and with GAIN low from 100 mVpp to about 800 mVpp. At 1 Vpp the pulses run 0.33 µs long, over the
+project's 0.3 µs, and that row stands on the pending list.
+
+![DATA's pulse-width error against the input](img/pulse_width.png)
 
 ## Bit-error rate (estimate)
 

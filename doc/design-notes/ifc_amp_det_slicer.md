@@ -2,6 +2,10 @@
 
 ## Design
 
+The runs named in this note under `work/` were made with `signoff sim` in
+the worktree of branch sens, on the tree of commit 506e78e, whose signal
+path is the one released here.
+
 The biquad's output passes through two resistively loaded NMOS pairs in weak
 inversion, an envelope detector with a replica threshold, and a slicer with
 hysteresis. Each pair runs on a PTAT tail, so its gain is ln N times the ratio
@@ -71,8 +75,9 @@ the noise at the detector input over 10 to 40 MHz:
 
 The last row is the chance that noise alone lifts the envelope past the set
 level, exp(-a^2 / 2 sigma^2), worked by hand from the two rows above it. The
-model's own BER estimate in those runs counts a false 1 at the release level
-instead, and gives 9.4e-8 (tt) and 2.2e-7 (fast_hot) at 20 mVpp.
+model bench of those runs still counted a false 1 at the release level; it
+now counts it at the set level, with the noise weighted by the detector's
+envelope response (model notes, section BER estimate).
 
 ### Figures of the channel
 

@@ -8,6 +8,10 @@ strong inputs.
 
 ## The GAIN pin and the input shunt
 
+The runs named in this note under `work/` were made with `signoff sim` in
+the worktree of branch gain, on the tree of commit b0927fa (the first
+signal path with this shunt), except where a line names another tree.
+
 Above about 0.35 Vpp at the pins the biquad's unit transconductors leave
 saturation on the troughs, and from about 400 mVpp the gain stage limits
 env. GAIN low closes a switch of about 22 ohm across INP and INN, which
