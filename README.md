@@ -13,20 +13,23 @@ sequencer handles power-down and wake-up and holds DATA low until READY.
 ```
            ifc_input     ifc_core                          ifc_amp        ifc_det          ifc_slicer
  INP ──┬── C ──┐      ┌──────────────────────────┐
- INN ──┴── C ──┴ vin ▶│ Gm5 ▶ B ◀ Gm2 ◀ A          │─ bp ─▶ 2 R-loaded ─ C ─▶ followers ─ env ─▶ + ┐
-                      │       │ ▲ Gm3      ▲       │        pairs             replica ─── ref ─▶ − ┴ slice
-                      │       └──── Gm1 ───┘       │                                                  │
-                      │ master: 5 units, R string, │◀─ SEL[15:0] ◀─┐                                  ▼
+ INN ──┴── C ──┴ vin ▶│ Gm5 ▶ B ◀ Gm2 ◀ A          │─ bp ─▶ R-loaded ─ C ─ R-loaded ─ C ─▶ followers ─ env ─▶ + ┐
+   └┬┘                │       │ ▲ Gm3      ▲       │        pair            pair            replica ─── ref ─▶ − ┴ slice
+ ifc_shunt            │       └──── Gm1 ───┘       │                                                              │
+ (GAIN low, PD low)   │ master: 5 units, R string, │◀─ SEL[15:0] ◀─┐                                              ▼
                       │ error amp ─▶ VC to slaves   │◀─ IREF, IPTAT  │   ifc_seq: PD sync, clock gate, counter,
                       └──────────────────────────┘                └── trim decoder, DATA = slice AND READY
  IBIAS, PD ─▶ ifc_bias (mirrors, VCM, PTAT reference) ─▶ bias lines        ▲ PD, CLK, TRIM[3:0]   ▶ DATA, READY
+ GAIN, PD ─▶ ifc_shunt (native switch across INP and INN, about 20 dB less gain with GAIN low)
 ```
 
 Pins: VDD, VSS; INP, INN (IF input, AC-coupled inside); IBIAS (10 µA sunk);
-PD (power-down, active high, high while VDD ramps); CLK (16 MHz, static
-while PD is high); TRIM[3:0] (static f0 trim, code 0 is the lowest f0);
-DATA (sliced data, low until READY); READY (high 129 to 130 CLK cycles
-after PD falls).
+PD (power-down, active high, high while VDD ramps, falling in at most
+35 ns); GAIN (high for the full gain, low for about 20 dB less from a shunt
+across INP and INN, static while READY is high); CLK (16 MHz, static while
+PD is high); TRIM[3:0] (static f0 trim, code 0 is the lowest f0); DATA
+(sliced data, low until READY); READY (high 129 to 130 CLK cycles after PD
+falls).
 
 ## Results
 
