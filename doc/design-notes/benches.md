@@ -12,7 +12,8 @@ supply, because the start-up is what it measures.
 
 | Bench | Operating point | What follows | Step |
 | --- | --- | --- | --- |
-| ook | PD low, CLK low, trim code set, READY preset | 10 bits at 1 Mb/s from 0.5 µs | 0.625 ns, trtol 7 |
+| ook | PD low, CLK low, GAIN high, trim code set, READY preset | 10 bits at 1 Mb/s from 0.5 µs | 0.625 ns, trtol 7 |
+| ook_reduced | as ook, GAIN low | the same 10 bits at 1 Vpp | 1.25 ns, trtol 7 |
 | wake | PD high, CLK low | PD falls at 0.2 µs, 136 CLK cycles, stop 9 µs after PD falls | 2.5 ns, trtol 7, short steps after each clock edge |
 | power | PD low, CLK low | PD rises at 1 µs, 10 ms of sleep | 100 µs, gear |
 | startup | VDD at zero | VDD ramps to the supply in 1 µs with PD high, PD falls at 4 µs | ngspice's own |
@@ -24,6 +25,20 @@ ngspice reports that the operating point did not converge and falls back to
 its transient ramp ("Transient op started", or failed source stepping), and
 if READY drops below half the supply anywhere from the first bit to the last
 sample.
+
+From the same run the ook bench prints the margins of env − envref at the
+bits' sampling instants and DATA's delays. The slicer's set and release
+levels are read as env − envref at the instants its output switched, so
+they carry its offset, its hysteresis and its lag at the speed env moved
+in that run, and the margins of the 1 and 0 bits are taken against them.
+When bits are lost the slicer may never switch both ways; the bench then
+prints its bit errors and leaves the margin and delay figures out, so that
+their rows fail as not measured while a datasheet sweep still gets its
+count. The `pulses` command behind `ook_reduced` and `make amplitudes`
+runs the ook bench with GAIN at a given level and compares DATA's pulses
+with the runs of 1 bits sent (`ifc/pulses.py`). `ook_reduced` takes 40
+points a carrier cycle instead of 80; at 1 Vpp that moved the pulse widths
+by 0.6 ns and cut its CPU time from 417 s to 173 s (runs of branch gain).
 
 The wake bench measures from PD's fall at the PD pin, at half the supply.
 It used to count from the start of the PD source's fall at 2 µs and to take
