@@ -79,9 +79,10 @@ def plot_trim(root, out):
 
 
 def plot_ook(root, out):
-    """Envelope, replica threshold, READY and DATA of the tt ook run."""
+    """Envelope, replica threshold, READY and DATA of the tt ook run (its
+    columns: time, DATA, READY, env, envref, the slicer's output)."""
     data = np.loadtxt(run_folder(root, "ook", "tt") / "ook.txt")
-    if data.ndim != 2 or data.shape[1] != 5:
+    if data.ndim != 2 or data.shape[1] != 6:
         raise ValueError(f"ook.txt: unexpected shape {data.shape}")
     time = data[:, 0] * 1e6
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
