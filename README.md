@@ -85,7 +85,7 @@ and `signoff/pending` lists every row not met.
 | Sequencer bench | 0 failures | 0 | met, Icarus, RTL and gate netlist |
 | Sequencer reset test | 0 unknown outputs | 0 | met, Icarus, RTL and gate netlist |
 | Sequencer flow: violations, slack at slow and fast corners | 0, ≥ 0 ns | 0, 0.598 ns, 0.145 ns | met, stock OpenROAD flow |
-| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.81 (slow_cold) | met, extracted; DRC, LVS clean |
+| Core alone: Q of the biquad (`signoff/core.toml`) | 4 to 6.5 | 4.78 (slow_cold) | met, extracted; DRC, LVS clean |
 | Largest trim step (project row) | ≤ 3 % | 4.90 % | missed, span kept, extracted |
 | Input noise budget (project row) | ≤ 1250 µVrms | 1650 µVrms (fast_hot), 1390 at tt | missed, extracted |
 | Common-mode error of A and B against the master, one sigma of 16 samples (project rows) | ≤ 1 mV | 0.68 and 0.67 mV | met, extracted |
