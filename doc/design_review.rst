@@ -4,10 +4,10 @@ Design review findings
 This is the project's own table of the findings of the *Design review of the
 IF channel plan*. Each row names the failing case in our words, its severity,
 what the design does about it, and the row or test that watches it. Every
-state (met, missed or not yet built) is restated against run ``ci-final``,
-the ``.ci/run`` on a clean clone of commit 12e6b1c (out folder
-``build/signoff/ifchannel`` of that clone, extracted core), unless a row
-names another run. The pending list in ``signoff/pending`` names every row
+state (met, missed or not yet built) is restated against run
+``ci-b16e216``, the ``.ci/run`` on a clean clone of commit b16e216 (out
+folder ``build/signoff/ifchannel`` of that clone, extracted core), unless a
+row names another run. The pending list in ``signoff/pending`` names every row
 not yet met.
 
 First review
@@ -180,7 +180,7 @@ Review of the first whole circuit
 Cases found by reading the measured misses of the first whole circuit with
 the revised plan. The first state of each was what the first ``.ci/run`` on
 a clean clone with the extracted core printed (commit ea834bc); the states
-below are those of run ``ci-final``.
+below are those of run ``ci-b16e216``.
 
 .. list-table::
    :header-rows: 1
@@ -246,11 +246,13 @@ below are those of run ``ci-final``.
        and 11,152 CPU-seconds, the run of 3c73c67 with KLU in the transients
        23 min 8 s and 9,295, the run of 78125cf, with each trim code started
        from the one before and 13 more ac runs, 25 min 51 s and 7,558, and
-       ``ci-final`` 26 min 53 s and 8,573 CPU-seconds, and the run of 2b82895
-       on the restated tree 30 min 37 s and 9,948, over the 30-minute aim
-       with the same timepoints as faster runs (pending ``ci_time``). The fast_hot corner ac
-       run at 27 °C took 83.4 s in ``ci-final`` against its minute, and 40.1 s
-       in the run of be0ce20 on the same machine (pending ``ac_run_time``)
+       the run of 12e6b1c 26 min 53 s and 8,573 CPU-seconds, the run of
+       2b82895 on the restated tree 30 min 37 s and 9,948, over the 30-minute
+       aim with the same timepoints as faster runs, and ``ci-b16e216``, with
+       the model's VC sweep in 20 mV steps, 23 min 20 s and 7,774, inside
+       it. The fast_hot corner ac run at 27 °C took 105.1 s in
+       ``ci-b16e216`` against its minute, and 40.1 s in the run of be0ce20
+       on the same machine (pending ``ac_run_time``)
    * - 18
      - No row checked the count once the counting settings changed.
      - serious
@@ -307,10 +309,10 @@ Review of the built specification
 Cases found by reading the built specification's measured margins with the
 plan's section Beyond the specification. Cases 24 to 30, 37 and 41 belong to
 its first step, the quieter core that tracks its master; cases 29, 31 to 36,
-39, 40 and 42 are left to its second step (sensitivity and gain control),
-and case 38 to its third (the master drawn whole). Unless a row names
+39, 40 and 42 to its second step (sensitivity and gain control), and case
+38 is left to its third (the master drawn whole). Unless a row names
 another run, the state is what the final ``.ci/run`` on a clean clone
-printed (run ``ci-final``).
+printed (run ``ci-b16e216``).
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +334,7 @@ printed (run ``ci-final``).
        −20 °C (3.60), and LVT loads on top cost Q at slow_cold and 85 °C
        (3.60), although they reached 1,206, 1,027 and 1,372 µVrms on the
        schematic. The unit is unchanged.
-     - project row ``input_noise_budget``, missed (1391, 1151 and 1652 µVrms at tt, slow_cold and fast_hot, pending); the
+     - project row ``input_noise_budget``, missed (1390, 1151 and 1650 µVrms at tt, slow_cold and fast_hot, pending); the
        stretch row ``input_noise`` unmet, with the floor arithmetic in its
        pending reason
    * - 25
@@ -345,13 +347,15 @@ printed (run ``ci-final``).
        so a start-up hold ties the slaves' lags to the master's for about
        4 µs (``ifc_core`` design notes, design failure Relaxation cycle of
        the slaves' CM loops after power-down release).
-     - project rows ``cm_tracking_a`` and ``cm_tracking_b``, met (0.74 and
-       0.91 mV, one sigma of 16 samples); ``f0_extreme_mismatch``,
+     - project rows ``cm_tracking_a`` and ``cm_tracking_b``, met (0.68 and
+       0.67 mV, one sigma of 16 samples); ``f0_extreme_mismatch``,
        ``f0_extreme_cold_mismatch``, ``f0_extreme_hot_mismatch`` and
        ``trim_code_extreme_mismatch`` at slow_cold and fast_hot, eight
-       samples each, missed and pending: slow_cold sample 2 reads 18.93 MHz
-       at −20 °C and 18.86 MHz at 85 °C after its 27 °C trim, four slow_cold
-       samples trim to code 15 and one fast_hot sample to code 0
+       samples each, missed and pending: slow_cold samples 2, 3 and 6 read
+       18.79 to 18.93 MHz at −20 °C and samples 1 and 6 18.79 and 18.85 MHz
+       at 85 °C after their 27 °C trim, three slow_cold samples trim to code
+       15 and three fast_hot samples to code 0 (the devices added to the
+       signal path gave every sample new draws)
    * - 26
      - More DC gain in the CMFB loops moves their crossover onto pcm's own
        pole.
@@ -381,8 +385,16 @@ printed (run ``ci-final``).
      - The BER estimate takes the whole channel's noise and counts a false
        1 at the release level.
      - minor
-     - Left to the next step.
-     - not yet built
+     - The noise comes from ``.noise`` of the biquad at B and of the gain
+       stage alone, weighted by the detector's envelope response from an
+       AC run of the detector, and a false 1 is counted at the slicer's set
+       level. The blocks' sum agrees with the whole channel's ``.noise``
+       within 0.1 % at every corner.
+     - ``tests/test_model.py`` (the false-one term against scipy's Rayleigh
+       tail and against drawn Gaussian noise, passed); project rows
+       ``sensitivity_noise_free`` (met, 8.8 to 9.5 mVpp) and
+       ``sensitivity_ber_estimate`` (11.4 to 12.6 mVpp, missed at fast_hot,
+       pending)
    * - 30
      - A noise or AC file cut at a row boundary, or with a garbled first
        row, was read without error.
@@ -390,12 +402,57 @@ printed (run ``ci-final``).
      - The readers check the requested start, stop and point count and
        skip no first line.
      - pytest with the cut and garbled cases in ``tests/cases``, passed
-   * - 31 to 36
-     - Sensitivity, strong inputs, blocking, IBIAS drift after trim and
-       the PD edge rate.
-     - serious to minor
-     - Left to the next step.
-     - not yet built
+   * - 31
+     - The gain stage's first pair is DC-coupled to its second, so node B's
+       offset reaches the second pair amplified.
+     - serious
+     - The stages are AC-coupled (1 pF into 1 MΩ, 0.16 MHz), and the second
+       pair's gates are biased from a replica of the first stage's output
+       level.
+     - project rows ``ook_margin_one`` and ``ook_margin_one_mismatch``
+       (met, 27.9 mV or more at the corners, 30.4 mV or more over the eight
+       samples, against 12 mV)
+   * - 32
+     - 12 mVpp lost bits on the extracted core, and 20 mVpp kept only 2 to
+       4 dB.
+     - serious
+     - A quiet envref (case 42), a threshold of nU_T ln(4/3), and a slicer
+       pair in weak inversion with 1.77 mV of offset (one sigma) that
+       switches in about 60 ns at 3 mV of overdrive.
+     - 10 mVpp received without error at the three corners (nominal runs,
+       signal path notes); the ook margin rows (met); the model's
+       sensitivity rows (case 29)
+   * - 33
+     - Strong inputs stretch every 1 bit, and above about 0.35 Vpp the
+       biquad overloads.
+     - serious
+     - A GAIN pin that closes a native shunt across INP and INN for about
+       20 dB less, and a hold sink of four half-unit stacks instead of
+       three.
+     - project rows ``gain_reduction`` (met, 16.7 to 23.1 dB at −20 and
+       85 °C), ``reduced_gain_bit_errors`` (met, 0 at 1 Vpp) and
+       ``reduced_gain_pulse_width`` (missed, 0.325 µs against 0.3 µs,
+       pending); ``make amplitudes`` (pulses within 0.3 µs from 10 mVpp to
+       about 800 mVpp with GAIN low above 100 mVpp, datasheet)
+   * - 34
+     - A continuous interferer at 10 MHz holds DATA high.
+     - minor
+     - The datasheet gives the largest interferer at 10 and 40 MHz with
+       which 20 mVpp still slices.
+     - ``make blocking`` (conditions note, datasheet)
+   * - 35
+     - f0 after trim follows IBIAS through the PTAT share.
+     - minor
+     - The datasheet gives the sensitivity (−0.24 % per % at tt, −0.38 % at
+       slow_cold) and the drift allowed after trim (−4.7 % to +3.8 %).
+     - ``make ibias`` (conditions note)
+   * - 36
+     - A slow PD edge moves READY out of its 129 to 130 cycles.
+     - minor
+     - The pin table asks PD to fall in at most 35 ns. The runs also found
+       the clock gate racing the synchroniser from somewhere between 200 ns
+       and 1 µs of fall (sequencer notes); no Schmitt input was built.
+     - ``make pd-edge`` (conditions note)
    * - 37
      - The first array's A and B carried about a fifth of their 2 pF as
        wiring, a pin swap offset both sides of every unit, the MIM bottom
@@ -414,12 +471,23 @@ printed (run ``ci-final``).
      - minor
      - Left to the plan's third step.
      - not yet built
-   * - 39, 40
+   * - 39
      - res_high_po widths outside the kit's in ``ifc_bias`` and
-       ``ifc_amp``, and a gain mode set by the sequencer.
-     - minor, serious
-     - Left to the next step.
-     - not yet built
+       ``ifc_amp``.
+     - minor
+     - Every res_high_po device is now at 0.35, 0.69, 1.41 or 5.73 µm, and
+       the gain stage's loads and the PTAT resistor share 1.41 µm.
+     - the netlists; every row of the channel
+   * - 40
+     - A gain mode set by the sequencer cannot change after READY and starts
+       in an arbitrary state.
+     - serious
+     - A GAIN pin instead (case 33), static while READY is high, gated off
+       by PD in a NOR beside the shunt. GAIN does not pass through the
+       sequencer, so the sequencer's reset test does not see it; the power
+       bench checks the shunt open in power-down with GAIN low instead.
+     - every bench drives GAIN; project row ``shunt_off_in_power_down``
+       (met, 3.4 nV or less)
    * - 41
      - Documents stated old runs.
      - minor
@@ -432,9 +500,11 @@ printed (run ``ci-final``).
        again by ``make model-spread`` on the tree with the mirrored loops;
        its rc_ff_high run failed because the .noise operating point fell
        back to a transient start, and stays listed as failed there.
-     - the documents, read against run ``ci-final``
+     - the documents, read against run ``ci-b16e216``
    * - 42
      - envref moves with the signal.
      - serious
-     - Left to the next step.
-     - not yet built
+     - envref is the replica's hold itself, and the replica's gates see vdet
+       through a 0.5 µs filter. It moved by at most 0.8 mV over the 20 mVpp
+       pattern at tt and fast_hot (signal path notes).
+     - the ook margin figures of every corner and sample (met)
