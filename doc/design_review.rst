@@ -31,8 +31,8 @@ First review
        comes from the ΔV\ :sub:`GS`/R reference, against the constant I_REF
        (``ifc_core``, injection section).
      - rows ``f0`` and ``f0_mismatch`` at −20, 27 and 85 °C at every corner
-       (``ac`` bench), met: 19.55 to 20.40 MHz over corners and temperatures,
-       19.62 to 20.42 MHz over the samples
+       (``ac`` bench), met: 19.54 to 20.41 MHz over corners and temperatures,
+       19.55 to 20.44 MHz over the samples
    * - 2
      - Four bits at 3 % span only 1.03\ :sup:`15` = 1.56, while f0 spreads
        about 1.62 to 1.65 over the kit's RC corners; the step and the span
@@ -90,7 +90,7 @@ First review
      - serious
      - The triode device is W/L = 0.65/1.2 and the error amplifier's output
        stage reaches VDD − 0.1 V at 5 µA (``ifc_core``, ``ifc_erramp``).
-     - row ``f0`` at slow_cold and 85 °C, met (19.55 MHz) since the triode was
+     - row ``f0`` at slow_cold and 85 °C, met (19.54 MHz) since the triode was
        resized (case 14); project row ``vc_headroom``, met (0.154 V there)
    * - 9
      - The tuning loop's gain doubles at ff, −20 °C and code 0, where no
@@ -152,7 +152,7 @@ simulation that shows it.
        10 µs.
      - Fixed. ``ifc_slicer`` ties its gain-stage output to a rail in
        power-down, and the power bench measures after activity and a 10 ms
-       sleep: 1.70 nA at tt, 1.19 nA at slow_cold and 9.33 nA at fast_hot
+       sleep: 1.72 nA at tt, 1.21 nA at slow_cold and 9.39 nA at fast_hot
        against 1 µA (row ``powerdown_current``, met).
    * - 2
      - READY could rise before f0 is within 5 %, with every row met, since
@@ -223,9 +223,9 @@ below are those of run ``ci-b16e216``.
        check gave 3.4 mV on A and 6.0 mV on B (one sigma, 8 draws), so the
        CMFB loops are now the mirrored loops of case 25.
      - project rows ``f0_cold_mismatch`` and ``f0_hot_mismatch`` (16
-       samples), met: 19.47 to 20.21 MHz and 19.50 to 20.59 MHz. The rows
-       ``cm_tracking_a`` and ``cm_tracking_b`` measure the error itself: 0.74
-       and 0.91 mV, met (case 25)
+       samples), met: 19.31 to 20.29 MHz and 19.65 to 20.63 MHz. The rows
+       ``cm_tracking_a`` and ``cm_tracking_b`` measure the error itself: 0.68
+       and 0.67 mV, met (case 25)
    * - 16
      - The slicer's offset lets three of eight mismatch samples hold DATA
        high.
@@ -279,8 +279,8 @@ below are those of run ``ci-b16e216``.
      - ``ac`` finds the 34 triodes of ``ifc_gmc`` (gate on ``vc``) in
        either netlist form and adds its own capacitors on their nets;
        ``stab`` breaks its loops at ``ifc_tune``'s driving pins.
-     - rows ``q`` (4.61 or more) and ``q_source_wiring`` (at −20, 27 and
-       85 °C, 4.10 or more), met on the extracted core. The stab rows run there
+     - rows ``q`` (4.59 or more) and ``q_source_wiring`` (at −20, 27 and
+       85 °C, 4.09 or more), met on the extracted core. The stab rows run there
        too; ``string_servo_margin`` read 44.0° at fast_hot and −20 °C, and is
        65.8° or more since the servo's Miller capacitor was enlarged
    * - 21
@@ -294,7 +294,7 @@ below are those of run ``ci-b16e216``.
      - minor
      - The deck of ``signoff/core.toml`` includes ``ifc_tune`` and
        ``ifc_bias`` as schematics.
-     - row ``core_q``, met (4.81 to 5.01)
+     - row ``core_q``, met (4.78 to 4.98)
    * - 23
      - The PTAT share was to come from the drawn string, which stays a
        schematic.
@@ -373,7 +373,7 @@ printed (run ``ci-b16e216``).
        matrix only printed as a diagnostic. A copy with a Gm1 group of
        four units disagrees by 11.0 % (model notes, run
        ``work/gm1four/work/gm1_four``, schematic).
-     - row ``model_f0`` (met, 0.63 to 1.45 %); the model notes' run
+     - row ``model_f0`` (met, 0.64 to 1.46 %); the model notes' run
    * - 28
      - g from the master's law alone is 0.5 to 2.8 % off the built core,
        and the C terms left out gates on A and B.
@@ -463,7 +463,7 @@ printed (run ``ci-b16e216``).
        asserts, A and B at 191 fF each (9.5 % of 2 pF, 0.3 % apart), via
        stacks at both ends, fill blocked over the array, Magic's antenna
        check, and wire loads in ``ifc_core`` from a floorplan.
-     - ``signoff/core.toml`` (PASS: DRC, LVS, extraction, ``core_q`` 4.81 to 5.01 and the layout
+     - ``signoff/core.toml`` (PASS: DRC, LVS, extraction, ``core_q`` 4.78 to 4.98 and the layout
        fault); the antenna check in ``make test``
        (pending ``tool:`` row); every row on the new extraction
    * - 38
