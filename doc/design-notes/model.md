@@ -258,13 +258,28 @@ noise. The noise-free sensitivity is the input whose envelope just reaches
 a_on, 2 a_on divided by the gain to the detector.
 
 In the run `work/mb_ber_tt` (tt, the tree before the signal path's second
-version, extracted core) the blocks give 13.37 mVrms at the detector input
+version, extracted core) the blocks gave 13.37 mVrms at the detector input
 against 13.37 mVrms from the whole channel's own `.noise`, so the split
-loses nothing. The detector's envelope response falls by 3 dB at 3.0 MHz,
-and the envelope sees 10.7 mVrms of it. With a_on at 130 mV that gives a
-noise-free sensitivity of 11.3 mVpp and 13.9 mVpp at a BER estimate of
-1e-3; the false-one term alone is 1e-32, so the threshold can come down
-a long way before noise sets it.
+loses nothing. On the released signal path (run `ci-b16e216`, the
+`.ci/run` on a clean clone of commit b16e216, extracted core):
+
+| Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Noise at the detector input, blocks (whole channel) | 14.85 (14.85) mVrms | 10.57 (10.57) mVrms | 19.36 (19.36) mVrms |
+| Detector's envelope bandwidth (−3 dB) | 3.00 MHz | 2.56 MHz | 3.50 MHz |
+| Noise as the envelope sees it, σ | 11.92 mVrms | 8.17 mVrms | 16.01 mVrms |
+| Threshold envref − env, idle | 12.38 mV | 10.67 mV | 14.62 mV |
+| Slicer's set level above envref | 3.52 mV | 4.08 mV | 2.54 mV |
+| a_on (detector input, peak) | 112.7 mV | 102.3 mV | 126.9 mV |
+| Gain from the pins to the detector input | 25.61 | 21.65 | 27.42 |
+| Noise-free sensitivity | 8.80 mVpp | 9.45 mVpp | 9.26 mVpp |
+| False-one rate alone (estimate) | 4.1e-20 | 8.0e-35 | 2.3e-14 |
+| BER at 20 mVpp (estimate) | 2.0e-20 | 4.0e-35 | 1.1e-14 |
+| Input at a BER of 1e-3 (estimate) | 11.44 mVpp | 11.60 mVpp | 12.55 mVpp |
+
+The input at 1e-3 sits about 3.1 σ of envelope noise above a_on, so at
+fast_hot, where the threshold and the noise are both largest, it misses
+the project's 12 mVpp by 0.55 mVpp (pending list).
 
 ## Spread outside CI
 
