@@ -689,3 +689,35 @@ timepoints and 173, 331 and 382 s. The decks did the same work, so the
 machine's speed moved by about two to one between these runs, and the
 30-minute aim, met in the run of be0ce20, was missed by 37 s in this one.
 It stands on the pending list as `ci_time`.
+
+The `.ci/run` on a clean clone of b16e216 (run `ci-b16e216`: the second
+signal path, the GAIN pin with the `ook_reduced` bench and the shunt fault,
+the model's block noise, and the model's VC sweep in 20 mV steps) took
+23 min 20 s on 8 cores and 7,774 CPU-seconds (7,522 user and 252 system),
+out folder `build/signoff/ifchannel` of that clone:
+
+| Bench | Runs | CPU, all runs | CPU of one run |
+| --- | --- | --- | --- |
+| ac | 45 | 1,168 s | 54.4, 53.5 and 105.1 s for the corner runs at 27 °C, 22 to 46 s for the other corner runs, 15 to 30 s a mismatch sample |
+| ook | 11 | 3,728 s | 318 to 360 s |
+| ook_reduced | 1 | 175 s | 175 s |
+| wake | 3 | 988 s | 311 to 361 s |
+| model | 3 | 328 s | 105 to 114 s |
+| stab | 9 | 252 s | 21 to 37 s |
+| noise | 3 | 84 s | 23 to 33 s |
+| flow | 1 | 69 s | 69 s |
+| logic | 1 | 3 s | 3 s |
+
+The faults of the channel took 195 s of wall time, of which the model runs
+of `tune_injection_count` used 286 CPU-seconds and the ac runs of
+`shunt_gate_phase` 82. The model bench fell from 137 to 220 s a run in the
+run of 12e6b1c to 105 to 114 s here, because its unit block sweeps VC in
+20 mV steps instead of 5 mV; on the same tree at tt that step moved f0 by
+5 ppm and cut the run from 188 to 103 s (`work/mb_ber_tt` against
+`work/mb_vc20_tt`, model bench). Three ac runs of this run were at each
+corner's own temperature for the row `gain_reduction`; that row is now
+judged at −20 and 85 °C, on the ac runs that the f0 rows make anyway, so
+those three runs (92 s) go, and its fault reruns six short ac runs. The
+fast_hot corner ac run at 27 °C stays over its minute, so `ac_run_time`
+stays on the pending list. On 2 cores the 7,774 CPU-seconds would take
+about 65 minutes, an estimate from the count.

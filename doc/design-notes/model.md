@@ -277,7 +277,7 @@ loses nothing. On the released signal path (run `ci-b16e216`, the
 | BER at 20 mVpp (estimate) | 2.0e-20 | 4.0e-35 | 1.1e-14 |
 | Input at a BER of 1e-3 (estimate) | 11.44 mVpp | 11.60 mVpp | 12.55 mVpp |
 
-The input at 1e-3 sits about 3.1 σ of envelope noise above a_on, so at
+The input at 1e-3 sits about 2.8 σ of envelope noise above a_on, so at
 fast_hot, where the threshold and the noise are both largest, it misses
 the project's 12 mVpp by 0.55 mVpp (pending list).
 
