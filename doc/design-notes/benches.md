@@ -688,7 +688,7 @@ and 172, 344 and 384 s of CPU, and the ook run at tt 16,562 to 16,567
 timepoints and 173, 331 and 382 s. The decks did the same work, so the
 machine's speed moved by about two to one between these runs, and the
 30-minute aim, met in the run of be0ce20, was missed by 37 s in this one.
-It stands on the pending list as `ci_time`.
+It stood on the pending list as `ci_time` until the run below came in under the aim.
 
 The `.ci/run` on a clean clone of b16e216 (run `ci-b16e216`: the second
 signal path, the GAIN pin with the `ook_reduced` bench and the shunt fault,
