@@ -439,7 +439,8 @@ printed (run ``ci-b16e216``).
      - minor
      - The datasheet gives the largest interferer at 10 and 40 MHz with
        which 20 mVpp still slices.
-     - ``make blocking`` (conditions note, datasheet)
+     - ``make blocking`` (conditions note, datasheet): clean up to 40 mVpp
+       at 10 MHz and 56.6 mVpp at 40 MHz at tt
    * - 35
      - f0 after trim follows IBIAS through the PTAT share.
      - minor

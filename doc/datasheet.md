@@ -325,7 +325,20 @@ misses that by 0.55 mVpp and stands on the pending list.
 The figures of this section come from make targets outside CI, which
 record every run, failures too, in the conditions note.
 
-**Blocking.** BLOCKING_TEXT
+**Blocking.** With a continuous tone added at the pins, the 20 mVpp
+pattern is received without error up to these amplitudes at tt (`make
+blocking` on the tree of this release, runs in `work/conditions/blocking`,
+extracted core):
+
+| Interferer | Largest clean tone | Over the wanted signal | First tone with errors |
+| --- | --- | --- | --- |
+| 10 MHz | 40 mVpp | 6.0 dB | 47.6 mVpp (DATA held high) |
+| 40 MHz | 56.6 mVpp | 9.0 dB | 67.3 mVpp (DATA held high) |
+
+A stronger tone lifts the idle envelope past the slicer's set level and
+holds DATA high. The lower threshold that gives the 10 mVpp sensitivity
+costs blocking: on the signal path before it, the same search kept 56.6
+and 67.3 mVpp clean (conditions note of commit b674833).
 
 **IBIAS.** f0 after trim follows IBIAS through the PTAT share of the
 master's injected current. With the code found at 10 µA held, f0 moves by

@@ -8,19 +8,19 @@ The 20 mVpp pattern (1010011010 at 1 Mb/s) with a continuous tone added at the p
 
 | Interferer | Amplitude (mVpp) | Over the wanted signal (dB) | Bit errors | Received (sent 1010011010) | Bench CPU (s) | Wall (s) | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 10 MHz | 40 | 6.0 | 0 | 1010011010 | 418 | 424 | `work/conditions/blocking/ook_10mhz_40mv` |
-| 10 MHz | 56.57 | 9.0 | 0 | 1010011010 | 354 | 358 | `work/conditions/blocking/ook_10mhz_56p57mv` |
-| 10 MHz | 67.27 | 10.5 | 4 | 1111011111 | 310 | 314 | `work/conditions/blocking/ook_10mhz_67p27mv` |
-| 10 MHz | 80 | 12.0 | 5 | 1111111111 | 397 | 402 | `work/conditions/blocking/ook_10mhz_80mv` |
-| 40 MHz | 40 | 6.0 | 0 | 1010011010 | 400 | 406 | `work/conditions/blocking/ook_40mhz_40mv` |
-| 40 MHz | 56.57 | 9.0 | 0 | 1010011010 | 354 | 358 | `work/conditions/blocking/ook_40mhz_56p57mv` |
-| 40 MHz | 67.27 | 10.5 | 0 | 1010011010 | 374 | 378 | `work/conditions/blocking/ook_40mhz_67p27mv` |
-| 40 MHz | 80 | 12.0 | 4 | 1111011111 | 460 | 466 | `work/conditions/blocking/ook_40mhz_80mv` |
+| 10 MHz | 40 | 6.0 | 0 | 1010011010 | 349 | 354 | `work/conditions/blocking/ook_10mhz_40mv` |
+| 10 MHz | 47.57 | 7.5 | 5 | 1111111111 | 379 | 384 | `work/conditions/blocking/ook_10mhz_47p57mv` |
+| 10 MHz | 56.57 | 9.0 | 5 | 1111111111 | 320 | 324 | `work/conditions/blocking/ook_10mhz_56p57mv` |
+| 10 MHz | 80 | 12.0 | 5 | 1111111111 | 310 | 316 | `work/conditions/blocking/ook_10mhz_80mv` |
+| 40 MHz | 40 | 6.0 | 0 | 1010011010 | 383 | 388 | `work/conditions/blocking/ook_40mhz_40mv` |
+| 40 MHz | 56.57 | 9.0 | 0 | 1010011010 | 385 | 390 | `work/conditions/blocking/ook_40mhz_56p57mv` |
+| 40 MHz | 67.27 | 10.5 | 5 | 1111111111 | 424 | 428 | `work/conditions/blocking/ook_40mhz_67p27mv` |
+| 40 MHz | 80 | 12.0 | 5 | 1111111111 | 344 | 348 | `work/conditions/blocking/ook_40mhz_80mv` |
 
 | Interferer | Largest clean amplitude (mVpp) | Smallest with errors (mVpp) | Runs |
 | --- | --- | --- | --- |
-| 10 MHz | 56.57 | 67.27 | 4 |
-| 40 MHz | 67.27 | 80 | 4 |
+| 10 MHz | 40 | 47.57 | 4 |
+| 40 MHz | 56.57 | 67.27 | 4 |
 
 ## IBIAS drift after trim
 
