@@ -5,7 +5,7 @@ supply. It takes a 20 MHz on-off keyed IF from a 200 Ω differential source
 and gives a clean data bit. A fully differential Gm-C bandpass biquad
 (f0 = 20 MHz, Q = 5, unity centre gain) selects the channel; a master
 transconductor, locked to a trimmed res_high_po resistor, tunes every slave
-through one control voltage. A resistively loaded gain stage of about 27 dB,
+through one control voltage. A resistively loaded gain stage of about 29 dB,
 a source-follower envelope detector with a matched replica threshold, and a
 continuous-time slicer with hysteresis recover the keying. A small
 sequencer handles power-down and wake-up and holds DATA low until READY.

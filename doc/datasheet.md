@@ -5,7 +5,7 @@ source and gives the sliced data bit on a single 1.8 V supply in SKY130. A
 fully differential Gm-C bandpass biquad (f0 = 20 MHz, Q = 5, unity centre
 gain) selects the channel. A master transconductor, locked to a trimmed
 res_high_po string, sets the control voltage of every slave. A gain stage
-of about 27 dB, a source-follower envelope detector with a replica
+of about 29 dB, a source-follower envelope detector with a replica
 threshold and a continuous-time slicer follow, and a small sequencer
 handles power-down and wake-up.
 
@@ -39,7 +39,7 @@ and `build/signoff/core` of that clone, called run `ci-b16e216` below).
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | −20 to 85 °C |
 | IBIAS | 10 µA, constant over temperature, within −4.7 % and +3.8 % of its value at trim |
-| INP, INN common mode | 0.6 to 1.2 V, set by the source (0.9 V in every bench) |
+| INP, INN common mode | set by the source; 0.9 V in every bench, and the shunt's attenuation was checked from 0.6 to 1.2 V on the switch alone at tt |
 | PD fall time | at most 35 ns |
 | Signal source | 200 Ω differential, 20 MHz OOK at 1 Mb/s, 20 mVpp differential for the rows below |
 | CLK | 16 MHz while waking, static in power-down and once READY is high |
