@@ -138,7 +138,10 @@ The bench took 158, 338 and 224 s of CPU at tt, slow_cold and fast_hot on a
 machine shared with other work (the last clean-clone run took 78 to 87 s
 with the previous bench). The unit block adds 34 VC sweeps of about 260
 points and 32 AC points per condition, and away from tt every block runs at
-two conditions.
+two conditions. The unit block now sweeps VC in 20 mV steps (66 points),
+which moved f0 by 5 ppm and Q by 4e-5 at tt against 5 mV steps, and the
+bench took 105 to 114 s of CPU in run `ci-b16e216` (bench notes, Run
+times).
 
 ## A Gm1 group of four units
 
