@@ -113,6 +113,15 @@ With GAIN high, DATA's pulses stay within 0.3 µs of the bits up to about
 within 0.3 µs up to about 800 mVpp and run 0.33 µs long at 1 Vpp (`make
 amplitudes`, tt, extracted core; datasheet, section Gain select).
 
+A second `.ci/run` on a clean clone of commit dd0b992, the tree with these
+documents restated, the blocking search recorded and the attenuation row
+judged at −20 and 85 °C (16.72 to 23.08 dB), printed the same values in
+every other row, ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF
+OPEN for `signoff/ifchannel.toml` (exit 0), and took 27 min 13 s on
+8 cores and 9,121 CPU-seconds (8,836 user and 285 system). The benches did
+the same work as in the first run at about 15 % more CPU time, which is
+this machine's spread from run to run (bench notes, Run times).
+
 ## Set up, run, test
 
 The project needs, on the machine: ngspice, Yosys (with read_slang),

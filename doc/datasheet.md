@@ -135,7 +135,9 @@ signoff's own table of run `ci-b16e216`, copied unchanged from
 wording for a configuration of kind models; the array `ifc_gmc` in it is
 the extracted one.
 
-The channel (`signoff/ifchannel.toml`):
+The channel (`signoff/ifchannel.toml`). The second clean-clone run, of
+commit dd0b992, printed the same table except the attenuation row, which it
+judges at −20 and 85 °C (16.716 dB at slow_cold and 85 °C to 23.079 dB):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -721,3 +721,14 @@ those three runs (92 s) go, and its fault reruns six short ac runs. The
 fast_hot corner ac run at 27 °C stays over its minute, so `ac_run_time`
 stays on the pending list. On 2 cores the 7,774 CPU-seconds would take
 about 65 minutes, an estimate from the count.
+
+The second `.ci/run` on a clean clone, of dd0b992 (the same decks, the
+attenuation row at −20 and 85 °C and the documents restated), took 27 min
+13 s and 9,121 CPU-seconds (8,836 user and 285 system): ac 1,239 s in 42
+runs (the three runs at the corners' own temperature are gone), ook
+4,446 s, wake 1,184 s, model 376 s, stab 298 s, ook_reduced 215 s, noise
+106 s, flow 79 s, logic 4 s, and 214 s of wall time for the channel's
+faults. Every bench took about 15 to 20 % more CPU than in the run of
+b16e216 for the same work, so the margin to 10,000 CPU-seconds is about a
+tenth on this machine.
+
