@@ -272,3 +272,29 @@ edge at tt, 217 ns at slow_cold and 160 ns at fast_hot, and rises 147, 163
 and 141 ns after a 0-to-1 edge. The plan gave the hold capacitor alone
 200 ns. DATA is sampled 750 ns after each edge, so the pattern is still
 sliced right at every corner.
+
+### A smaller hold for the reduced-gain pulse width
+
+At 1 Vpp with GAIN low DATA's pulses run 0.325 µs long (run `ci-b16e216`),
+over the project's 0.3 µs: env stays at its limit for about 50 ns after a
+run of 1 bits, falls at about 0.8 mV/ns on the hold's sink current, and the
+slicer releases about 9 mV below envref. One attempt cut the env hold from
+32 × 32 to 24 × 24 µm (about 1.2 pF instead of 2.1 pF), with the sink and
+the replica unchanged, on the tree of commit e047ca2 (scratch runs in
+`work/att2` of the worktree of branch int, extracted core):
+
+| Figure | 32 × 32 µm (released) | 24 × 24 µm |
+| --- | --- | --- |
+| Pulse-width error, 1 Vpp, GAIN low, tt | +0.325 µs | +0.306 µs |
+| DATA's fall after a run, same | 0.381 µs | 0.360 µs |
+| Detector's envelope bandwidth, fast_hot | 3.50 MHz | 3.79 MHz |
+| Envelope noise, fast_hot | 16.0 mVrms | 16.3 mVrms |
+| Input at a BER estimate of 1e-3, fast_hot (model) | 12.55 mVpp | 12.64 mVpp |
+| Margins of the 1 and 0 bits, 20 mVpp, slow_cold | 27.9, 3.5 mV | 27.7, 3.1 mV |
+| Margins of the 1 and 0 bits, 20 mVpp, fast_hot | 35.0, 4.9 mV | 33.8, 4.8 mV |
+
+The smaller hold still misses 0.3 µs and widens the envelope's noise
+bandwidth, which moves the fast_hot sensitivity row further from its
+12 mVpp. It was not kept. Most of the stretch is the slew of env from its
+limit, so a discharge that grows with env's excursion above envref, rather
+than a faster linear one, is the next thing to try.
