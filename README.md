@@ -109,7 +109,7 @@ tt and 1.1e-14 at fast_hot, and reaches 1e-3 at 11.4 to 12.6 mVpp over the
 corners. These are estimates from `.noise`, not counted errors.
 
 With GAIN high, DATA's pulses stay within 0.3 µs of the bits up to about
-80 mVpp at the pins. Above 100 mVpp GAIN should be low, and then they stay
+80 mVpp at the pins (interpolated between runs at 20 and 100 mVpp). Above 100 mVpp GAIN should be low, and then they stay
 within 0.3 µs up to about 800 mVpp and run 0.33 µs long at 1 Vpp (`make
 amplitudes`, tt, extracted core; datasheet, section Gain select).
 

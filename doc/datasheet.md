@@ -49,11 +49,14 @@ and `build/signoff/core` of that clone, called run `ci-b16e216` below).
 
 With PD low and READY high, DATA follows the keying. The biquad passes the
 20 MHz carrier, the two AC-coupled stages of the gain stage raise it by
-27.7 to 29.8 dB, and the detector's env rises above envref for each 1 bit.
+27.7 to 29.8 dB (a deck of the schematic gain stage, detector and slicer
+alone, signal path notes), and the detector's env rises above envref for
+each 1 bit.
 envref sits nU_T ln(4/3) above the idle envelope (10.7 mV at slow_cold,
 12.4 mV at tt and 14.6 mV at fast_hot, model bench of run `ci-b16e216`).
-The slicer trips 2.5 to 4.1 mV either side of envref on a slow ramp and
-switches in about 60 ns at 3 mV of overdrive. At 20 mVpp DATA rises 0.12
+The slicer trips 2.5 to 4.1 mV either side of envref on a slow ramp (model
+bench) and switches in 56 to 67 ns at 3 mV of overdrive (the slicer alone,
+schematic, signal path notes). At 20 mVpp DATA rises 0.12
 to 0.15 µs and falls 0.20 to 0.30 µs after the keying's edges, over the
 corners and the eight mismatch samples.
 
@@ -258,7 +261,8 @@ CLK period, on the RTL and on the gate netlist.
 ## Gain select
 
 GAIN low closes a shunt of ten native devices (`sky130_fd_pr__nfet_03v3_nvt`,
-15 to 35 Ω over the corners and temperatures) across INP and INN, so that
+15 to 35 Ω over the corners and temperatures in operating-point runs of
+the switch alone, input notes) across INP and INN, so that
 with the 200 Ω source the biquad sees about 20 dB less. The shunt passes no
 common-mode current and has no path to VDD, and PD high holds it open
 whatever GAIN is. GAIN must be static while READY is high; a change

@@ -254,6 +254,28 @@ not settle on 1 µV there; no run separated it. The spread report first named
 such a failed run by the first line that began with "model:", one of the
 bench's own progress lines; it now takes the last, which is the error.
 
+### A blocking search stopped by the margin measurement
+
+The first `make blocking` on the released signal path stopped both searches
+at their second run (80 mVpp, `work/conditions/blocking` of branch int).
+The ook bench had printed its bit errors (5, DATA held high), then failed
+on the margins, because the slicer never fell in the record, and exited
+with 1, so the search saw a run with no result. The bench now prints the
+bit errors and leaves the margin and delay figures out when the slicer
+does not switch both ways, and exits 0; the margin and delay rows then
+fail as not measured, which `signoff sim` reported for a row on a missing
+figure of a short bench (`work/missfig`). The search ran again with the
+change and found its edges.
+
+### A PD fall option that stopped the clock before READY
+
+The wake bench was given a PD fall-time option for the datasheet's PD runs.
+Its CLK stops after 136 cycles and the run ends at 9.2 µs, so for a fall of
+about 0.7 µs or more READY would never come; this was found by reading the
+code before any such run. The option was taken out of the wake bench, and
+`ifc/conditions.py` runs its own wake command whose clock and stop time
+grow with the fall time.
+
 ## Run times
 
 CPU time of one run, one ngspice thread. The times before are the wall clock

@@ -103,45 +103,41 @@ or closes with only part of its width.
 
 The `pulses` command of the bench runs the ook bench's pattern (1010011010
 at 1 Mb/s) at a given amplitude and GAIN level and compares each DATA pulse
-with the run of 1 bits that caused it. `ifc/amplitudes.py` writes a
-configuration with one such bench per amplitude and runs them at tt
-(`python3 -m ifc.amplitudes`, out folder `work/amplitudes`). Schematic with
-the extracted core, tt, 80 points a carrier cycle. Amplitudes are
-peak-to-peak, differential, open-circuit at the 200 ohm source.
+with the run of 1 bits that caused it. `ifc/amplitudes.py` (`make
+amplitudes`) writes a configuration with one such bench per amplitude and
+runs them at tt, 80 points a carrier cycle, schematic leaves with the
+extracted core. Amplitudes are peak-to-peak, differential, open-circuit at
+the 200 ohm source. The worst width error of each run, first with the
+first signal path's detector (tree of b0927fa, `work/amplitudes` of branch
+gain) and then with the released one (the merged tree, `work/amplitudes` of
+branch int, the runs behind the datasheet's plot):
 
-| GAIN | Input | Bit errors | Width error | DATA falls after the run | env above envref |
-| --- | --- | --- | --- | --- | --- |
-| high | 10 mVpp | 5 (no pulse) | | | |
-| high | 20 mVpp | 0 | +0.061 us | 0.313 us | 35 mV |
-| high | 100 mVpp | 0 | +0.376 us | 0.475 us | 168 mV |
-| high | 300 mVpp | 0 | +0.490 us | 0.561 us | 182 mV |
-| high | 1 Vpp | 0 | +0.586 us | 0.646 us | 185 mV |
-| low | 100 mVpp | 5 (no pulse) | | | |
-| low | 300 mVpp | 0 | +0.187 us | 0.367 us | 74 mV |
-| low | 1 Vpp | 0 | +0.378 us | 0.475 us | 169 mV |
+| GAIN | Input | First detector | Released detector |
+| --- | --- | --- | --- |
+| high | 10 mVpp | nothing received | −0.146 us |
+| high | 20 mVpp | +0.061 us | +0.107 us |
+| high | 100 mVpp | +0.376 us | +0.327 us |
+| high | 300 mVpp | +0.490 us | +0.434 us |
+| high | 1 Vpp | +0.586 us | +0.526 us |
+| low | 100 mVpp | nothing received | −0.135 us |
+| low | 300 mVpp | +0.187 us | +0.184 us |
+| low | 1 Vpp | +0.378 us | +0.327 us |
 
-The low-gain run at 1 Vpp is the sign-off bench `ook_reduced`
-(`work/ook_reduced_tt`). DATA rises about 0.1 us after each run starts in
-every run that received, so the width error is the fall delay less that.
-The reduced gain behaves as the full gain at a tenth of the amplitude
-(+0.378 us at 1 Vpp against +0.376 us at 100 mVpp), and like the full gain
-it receives nothing a decade lower.
-
-The stretch comes from the detector's hold. At 1 Vpp with GAIN low, env
-reaches envref 0.33 us after the run ends and DATA falls 0.145 us later,
-while env creeps through the slicer's hysteresis. With GAIN high at 1 Vpp
-env takes 0.50 us. The row `reduced_gain_pulse_width` (0.3 us) is therefore
-missed at +0.378 us until the detector's hold discharges faster. The
-switch point we give users is 300 mVpp. Above it the full gain nears the
-biquad's overload (about 0.35 Vpp at the pins) and stretches DATA by
-0.49 us or more, while the reduced gain received cleanly at 300 mVpp and
-1 Vpp. The reduced gain received nothing at 100 mVpp, so its lower limit
-lies between 100 and 300 mVpp (near 200 mVpp if it follows the full gain's
-20 mVpp by 20 dB). Between about 70 mVpp and 300 mVpp neither level keeps
-DATA within 0.3 us with today's detector.
+Every run of the released detector received the pattern without error.
+The reduced gain behaves as the full gain at a tenth of the amplitude, so
+with the 10 mVpp sensitivity of the released signal path it receives from
+100 mVpp, and the switch point we give users is 100 mVpp. The stretch
+comes from the detector's hold: env stays at its limit while the biquad
+rings down, then falls at the rate of the hold's sink, and the slicer
+releases below envref. At 1 Vpp with GAIN low that leaves the pulses
+0.33 us long, so the row `reduced_gain_pulse_width` (0.3 us) is missed
+(pending list, and the signal path notes for an attempt with a smaller
+hold).
 
 For the CI bench `ook_reduced` runs at 40 points a carrier cycle, which gave
-+0.377 us and 0.475 us for 173 CPU-seconds against 417 (`work/coarse/out`).
++0.377 us against +0.378 us at 80 points on the first detector, for 173
+CPU-seconds against 417 (`work/coarse/out` of branch gain), and +0.325 us
+on the released one (run `ci-b16e216`).
 
 ## Design failures
 
