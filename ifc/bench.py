@@ -146,12 +146,14 @@ def trim_levels(code):
     return [1.8 if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
-def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=False, extra=()):
+def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=False, pd_cells=False,
+            extra=()):
     """The macro with its bench sources. DC values serve the trim search and the
     AC runs (1.8 V, PD low, CLK low); the transient functions serve tran only.
 
     With clock_buffer, CLK comes from a kit clock buffer, as on the chip,
-    so that its edges take about 0.2 ns. GAIN sits at the level that
+    so that its edges take about 0.2 ns; with pd_cells, PD comes through two
+    kit inverters, so that a short pulse reaches the pin as logic drives it. GAIN sits at the level that
     env['gain'] names, the full gain unless given.
     """
     lines = [
@@ -170,9 +172,10 @@ def fixture(env, vdd_tran, pd_tran, clk_tran, input_lines, code=0, clock_buffer=
         "Xbg_diode bgd bgd vbg vbg sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xbg_out ibias bgd vbg vbg sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "",
-        "* control pins through a source impedance",
+        "* control pins through a source impedance, PD through two kit inverters on request",
         f"Vpd pd_src 0 dc 0 {pd_tran}",
-        "Rpd pd_src pd 1k",
+        *(["Xpd1 pd_src 0 0 vdd vdd pd_b sky130_fd_sc_hd__inv_1",
+           "Xpd2 pd_b 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1"] if pd_cells else ["Rpd pd_src pd 1k"]),
         f"Vclk clk_src 0 dc 0 {clk_tran}",
         "Xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4" if clock_buffer
         else "Rclk clk_src clk 1k",
@@ -769,11 +772,11 @@ def print_cpu(before):
     print(f"cpu_s = {used:.1f}")
 
 
-def key_waveform():
+def key_waveform(pattern=PATTERN, first=FIRST_BIT):
     points = ["0 0"]
     previous = 0.0
-    for index, bit in enumerate(PATTERN):
-        start = FIRST_BIT + index * BIT
+    for index, bit in enumerate(pattern):
+        start = first + index * BIT
         level = 1.0 if bit == "1" else 0.0
         points += [f"{start:g} {previous:g}", f"{start + 2e-9:g} {level:g}"]
         previous = level
@@ -912,6 +915,106 @@ def command_wake(env):
     print(f"t_ready_us = {t_ready * 1e6:.4f}")
     print(f"ready_cycles = {t_ready / CLK_PERIOD:.3f}")
     print(f"ready_margin_us = {(t_ready - settle) * 1e6:.3f}")
+    return 0
+
+
+# PD pulses on the awake, tuned channel (PD low at the operating point, READY
+# preset): the first rises at PULSE_START, each stays high for its width and
+# the next rises PULSE_GAP after the one before has fallen. CLK runs from half
+# a period after the last fall until just past READY. A, B and VC are read
+# against their tuned values over RECOVERY_WINDOW ending RECOVERY_AT after the
+# last release, before any signal, and the pattern follows from
+# PULSE_FIRST_BIT after that release. The step is the wake bench's, twenty
+# points a carrier cycle: this case counts bits and takes no margins, and at
+# tt forty points moved env - envref at the 1 bits by 0.9 mV and at the 0
+# bits by less than 0.01 mV, for 21,801 time points against 13,882 (bench
+# notes).
+PULSE_START = 0.2e-6
+PULSE_EDGE = 2e-9
+PULSE_GAP = 5e-6
+PULSE_PATTERN = "1110100101"
+RECOVERY_AT = 10e-6
+RECOVERY_WINDOW = 0.5e-6
+PULSE_FIRST_BIT = RECOVERY_AT
+PULSE_STEP = WAKE_STEP
+PULSE_VECTORS = ["pd", "ready", "data", "xdut.vc", "xdut.xcore.ap", "xdut.xcore.an", "xdut.bpp",
+                 "xdut.bpn", "xdut.xcore.xtune.hold", "xdut.env", "xdut.envref"]
+
+
+def pulse_sources(vdd, widths):
+    """PD's source high for each of `widths` in turn, between the half-supply
+    points of its edges; CLK from half a period after the last release, which
+    is returned too."""
+    points, rise = [(0.0, 0.0)], PULSE_START
+    for width in widths:
+        fall = rise + width
+        points += [(rise, 0.0), (rise + PULSE_EDGE, vdd), (fall, vdd), (fall + PULSE_EDGE, 0.0)]
+        rise = fall + PULSE_EDGE + PULSE_GAP
+    release = fall + PULSE_EDGE / 2
+    pd = "pwl(" + " ".join(f"{t:.7g} {v:g}" for t, v in points) + ")"
+    return pd, clock_points(vdd, release + CLK_PERIOD / 2, CLK_CYCLES), release
+
+
+def command_pd_pulse(env, widths, step=PULSE_STEP):
+    """PD pulsed high for each of `widths` on the awake channel, then the
+    pattern at OOK_VPP after READY: bit errors, and how far A's and B's common
+    modes and VC stand from their tuned values RECOVERY_AT after the last
+    release."""
+    vdd = env["vdd"]
+    pd, clock, release = pulse_sources(vdd, widths)
+    first_bit = release + PULSE_FIRST_BIT
+    carrier = f"{OOK_VPP / 4:g} * v(key) * sin(2 * pi * {TARGET_HZ:g} * time)"
+    source = [f"Vkey key 0 {key_waveform(PULSE_PATTERN, first_bit)}"] + ac_input(carrier, "-" + carrier)
+    print(f"pd_pulse: PD high for {', then '.join(f'{w * 1e9:g} ns' for w in widths)}, pattern "
+          f"{PULSE_PATTERN} at {OOK_VPP * 1e3:g} mVpp from {PULSE_FIRST_BIT * 1e6:g} us after the release")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    session = open_session(env, "pd_pulse", fixture(env, "", pd, clock, source, clock_buffer=True,
+                                                    pd_cells=True, extra=ready_preset() + KLU))
+    last_sample = first_bit + (len(PULSE_PATTERN) - 0.5) * BIT + LATENCY
+    stop = last_sample + 10e-9
+    try:
+        trim_search(session, env, keep_guesses=False)
+        data = transient(session, env, "pd_pulse", stop, PULSE_VECTORS, step, WAKE_TRTOL)
+    finally:
+        session.close()
+    print_cpu(before)
+    time, pd_pin, ready, data_pin, vc, ap, an, bpp, bpn, hold, envelope, reference = data.T
+    released = 0.0
+    for index in range(len(widths)):
+        rise = measure.crossing(time, pd_pin, vdd / 2, rising=True, after=released)
+        released = measure.crossing(time, pd_pin, vdd / 2, rising=False, after=rise)
+        print(f"pd: pulse {index + 1} high for {(released - rise) * 1e9:.2f} ns at the pin")
+    print(f"pd_high_ns = {(released - rise) * 1e9:.2f}")
+    if ready[0] < vdd / 2:
+        raise BenchError("READY is not high at the operating point")
+    # the start-up hold after the release, zero when it is already low
+    held = 0.0
+    if float(np.interp(released, time, hold)) > vdd / 2:
+        held = measure.crossing(time, hold, vdd / 2, rising=False, after=released) - released
+    print(f"hold_after_release_us = {held * 1e6:.3f}")
+    try:
+        t_ready = measure.crossing(time, ready, vdd / 2, rising=True, after=released) - released
+        print(f"t_ready_us = {t_ready * 1e6:.4f}")
+    except measure.MeasureError:
+        print("pd_pulse: READY did not rise again after the release")
+    start, end = released + RECOVERY_AT - RECOVERY_WINDOW, released + RECOVERY_AT
+    shifts = {}
+    for label, signal in (("cm_a", (ap + an) / 2), ("cm_b", (bpp + bpn) / 2), ("vc", vc)):
+        shifts[label] = (measure.window_mean(time, signal, start, end) - signal[0]) * 1e3
+        print(f"{label}_shift_mv = {shifts[label]:.4f}")
+    print(f"recovery_mv = {max(abs(value) for value in shifts.values()):.4f}")
+    errors, received, levels = 0, "", {"0": [], "1": []}
+    for index, bit in enumerate(PULSE_PATTERN):
+        sample = first_bit + index * BIT + BIT / 2 + LATENCY
+        got = "1" if float(np.interp(sample, time, data_pin)) > vdd / 2 else "0"
+        received += got
+        errors += got != bit
+        levels[bit].append(float(np.interp(sample, time, envelope - reference)))
+    print(f"sent {PULSE_PATTERN} received {received}")
+    print(f"bit_errors = {errors}")
+    # env - envref at the sampling instants, for comparison between runs
+    print(f"env_one_min_mv = {min(levels['1']) * 1e3:.2f}")
+    print(f"env_zero_max_mv = {max(levels['0']) * 1e3:.2f}")
     return 0
 
 
@@ -1079,7 +1182,8 @@ def command_stab(env):
 
 
 COMMANDS = {"ac": command_ac, "ook": command_ook, "wake": command_wake, "noise": command_noise,
-            "stab": command_stab, "seq": command_seq, "pulses": command_pulses}
+            "stab": command_stab, "seq": command_seq, "pulses": command_pulses,
+            "pdpulse": command_pd_pulse}
 
 
 def main(argv=None):
@@ -1097,6 +1201,8 @@ def main(argv=None):
     parser.add_argument("--ibias-scale", type=float, default=1.0, help="IBIAS over its nominal 10 uA")
     parser.add_argument("--gain", choices=sorted(GAIN_LEVELS), default="normal",
                         help="pulses: GAIN's level")
+    parser.add_argument("--pd-high", type=float, nargs="+",
+                        help="pdpulse: PD's high time of each pulse in turn (s)")
     args = parser.parse_args(argv)
     if (args.interferer_hz is None) != (args.interferer_vpp is None):
         parser.error("--interferer-hz and --interferer-vpp go together")
@@ -1108,6 +1214,10 @@ def main(argv=None):
                                interferer) or 0
         if args.bench == "pulses":
             return command_pulses(env, args.vpp, args.gain, args.max_step or OOK_STEP) or 0
+        if args.bench == "pdpulse":
+            if not args.pd_high or min(args.pd_high) <= 0:
+                parser.error("pdpulse needs a positive --pd-high")
+            return command_pd_pulse(env, args.pd_high, args.max_step or PULSE_STEP) or 0
         if args.bench == "seq":
             return command_seq(env, args.max_step or WAKE_STEP, args.trtol or WAKE_TRTOL,
                                args.edge_step) or 0

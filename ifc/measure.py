@@ -207,6 +207,18 @@ def largest_difference(time_a, a, time_b, b, start, stop):
     return float(np.max(np.abs(np.interp(grid, time_a, a) - np.interp(grid, time_b, b))))
 
 
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of signal from start to stop (trapezoids on the
+    record's own points, the ends interpolated)."""
+    time, (signal,) = _record(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window is outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
 def _record(time, *signals):
     """Equal finite vectors on a rising time axis."""
     time = np.asarray(time, dtype=float)

@@ -308,3 +308,25 @@ def test_edge_delays_fail_on_a_missing_or_swapped_edge():
         measure.edge_delays(OOK_TIME, output, 0.9, [(1e-6, True), (3e-6, False)], 0.1e-6)
     with pytest.raises(measure.MeasureError):
         measure.edge_delays(OOK_TIME, np.zeros_like(OOK_TIME), 0.9, [(1e-6, True)], 0.8e-6)
+
+
+def test_window_mean_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = 2 * time / 1e-6
+    # the mean of a ramp from 0.5 to 1.5 over the window, and of a constant
+    assert measure.window_mean(time, ramp, 0.25e-6, 0.75e-6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.window_mean(time, np.full_like(time, 0.3), 0.1e-6, 0.2e-6) == pytest.approx(0.3)
+
+
+def test_window_mean_weights_by_time():
+    # unequal steps: the level held longer counts longer
+    time = np.array([0.0, 0.1, 0.2, 1.0])
+    level = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.window_mean(time, level, 0.0, 1.0) == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 0.5), (0.5, 1.1), (0.6, 0.4)])
+def test_window_mean_fails_outside_the_record(start, stop):
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, start, stop)

@@ -62,3 +62,32 @@ def test_largest_difference_outside_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.largest_difference(time, time, time, time, 0, 2e-6)
+
+
+def pwl_points(text):
+    values = [float(v) for v in text[text.index("(") + 1:text.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("widths", [[10e-9], [1e-6], [10e-9, 1e-6]])
+def test_pd_pulses_have_their_widths_at_half_supply(widths):
+    from ifc import bench
+    pd, clock, release = bench.pulse_sources(1.8, widths)
+    time, level = pwl_points(pd)
+    assert np.all(np.diff(time) > 0)
+    grid = np.linspace(0, time[-1], 2_000_001)
+    trace = np.interp(grid, time, level)
+    found, after = [], 0.0
+    for _ in widths:
+        rise = measure.crossing(grid, trace, 0.9, rising=True, after=after)
+        after = measure.crossing(grid, trace, 0.9, rising=False, after=rise)
+        found.append(after - rise)
+    assert found == pytest.approx(widths, abs=2e-12)
+    assert after == pytest.approx(release, abs=2e-12)
+    # no third pulse, and PD stays low to the end
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(grid, trace, 0.9, rising=True, after=after)
+    # CLK's first rising edge comes half a period after the last release
+    clk_time, clk_level = pwl_points(clock)
+    first_rise = measure.crossing(clk_time, clk_level, 0.9, rising=True)
+    assert first_rise == pytest.approx(release + bench.CLK_PERIOD / 2 + bench.CLK_EDGE / 2, abs=1e-12)
