@@ -509,3 +509,10 @@ printed (run ``ci-b16e216``).
        through a 0.5 µs filter. It moved by at most 0.8 mV over the 20 mVpp
        pattern at tt and fast_hot (signal path notes).
      - the ook margin figures of every corner and sample (met)
+   * - 43
+     - A 10 ns PD pulse on an awake channel sets no start-up hold; the
+       biquad stays deaf while READY rises.
+     - serious
+     - PD must stay high for at least 1 µs (datasheet, Pins).
+     - rows ``pd_pulse_bit_errors``, ``pd_pulse_recovery`` (met);
+       ``pd_pulse_short_bit_errors`` (pending)

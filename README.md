@@ -24,8 +24,8 @@ sequencer handles power-down and wake-up and holds DATA low until READY.
 ```
 
 Pins: VDD, VSS; INP, INN (IF input, AC-coupled inside); IBIAS (10 µA sunk);
-PD (power-down, active high, high while VDD ramps, falling in at most
-35 ns); GAIN (high for the full gain, low for about 20 dB less from a shunt
+PD (power-down, active high, high while VDD ramps, high for at least 1 µs,
+falling in at most 35 ns); GAIN (high for the full gain, low for about 20 dB less from a shunt
 across INP and INN, static while READY is high); CLK (16 MHz, static while
 PD is high); TRIM[3:0] (static f0 trim, code 0 is the lowest f0); DATA
 (sliced data, low until READY); READY (high 129 to 130 CLK cycles after PD

@@ -25,7 +25,7 @@ and `build/signoff/core` of that clone, called run `ci-b16e216` below).
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | IF input, AC-coupled inside, biased to VCM |
 | IBIAS | analog in | 10 µA sunk from a current source on the bench's rail |
-| PD | digital in | power-down, active high; must be high while VDD ramps, and must fall in at most 35 ns |
+| PD | digital in | power-down, active high; must be high while VDD ramps, must stay high for at least 1 µs, and must fall in at most 35 ns |
 | GAIN | digital in | gain select, static while READY is high: high for the full gain, low for about 20 dB less from a shunt across INP and INN; PD high opens the shunt |
 | CLK | digital in | 16 MHz; runs from PD release until READY, static while PD is high |
 | TRIM[3:0] | digital in | static f0 trim; code 0 gives the lowest f0 |
@@ -61,12 +61,20 @@ to 0.15 µs and falls 0.20 to 0.30 µs after the keying's edges, over the
 corners and the eight mismatch samples.
 
 PD high gates every bias current, clamps the control voltage and holds the
-sequencer in reset. When PD falls, the PTAT reference starts, the
-common-mode loops of the biquad's nodes run on the master's integrator
-for about 4 µs (a start-up hold inside the core that ends by itself), the
+sequencer in reset. When PD falls, the PTAT reference starts and the
+common-mode loops of the biquad's nodes run on the master's integrator for
+about 4 µs (a start-up hold inside the core that ends by itself). A
+shorter PD pulse on an awake channel can end before the hold is set again;
+the biquad's common-mode loops then stay in a relaxation cycle while READY
+still rises (a 10 ns pulse at tt fails in run `pd-1c0c830`, `signoff sim`
+of the pd_pulse_short bench on commit 1c0c830, extracted core: 4 of the 10
+bits sent after READY lost). Raising PD again for 1 µs recovers the
+channel (the same bench with `--pd-high 10e-9 1e-6`, a 1 µs pulse 5 µs
+after the 10 ns one, at tt on commit 1c0c830: no bit lost). Meanwhile the
 tuning loop settles f0, and the sequencer counts 128 gated CLK cycles
 after a two-flop synchroniser before it raises READY and stops its own
-clock. DATA is the slicer output ANDed with READY. With CLK at 16 MHz,
+clock.
+DATA is the slicer output ANDed with READY. With CLK at 16 MHz,
 READY comes 129 to 130 cycles (8.06 to 8.13 µs) after PD falls, and f0 has
 settled within 5 % 2.6 to 4.1 µs before that.
 

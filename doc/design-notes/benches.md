@@ -15,6 +15,7 @@ supply, because the start-up is what it measures.
 | ook | PD low, CLK low, GAIN high, trim code set, READY preset | 10 bits at 1 Mb/s from 0.5 µs | 0.625 ns, trtol 7 |
 | ook_reduced | as ook, GAIN low | the same 10 bits at 1 Vpp | 1.25 ns, trtol 7 |
 | wake | PD high, CLK low | PD falls at 0.2 µs, 136 CLK cycles, stop 9 µs after PD falls | 2.5 ns, trtol 7, short steps after each clock edge |
+| pd_pulse, pd_pulse_short | as ook, PD through two kit inverters | PD high for 1 µs (10 ns) from 0.2 µs, 136 CLK cycles from half a period after the release, the bits 1110100101 at 20 mVpp from 10 µs after the release | 2.5 ns, trtol 7, short steps after each clock edge |
 | power | PD low, CLK low | PD rises at 1 µs, 10 ms of sleep | 100 µs, gear |
 | startup | VDD at zero | VDD ramps to the supply in 1 µs with PD high, PD falls at 4 µs | ngspice's own |
 
@@ -39,6 +40,22 @@ runs the ook bench with GAIN at a given level and compares DATA's pulses
 with the runs of 1 bits sent (`ifc/pulses.py`). `ook_reduced` takes 40
 points a carrier cycle instead of 80; at 1 Vpp that moved the pulse widths
 by 0.6 ns and cut its CPU time from 417 s to 173 s (runs of branch gain).
+
+The `pdpulse` command behind `pd_pulse` and `pd_pulse_short` starts from
+the ook bench's awake, tuned operating point and pulses PD high once or
+more (`--pd-high W [W2 ...]`, each next pulse 5 µs after the one before).
+It reads A's and B's common modes and VC as their mean over the 0.5 µs
+before 10 µs after the last release against their operating-point
+values (`recovery_mv`, the largest of the three), then counts the bits of
+the pattern that follows, and prints the start-up hold after the release
+and READY's time. Its step is the wake bench's 2.5 ns, twenty points a
+carrier cycle, because it only counts bits: with 1 µs of PD at tt, 1.25 ns
+gave env − envref at the 1 bits at least 48.97 mV and at the 0 bits at
+most −12.43 mV, and 2.5 ns gave 48.09 and −12.43 mV, the same bits and
+the same recovery figure, in 13,882 time points against 21,801 and 455 s of
+CPU against 654 s (`signoff sim` at tt on the working tree before commit
+1c0c830, whose bench took one pulse and its step from `--max-step`;
+scratch run folders, not kept).
 
 The wake bench measures from PD's fall at the PD pin, at half the supply.
 It used to count from the start of the PD source's fall at 2 µs and to take
@@ -753,4 +770,21 @@ runs (the three runs at the corners' own temperature are gone), ook
 faults. Every bench took about 15 to 20 % more CPU than in the run of
 b16e216 for the same work, so the margin to 10,000 CPU-seconds is about a
 tenth on this machine.
+
+The PD-pulse benches of commit 1c0c830 add four runs, each a trim search
+and a transient of about 21 µs. Under `signoff sim`, five runs at once on
+the eight cores (run folders `work/pd_pulse_*` of a worktree at that
+commit), they took:
+
+| Run | Time points | CPU of the run |
+| --- | --- | --- |
+| pd_pulse_short, tt | 13,489 | 603 s |
+| pd_pulse, tt | 13,882 | 597 s |
+| pd_pulse, slow_cold | 13,525 | 624 s |
+| pd_pulse, fast_hot | 14,042 | 560 s |
+| `--pd-high 10e-9 1e-6`, tt, outside CI | 15,939 | 639 s |
+
+The four CI runs add about 2,400 CPU-seconds to a run like that of
+dd0b992, or about 1,900 at the 455 s that the pd_pulse run at tt took
+with fewer runs beside it.
 
