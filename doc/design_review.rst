@@ -514,5 +514,6 @@ printed (run ``ci-b16e216``).
        biquad stays deaf while READY rises.
      - serious
      - PD must stay high for at least 1 µs (datasheet, Pins).
-     - rows ``pd_pulse_bit_errors``, ``pd_pulse_recovery`` (met);
+     - rows ``pd_pulse_bit_errors``, ``pd_pulse_recovery`` (met, run
+       ``ci-35ba897``);
        ``pd_pulse_short_bit_errors`` (pending)

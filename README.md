@@ -73,6 +73,8 @@ and `signoff/pending` lists every row not met.
 | Wake-up settling | ≤ 10 µs | 5.5 µs (slow_cold) | met, extracted |
 | READY count (project row) | 129 to 130 cycles | 8.093 to 8.094 µs (129.5 cycles) | met, extracted, count on transistors |
 | READY after settling (project row) | margin ≥ 0 | 2.59 µs (slow_cold) | met, extracted |
+| PD high for 1 µs on the awake channel, every corner (project rows, run `ci-35ba897`) | 0 errors; A, B and VC within 1 mV of their tuned values 10 µs after release | 0; 0.0001 mV (slow_cold) | met, extracted |
+| PD high for 10 ns on the awake channel, tt (project row, run `ci-35ba897`) | 0 errors | 4 | fails, kept as the case that the 1 µs minimum rules out, extracted |
 | Active power, tt | ≤ 2.4 mW | 1.27 mW | met, extracted |
 | Power-down current | ≤ 1 µA | 9.4 nA (fast_hot) | met, extracted |
 | Tuning-loop and CMFB margins | ≥ 45° | 74.9° (fast_hot, −20 °C), 48.8° (fast_hot, 85 °C) | met, extracted |
@@ -121,6 +123,14 @@ OPEN for `signoff/ifchannel.toml` (exit 0), and took 27 min 13 s on
 8 cores and 9,121 CPU-seconds (8,836 user and 285 system). The benches did
 the same work as in the first run at about 15 % more CPU time, which is
 this machine's spread from run to run (bench notes, Run times).
+
+A third `.ci/run` on a clean clone of commit 35ba897 (run `ci-35ba897`),
+with the PD-pulse benches that set the 1 µs minimum high time of PD,
+printed the same values in every row of the second and the two rows
+above, ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for
+`signoff/ifchannel.toml` (exit 0), and took 36 min 50 s on 8 cores and
+12,594 CPU-seconds (12,277 user and 317 system), over the project's aim;
+that miss stands on the pending list as `ci_time`.
 
 ## Set up, run, test
 

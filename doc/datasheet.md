@@ -148,7 +148,12 @@ the extracted one.
 
 The channel (`signoff/ifchannel.toml`). The second clean-clone run, of
 commit dd0b992, printed the same table except the attenuation row, which it
-judges at −20 and 85 °C (16.716 dB at slow_cold and 85 °C to 23.079 dB):
+judges at −20 and 85 °C (16.716 dB at slow_cold and 85 °C to 23.079 dB).
+The third, run `ci-35ba897`, printed the second's values and the rows of
+PD pulsed on the awake channel: 0 bit errors at 1 µs (tt, slow_cold,
+fast_hot), A, B and VC back within 0.0001 mV of their tuned values
+(limit 1 mV), and 4 bit errors at 10 ns (tt, on the pending list as the
+case that the minimum rules out):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -788,3 +788,34 @@ The four CI runs add about 2,400 CPU-seconds to a run like that of
 dd0b992, or about 1,900 at the 455 s that the pd_pulse run at tt took
 with fewer runs beside it.
 
+The `.ci/run` on a clean clone of 35ba897 (run `ci-35ba897`: the PD-pulse
+benches and their rows, the documents of the minimum PD high time) ended
+exit 0 and took 36 min 50 s on 8 cores and 12,594 CPU-seconds (12,277
+user and 317 system), out folder `build/signoff/ifchannel` of that clone.
+Every row of the run of dd0b992 printed the same value again. The benches
+printed (`cpu_s`):
+
+| Bench | Runs | CPU, all runs | CPU of one run |
+| --- | --- | --- | --- |
+| ook | 11 | 4,988 s | 424 to 499 s |
+| ac | 42 | 1,529 s | up to 137 s (fast_hot at 27 °C) |
+| pd_pulse | 3 | 1,521 s | 496 (tt), 527 (slow_cold), 499 s (fast_hot) |
+| wake | 3 | 1,338 s | 435 to 456 s |
+| pd_pulse_short | 1 | 520 s | 520 s |
+| model | 3 | 402 s | 127 to 139 s |
+| stab | 9 | 334 s | 27 to 49 s |
+| ook_reduced | 1 | 238 s | 238 s |
+| noise | 3 | 114 s | 26 to 46 s |
+| flow | 1 | 75 s | 75 s |
+| logic | 1 | 3 s | 3 s |
+
+The benches other than the PD-pulse ones printed 9,022 CPU-seconds
+against 7,947 in the run of dd0b992 for the same work, so this machine ran
+about 14 % slower, and the PD-pulse runs added 2,041. The channel's spec
+check took 1,661 s of wall time; signoff started the four PD-pulse runs
+1,120 to 1,134 s into it, after every other run, and they ended at 1,622
+to 1,658 s, so they make the check's last 9 minutes. The faults took 262 s
+of wall time and the core's configuration 210 s. The run missed the aim
+of 30 minutes and about 10,000 CPU-seconds, and stands on the pending list
+as `ci_time`. On 2 cores the 12,594 CPU-seconds would take about
+105 minutes, an estimate from the count, inside CI's limit of 120.
