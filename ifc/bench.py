@@ -997,7 +997,9 @@ def command_pd_pulse(env, widths, step=PULSE_STEP):
         print(f"t_ready_us = {t_ready * 1e6:.4f}")
     except measure.MeasureError:
         print("pd_pulse: READY did not rise again after the release")
-    start, end = released + RECOVERY_AT - RECOVERY_WINDOW, released + RECOVERY_AT
+    # The window ends where the key starts to rise: RECOVERY_AT after the
+    # release of PD's source, which the pin follows about 1 ns later.
+    start, end = first_bit - RECOVERY_WINDOW, first_bit
     shifts = {}
     for label, signal in (("cm_a", (ap + an) / 2), ("cm_b", (bpp + bpn) / 2), ("vc", vc)):
         shifts[label] = (measure.window_mean(time, signal, start, end) - signal[0]) * 1e3

@@ -45,7 +45,8 @@ The `pdpulse` command behind `pd_pulse` and `pd_pulse_short` starts from
 the ook bench's awake, tuned operating point and pulses PD high once or
 more (`--pd-high W [W2 ...]`, each next pulse 5 µs after the one before).
 It reads A's and B's common modes and VC as their mean over the 0.5 µs
-before 10 µs after the last release against their operating-point
+before 10 µs after the last release of PD's source (the pin follows about
+1 ns later), where the key starts to rise, against their operating-point
 values (`recovery_mv`, the largest of the three), then counts the bits of
 the pattern that follows, and prints the start-up hold after the release
 and READY's time. Its step is the wake bench's 2.5 ns, twenty points a
