@@ -820,3 +820,14 @@ of wall time and the core's configuration 210 s. The run missed the aim
 of 30 minutes and about 10,000 CPU-seconds, and stands on the pending list
 as `ci_time`. On 2 cores the 12,594 CPU-seconds would take about
 105 minutes, an estimate from the count, inside CI's limit of 120.
+
+The `.ci/run` on a clean clone of 36c86e0 (run `ci-36c86e0`: the PD-pulse
+bench's recovery window ending where the key starts to rise, documents and
+the pending list restated) printed the same table as run `ci-35ba897`,
+ended exit 0, and took 36 min 4 s and 12,421 CPU-seconds (12,117 user and
+304 system): ook 4,992 s (415 to 541 s a run), wake 1,471 s, ac 1,393 s
+(65.6, 65.0 and 121.3 s for the corner runs at 27 °C), pd_pulse 1,383 s
+(448 to 469 s a run), model 483 s, pd_pulse_short 466 s, stab 351 s,
+ook_reduced 212 s, noise 104 s, flow 76 s, logic 3 s; the channel's spec
+check took 1,612 s of wall time and its faults 237 s. The user time is
+still over the 10,000 s aim, and `ci_time` stays on the pending list.
