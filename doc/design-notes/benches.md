@@ -294,6 +294,15 @@ code before any such run. The option was taken out of the wake bench, and
 `ifc/conditions.py` runs its own wake command whose clock and stop time
 grow with the fall time.
 
+### A recovery window that took in the key's edge
+
+The PD-pulse bench first ended its recovery window 10 µs after PD's release
+at the pin, which follows the source by 0.8 to 1.2 ns, while the pattern's
+key starts to rise 10 µs after the source's release; the window so took in
+about 1 ns of the key's 2 ns edge. This was found by reading the code after
+run `ci-35ba897`. The window now ends where the key starts to rise; at tt
+the figures did not change (`recovery_mv` 0.0000, no bit error).
+
 ## Run times
 
 CPU time of one run, one ngspice thread. The times before are the wall clock
